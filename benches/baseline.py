@@ -1,0 +1,117 @@
+# ============================================================================
+# baseline.py  --  demodulated baseline residual after trim
+# ============================================================================
+"""Trim with heat = 0, then three drive periods, in the four signs of mismatch.
+
+The transducers and the poly resistors are 10% apart. The residual is read
+between the chopper outputs over the last whole drive period, from count 140
+(where SNS may change polarity) to count 140 of the next period.
+"""
+
+import concurrent.futures
+import itertools
+import math
+import os
+import pathlib
+import shutil
+import sys
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
+
+from thorel import deck, trim  # noqa: E402
+
+MISMATCH = 0.10
+WINDOW_START = 2 * deck.PERIOD + 140 * deck.COUNT
+STEP = 10e-9
+HARMONIC_SENSE = 15
+
+
+def transient(header_text, netlist_text, codes, mismatch, poly_mismatch):
+    stop = WINDOW_START + deck.PERIOD
+    return "\n".join([
+        f"* baseline, transducer {mismatch:+.2f}, poly {poly_mismatch:+.2f}",
+        header_text, netlist_text,
+        deck.OPTIONS,
+             "vvdd VDD 0 pwl(0 0 2u {vdd})",
+        "ibias 0 IBIAS pwl(0 0 2u 10u)",
+        deck.code_sources(codes, "VDD"),
+        deck.clocks(),
+        deck.phase_select("phase_select.vvp"),
+        f"xdut {deck.pins(codes)} readout {deck.poly_lengths(poly_mismatch)}",
+        deck.transducers(mismatch=mismatch, heat=0),
+        "cbs BS 0 5f",
+        ".save v(xdut.xcore.inp) v(xdut.xcore.inn)",
+        f".tran {STEP} {stop:.9g} 0 100n",
+        ".control", "set num_threads=1", "run",
+        f"linearize v(xdut.xcore.inp) v(xdut.xcore.inn)",
+        "wrdata residual.txt v(xdut.xcore.inp)-v(xdut.xcore.inn)",
+        ".endc", ".end"])
+
+
+def components(times, values):
+    """DC, f_drive and f_sense amplitudes of one drive period of samples."""
+    inside = [(time, value) for time, value in zip(times, values) if WINDOW_START <= time < WINDOW_START + deck.PERIOD]
+    if len(inside) < 1000:
+        raise deck.DeckError(f"only {len(inside)} samples in the analysis window")
+    count = len(inside)
+    mean = sum(value for _, value in inside) / count
+
+    def amplitude(harmonic):
+        omega = 2 * math.pi * harmonic / deck.PERIOD
+        real = sum(value * math.cos(omega * time) for time, value in inside) / count
+        imaginary = sum(value * math.sin(omega * time) for time, value in inside) / count
+        return 2 * math.hypot(real, imaginary)
+
+    return mean, amplitude(1), amplitude(HARMONIC_SENSE)
+
+
+def read_wrdata(path):
+    times, values = [], []
+    for line in pathlib.Path(path).read_text().splitlines():
+        parts = line.split()
+        if len(parts) != 2:
+            raise deck.DeckError(f"{path}: unreadable line '{line.strip()}'")
+        times.append(float(parts[0]))
+        values.append(float(parts[1]))
+    return times, values
+
+
+def one_case(header_path, netlist_path, folder, mismatch, poly_mismatch):
+    name = f"t{'p' if mismatch > 0 else 'm'}_p{'p' if poly_mismatch > 0 else 'm'}"
+    place = pathlib.Path(folder) / name
+    place.mkdir(parents=True, exist_ok=True)
+    shutil.copyfile(deck.ROOT / "build/phase_select.vvp", place / "phase_select.vvp")
+    result = trim.trim(header_path, netlist_path, place, mismatch, poly_mismatch)
+    text = transient(deck.header(header_path), deck.netlist(netlist_path), result["codes"], mismatch, poly_mismatch)
+    deck.run(text, place, "baseline")
+    dc, drive, sense = components(*read_wrdata(place / "residual.txt"))
+    return {"case": name, "dc": dc, "drive": drive, "sense": sense, "margin": result["margin"], "codes": result["codes"]}
+
+
+def main():
+    header_path = os.environ.get("SIGNOFF_HEADER", "")
+    netlist_path = os.environ.get("SIGNOFF_NETLIST", "")
+    folder = os.environ.get("SIGNOFF_DIR", "build/baseline")
+    if not (deck.ROOT / "build/phase_select.vvp").is_file():
+        print("baseline failed: no build/phase_select.vvp; run 'make rtl' first", file=sys.stderr)
+        return 1
+    signs = list(itertools.product((MISMATCH, -MISMATCH), repeat=2))
+    try:
+        with concurrent.futures.ThreadPoolExecutor(len(signs)) as pool:
+            cases = list(pool.map(lambda pair: one_case(header_path, netlist_path, folder, *pair), signs))
+    except (deck.DeckError, trim.TrimError) as error:
+        print(f"baseline failed: {error}", file=sys.stderr)
+        return 1
+    for case in cases:
+        codes = " ".join(f"{name}={code}" for name, code in case["codes"].items())
+        print(f"case {case['case']}: dc {case['dc'] * 1e3:+.4f} mV, f_drive {case['drive'] * 1e3:.4f} mV, "
+              f"f_sense {case['sense'] * 1e3:.4f} mV, {codes}")
+    print(f"dc_mv = {max(abs(case['dc']) for case in cases) * 1e3:.4f}")
+    print(f"fdrive_mv = {max(case['drive'] for case in cases) * 1e3:.4f}")
+    print(f"fsense_mv = {max(case['sense'] for case in cases) * 1e3:.4f}")
+    print(f"code_margin = {min(case['margin'] for case in cases)}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,100 @@
+* front_noise.sp  --  noise of sources, bridge, chopper and transconductor
+* ============================================================================
+* front_noise.sp  --  noise of sources, bridge, chopper and transconductor
+* ============================================================================
+* .noise estimate at the transconductor input in each static sense state,
+* with the drive off and every trim code at mid-scale. The sense sources
+* reach the input unchopped at f_drive, so their flicker counts in full.
+
+.include blocks/core.spice
+.include blocks/readout.spice
+
+* ---- Supplies and bias ----
+vdd     VDD    0      {vdd}
+ibias   0      IBIAS  10u
+
+* ---- Clocks held ----
+vdrv    DRV    0      0
+vsns    SNS    0      {vdd}
+vref    REF    0      {vdd}
+vclk    CMPCLK 0      0
+cbs     BS     0      5f
+
+* ---- Trim codes at 128 ----
+vc_TDL0 TDL0 0 0
+vc_TDL1 TDL1 0 0
+vc_TDL2 TDL2 0 0
+vc_TDL3 TDL3 0 0
+vc_TDL4 TDL4 0 0
+vc_TDL5 TDL5 0 0
+vc_TDL6 TDL6 0 0
+vc_TDL7 TDL7 0 {vdd}
+vc_TDR0 TDR0 0 0
+vc_TDR1 TDR1 0 0
+vc_TDR2 TDR2 0 0
+vc_TDR3 TDR3 0 0
+vc_TDR4 TDR4 0 0
+vc_TDR5 TDR5 0 0
+vc_TDR6 TDR6 0 0
+vc_TDR7 TDR7 0 {vdd}
+vc_TS1_0 TS1_0 0 0
+vc_TS1_1 TS1_1 0 0
+vc_TS1_2 TS1_2 0 0
+vc_TS1_3 TS1_3 0 0
+vc_TS1_4 TS1_4 0 0
+vc_TS1_5 TS1_5 0 0
+vc_TS1_6 TS1_6 0 0
+vc_TS1_7 TS1_7 0 {vdd}
+vc_TS2_0 TS2_0 0 0
+vc_TS2_1 TS2_1 0 0
+vc_TS2_2 TS2_2 0 0
+vc_TS2_3 TS2_3 0 0
+vc_TS2_4 TS2_4 0 0
+vc_TS2_5 TS2_5 0 0
+vc_TS2_6 TS2_6 0 0
+vc_TS2_7 TS2_7 0 {vdd}
+vc_TS3_0 TS3_0 0 0
+vc_TS3_1 TS3_1 0 0
+vc_TS3_2 TS3_2 0 0
+vc_TS3_3 TS3_3 0 0
+vc_TS3_4 TS3_4 0 0
+vc_TS3_5 TS3_5 0 0
+vc_TS3_6 TS3_6 0 0
+vc_TS3_7 TS3_7 0 {vdd}
+
+* ---- Bridge, transducers as plain resistors ----
+* vsig adds to XL, so it moves TL - TR by the same amount in both states
+vsig    XL     xlt    dc 0 ac 1
+rtl     xlt    0      110
+rtr     XR     0      110
+
+* ---- Readout ----
+xdut    VDD 0 IBIAS XL XR TL TR DRV SNS REF CMPCLK BS TDL0 TDL1 TDL2 TDL3 TDL4 TDL5 TDL6 TDL7 TDR0 TDR1 TDR2 TDR3 TDR4 TDR5 TDR6 TDR7 TS1_0 TS1_1 TS1_2 TS1_3 TS1_4 TS1_5 TS1_6 TS1_7 TS2_0 TS2_1 TS2_2 TS2_3 TS2_4 TS2_5 TS2_6 TS2_7 TS3_0 TS3_1 TS3_2 TS3_3 TS3_4 TS3_5 TS3_6 TS3_7  readout
+
+.control
+option noopiter
+
+* ---- Phase A ----
+op
+echo sns_a = $&v(sns)
+noise v(xdut.ip, xdut.in) vsig lin 101 5k 15k 1
+setplot noise1
+let psd_a = inoise_spectrum^2
+let front_a_nv = sqrt(mean(psd_a)) * 1e9
+echo front_a_nv = $&front_a_nv
+
+* ---- Phase B ----
+alter vsns dc = 0
+op
+echo sns_b = $&v(sns)
+noise v(xdut.ip, xdut.in) vsig lin 101 5k 15k 1
+setplot noise3
+let psd_b = inoise_spectrum^2
+let front_b_nv = sqrt(mean(psd_b)) * 1e9
+echo front_b_nv = $&front_b_nv
+
+* ---- Both states, power average ----
+let front_nv = sqrt((mean(psd_b) + mean(noise1.psd_a)) / 2) * 1e9
+echo front_nv = $&front_nv
+.endc
+.end

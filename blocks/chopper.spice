@@ -1,0 +1,89 @@
+* ============================================================================
+* chopper.spice  --  input chopper with non-overlapping drivers
+* ============================================================================
+
+.subckt chopper VDD VSS TL TR INP INN SNS
+
+* ---- Transmission gates ----------------------------------------------------
+* The inputs sit at 0.11 to 0.49 V, so the NMOS sets the on-resistance
+* (about 0.2 kohm per gate for 2.5 nV/rtHz) and the PMOS only trims injection.
+
+* phase a, SNS high
+xna1    INP    pha    TL     VSS  sky130_fd_pr__nfet_01v8 w=6    l=0.15 nf=1
++ ad=1.74 as=1.74 pd=12.58 ps=12.58
+* switch noise versus injection
+xpa1    INP    phab   TL     VDD  sky130_fd_pr__pfet_01v8 w=3    l=0.15 nf=1
++ ad=0.87 as=0.87 pd=6.58 ps=6.58
+xna2    INN    pha    TR     VSS  sky130_fd_pr__nfet_01v8 w=6    l=0.15 nf=1
++ ad=1.74 as=1.74 pd=12.58 ps=12.58
+xpa2    INN    phab   TR     VDD  sky130_fd_pr__pfet_01v8 w=3    l=0.15 nf=1
++ ad=0.87 as=0.87 pd=6.58 ps=6.58
+
+* phase b, crossed
+xnb1    INN    phb    TL     VSS  sky130_fd_pr__nfet_01v8 w=6    l=0.15 nf=1
++ ad=1.74 as=1.74 pd=12.58 ps=12.58
+xpb1    INN    phbb   TL     VDD  sky130_fd_pr__pfet_01v8 w=3    l=0.15 nf=1
++ ad=0.87 as=0.87 pd=6.58 ps=6.58
+xnb2    INP    phb    TR     VSS  sky130_fd_pr__nfet_01v8 w=6    l=0.15 nf=1
++ ad=1.74 as=1.74 pd=12.58 ps=12.58
+xpb2    INP    phbb   TR     VDD  sky130_fd_pr__pfet_01v8 w=3    l=0.15 nf=1
++ ad=0.87 as=0.87 pd=6.58 ps=6.58
+
+* ---- Non-overlapping drivers -----------------------------------------------
+* input buffer
+xni1    ckb    SNS    VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 nf=1
++ ad=0.145 as=0.145 pd=1.58 ps=1.58
+xpi1    ckb    SNS    VDD    VDD  sky130_fd_pr__pfet_01v8 w=1    l=0.15 nf=1
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+xni2    ck     ckb    VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 nf=1
++ ad=0.145 as=0.145 pd=1.58 ps=1.58
+xpi2    ck     ckb    VDD    VDD  sky130_fd_pr__pfet_01v8 w=1    l=0.15 nf=1
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* cross-coupled NOR pair, phase a follows SNS high
+xnraa   pha    ckb    VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 nf=1
++ ad=0.145 as=0.145 pd=1.58 ps=1.58
+xnrab   pha    db     VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 nf=1
++ ad=0.145 as=0.145 pd=1.58 ps=1.58
+xpraa   mra    ckb    VDD    VDD  sky130_fd_pr__pfet_01v8 w=2    l=0.15 nf=1
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
+xprab   pha    db     mra    VDD  sky130_fd_pr__pfet_01v8 w=2    l=0.15 nf=1
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnrba   phb    ck     VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 nf=1
++ ad=0.145 as=0.145 pd=1.58 ps=1.58
+xnrbb   phb    da     VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 nf=1
++ ad=0.145 as=0.145 pd=1.58 ps=1.58
+xprba   mrb    ck     VDD    VDD  sky130_fd_pr__pfet_01v8 w=2    l=0.15 nf=1
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
+xprbb   phb    da     mrb    VDD  sky130_fd_pr__pfet_01v8 w=2    l=0.15 nf=1
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* feedback delays, long channel for a few ns of dead time
+xnda1   da0    pha    VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=1    nf=1
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpda1   da0    pha    VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=1    nf=1
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xnda2   da     da0    VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=1    nf=1
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpda2   da     da0    VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=1    nf=1
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xndb1   db0    phb    VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=1    nf=1
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpdb1   db0    phb    VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=1    nf=1
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xndb2   db     db0    VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=1    nf=1
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpdb2   db     db0    VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=1    nf=1
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* PMOS gate drives
+xnpa    phab   pha    VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 nf=1
++ ad=0.145 as=0.145 pd=1.58 ps=1.58
+xppa    phab   pha    VDD    VDD  sky130_fd_pr__pfet_01v8 w=1    l=0.15 nf=1
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnpb    phbb   phb    VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 nf=1
++ ad=0.145 as=0.145 pd=1.58 ps=1.58
+xppb    phbb   phb    VDD    VDD  sky130_fd_pr__pfet_01v8 w=1    l=0.15 nf=1
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+.ends chopper

@@ -1,0 +1,43 @@
+* ============================================================================
+* readout.spice  --  Thorel readout top level
+* ============================================================================
+* TL and TR are Kelvin test pins, so that a finished part can be trimmed from
+* its pins. The wire capacitances are layout estimates and go once the
+* readout is drawn and extracted.
+
+.subckt readout VDD VSS IBIAS XL XR TL TR DRV SNS REF CMPCLK BS TDL0 TDL1 TDL2 TDL3 TDL4 TDL5 TDL6 TDL7 TDR0 TDR1 TDR2 TDR3 TDR4 TDR5 TDR6 TDR7 TS1_0 TS1_1 TS1_2 TS1_3 TS1_4 TS1_5 TS1_6 TS1_7 TS2_0 TS2_1 TS2_2 TS2_3 TS2_4 TS2_5 TS2_6 TS2_7 TS3_0 TS3_1 TS3_2 TS3_3 TS3_4 TS3_5 TS3_6 TS3_7
++ lrp1=11.28 lrp2=11.28
+
+* ---- Bias ----
+xbias   VDD VSS IBIAS VCM VPS VPC IBGM IBCM  bias
+
+* ---- Drive sources ----
+xdrvl   VDD VSS VPS VPC XL VSS DRV TDL0 TDL1 TDL2 TDL3 TDL4 TDL5 TDL6 TDL7  isrc_drive
+xdrvr   VDD VSS VPS VPC XR VSS DRV TDR0 TDR1 TDR2 TDR3 TDR4 TDR5 TDR6 TDR7  isrc_drive
+
+* ---- Sense sources, A when SNS is high ----
+xsns1   VDD VSS VPS VPC XL TL SNS TS1_0 TS1_1 TS1_2 TS1_3 TS1_4 TS1_5 TS1_6 TS1_7  isrc_sense
+xsns2   VDD VSS VPS VPC XL XR SNS TS2_0 TS2_1 TS2_2 TS2_3 TS2_4 TS2_5 TS2_6 TS2_7  isrc_sense
+xsns3   VDD VSS VPS VPC TR XR SNS TS3_0 TS3_1 TS3_2 TS3_3 TS3_4 TS3_5 TS3_6 TS3_7  isrc_sense
+
+* ---- Baseline cancellation ----
+xpoly   TL XL TR XR VSS  poly_res  lrp1={lrp1} lrp2={lrp2}
+
+* ---- Modulator ----
+xcore   VDD VSS TL TR SNS REF IP IN VCM IBGM IBCM  core
+xcint   IP IN VSS  cint
+xcmp    VDD VSS IP IN CMPCLK BS  comparator
+
+* ---- Estimated wire loads ----
+cwxl    XL   VSS  200f
+cwxr    XR   VSS  200f
+cwtl    TL   VSS  50f
+cwtr    TR   VSS  50f
+cwip    IP   VSS  30f
+cwin    IN   VSS  30f
+cwvps   VPS  VSS  100f
+cwvpc   VPC  VSS  100f
+cwsns   SNS  VSS  100f
+cwdrv   DRV  VSS  100f
+cwref   REF  VSS  50f
+.ends readout

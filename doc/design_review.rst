@@ -1,0 +1,136 @@
+.. ============================================================================
+.. design_review.rst  --  faults found in the plan and their fixes
+.. ============================================================================
+
+==========================
+Thorel design review table
+==========================
+
+1. Scope
+========
+
+The architecture plan was reviewed before any circuit was designed, from the
+specification and the plan alone. Each finding below was shown with a failing
+case worked by calculation or a small numerical model. The plan was fixed and
+no limit was eased. Section 3 holds the cases from a second reading of the plan.
+
+2. First review
+===============
+
+The table below lists each finding, its severity, the fix, and the test or run
+that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Trim DAC units steered to a dump draw full scale at any code, so the
+       sources take 7.28 mA and the chip 14.72 mW, above 14.5 mW.
+     - serious
+     - Units left out by the static code are switched off at their cascode
+       gate and draw nothing.
+     - supply_power at tt with the searched codes, and ``make power255``
+       with every code at 255.
+   * - R2
+     - With REF switching at the fold nodes, fold-sink and load mismatch
+       (about 260 nA) flows into the integrator as DC against a full scale
+       of 15 to 41 nA, so the bitstream sticks.
+     - serious
+     - A separate commutator after every current-carrying device of the
+       transconductor.
+     - follow_all at every corner.
+   * - R3
+     - Fold sinks at 0.3 mA referred through a Gm of 150 to 400 uS give 15
+       to 41 nV/rtHz of thermal noise alone.
+     - serious
+     - Gm of 150 to 250 uS, output branches at 10 uA or less with large
+       overdrive, about 0.1 mA in the transconductor.
+     - noise_in at every corner and at -20, 27 and 85 C, with each device
+       group's share printed by the noise bench.
+   * - R4
+     - The 0.87 mV of mean heating makes a one-sided REF ripple. A sample at
+       count 1000 and 10 Mohm of output resistance give a mean of 1.00 at
+       every tau.
+     - serious
+     - Comparator sampled at count 130, mid-ripple. REF selected at count
+       140. Integrating capacitors floating and antiparallel. Leak budget of
+       10 ms.
+     - swing_v of the modulator bench, and follow_all.
+   * - R5
+     - Trimming again at each corner hid the drift between tungsten and
+       poly, which leaves +2.42 mV at 85 C and -2.19 mV at -20 C with
+       27 C codes.
+     - serious
+     - Trim once at 27 C on the run's process corner, keep the codes at the
+       temperature extremes.
+     - follow_all at ss_cold and ff_hot with 27 C codes, and swing_v.
+   * - R6
+     - Resistor corners, the poly width term and 10% mismatch need up to
+       11.9% of trim against a range of 12%.
+     - moderate
+     - Poly resistors 5 um wide, and the trim reports each code's distance
+       to 0 and 255.
+     - residual_dc and residual_fdrive at every process corner and eight
+       mismatch samples, and code_margin.
+   * - R7
+     - A static DRV = 1 state holds 1.5 mV of sense heating, so nulling it
+       leaves a drive residual that moves the mean from 0.70 to 0.56.
+     - serious
+     - The drive DAC nulls the change of the phase sum between DRV = 1 and
+       DRV = 0, which holds no heating term.
+     - fsense_mv of the baseline bench, and model_agreement (not built).
+   * - R8
+     - The plan's mean and span used a sine approximation.
+     - moderate
+     - Square-wave values stated: 0.50, 0.71 and 0.91 at 0.9, 1.0 and 1.1
+       tau.
+     - known answers in tests/test_bitstream.py, and follow_typ.
+   * - R9
+     - REF edges fall inside the model's 35-count steps, and rounding them
+       gives a mean of 0.42 or above 1.
+     - moderate
+     - The model weights each step by the share during which REF is high.
+     - model unit test and model_agreement (the model is not built yet).
+
+3. Second reading
+=================
+
+These cases came from a second reading of the plan. The table gives the
+outcome of each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - With the right transducer 10% high, the drive currents differ by
+       0.24 mA and heating adds up to 0.7 mV to TL - TR while DRV is high.
+       The chopper moves it to f_sense, the 15th harmonic of REF, so it
+       does not average out.
+     - serious
+     - PENDING
+     - PENDING
+   * - S2
+     - The trim read TL and TR, which were internal nodes, and the
+       controller cannot hold the static trim states.
+     - serious
+     - TL and TR are Kelvin test pins of the readout, and trim.py reads only
+       pins. The controller's trim mode waits for the controller.
+     - every trim run (baseline and modulator benches).
+   * - S3
+     - Sense-source flicker noise reaches the transconductor input
+       unchopped, and no bench sees it.
+     - serious
+     - PENDING
+     - PENDING

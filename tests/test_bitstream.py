@@ -1,0 +1,88 @@
+# ============================================================================
+# test_bitstream.py  --  known answers for the bitstream measurement
+# ============================================================================
+import math
+
+import pytest
+
+from thorel import bitstream
+
+
+# ---- Square-wave known answers ----
+
+@pytest.mark.parametrize("scale, expected", [(0.9, 0.50), (1.0, 0.71), (1.1, 0.91)])
+def test_ideal_mean(scale, expected):
+    assert bitstream.ideal_mean(scale) == pytest.approx(expected, abs=0.006)
+
+
+def test_mean_rises_with_tau():
+    assert bitstream.ideal_mean(0.95) < bitstream.ideal_mean(1.0) < bitstream.ideal_mean(1.05)
+
+
+def test_tau_round_trip():
+    assert bitstream.tau_from_mean(0.7119) == pytest.approx(17e-6, rel=2e-3)
+    assert bitstream.tau_from_mean(0.498) == pytest.approx(15.3e-6, rel=3e-3)
+
+
+def test_phase_at_nominal():
+    # atan(2 pi 9.524 kHz 17 us) = 45.5 degrees
+    assert bitstream.phase_from_mean(bitstream.ideal_mean(1.0)) == pytest.approx(45.5, abs=0.1)
+
+
+def test_references_lie_at_075_and_125_tau():
+    omega = 2 * math.pi / 105e-6
+    for scale, window in ((0.75, bitstream.REF0_HIGH), (1.25, bitstream.REF1_HIGH)):
+        lag = math.degrees(math.atan(omega * 17e-6 * scale))
+        centre = (window[0] + window[1] + 1) / 2 - (bitstream.DRIVE_HIGH[1] + 1) / 2
+        assert centre / 1050 * 360 - 90 == pytest.approx(lag, abs=0.3)
+
+
+@pytest.mark.parametrize("mean", [0.0, 1.0, -0.2, 1.5])
+def test_mean_out_of_scale_fails(mean):
+    with pytest.raises(bitstream.BitstreamError):
+        bitstream.tau_from_mean(mean)
+
+
+# ---- Bits ----
+
+def test_last_32_of_40():
+    assert bitstream.mean_last([0] * 8 + [1] * 32) == 1.0
+    assert bitstream.mean_last([1] * 8 + [0] * 32) == 0.0
+    assert bitstream.mean_last([1] * 8 + [1, 0, 0, 0] * 8) == 0.25
+    assert bitstream.ones_count([1] * 8 + [1, 0, 0, 0] * 8) == 8
+
+
+@pytest.mark.parametrize("bits", [[1] * 39, [1] * 41, [], [0] * 39 + [2], [0] * 39 + [None]])
+def test_garbled_bits_fail(bits):
+    with pytest.raises(bitstream.BitstreamError):
+        bitstream.mean_last(bits)
+
+
+def test_levels():
+    assert bitstream.bits_from_levels([1.79, 0.01, 1.5, 0.2], 1.8) == [1, 0, 1, 0]
+
+
+@pytest.mark.parametrize("levels", [[1.8, 0.9], [float("nan")], ["1.8"]])
+def test_undecided_levels_fail(levels):
+    with pytest.raises(bitstream.BitstreamError):
+        bitstream.bits_from_levels(levels, 1.8)
+
+
+# ---- Worst cases, both orders ----
+
+def test_follow_picks_smaller_move_both_orders():
+    assert bitstream.follow(0.50, 0.71, 0.91) == pytest.approx((0.20, 0.41))
+    assert bitstream.follow(0.50, 0.75, 0.91) == pytest.approx((0.16, 0.41))
+    assert bitstream.follow(0.50, 0.65, 0.91) == pytest.approx((0.15, 0.41))
+
+
+def test_follow_keeps_sign():
+    step_min, span = bitstream.follow(0.91, 0.71, 0.50)
+    assert step_min < 0 and span < 0
+
+
+def test_largest_swing_both_orders():
+    assert bitstream.largest_swing([0.1, -0.3], [0.2]) == pytest.approx(0.3)
+    assert bitstream.largest_swing([0.2], [0.1, -0.3]) == pytest.approx(0.3)
+    with pytest.raises(bitstream.BitstreamError):
+        bitstream.largest_swing([], [])

@@ -1,0 +1,113 @@
+# ============================================================================
+# test_trim.py  --  trim search on a linear bridge
+# ============================================================================
+import pytest
+
+from thorel import deck, trim
+
+
+def bridge(mismatch=0.0, poly=0.0):
+    """Static TL - TR of the ideal bridge of the readout, heat off."""
+    rt1, rt2, rp1, rp2 = 110.0, 110.0 * (1 + mismatch), 110.0, 110.0 * (1 + poly)
+
+    def current(nominal, code):
+        return nominal * (0.88 + 0.00094 * code)
+
+    def measure(points):
+        found = []
+        for codes, drv, sns in points:
+            drive_l = drv * current(2.5e-3, codes["tdl"])
+            drive_r = drv * current(2.5e-3, codes["tdr"])
+            sense1, sense2, sense3 = (current(0.5e-3, codes[name]) for name in ("ts1", "ts2", "ts3"))
+            if sns:
+                top_l = (sense1 + sense2 + drive_l) * rt1
+                top_r = (sense3 + drive_r) * rt2 + sense3 * rp2
+            else:
+                top_l = (sense1 + drive_l) * rt1 + sense1 * rp1
+                top_r = (sense2 + sense3 + drive_r) * rt2
+            found.append(top_l - top_r)
+        return found
+
+    return measure
+
+
+# ---- Known answers ----
+
+def test_matched_bridge_stays_mid():
+    result = trim.search(bridge())
+    assert result["codes"] == {"tdl": 128, "tdr": 128, "ts1": 128, "ts2": 128, "ts3": 128}
+    assert result["margin"] == 127
+
+
+@pytest.mark.parametrize("mismatch, expected", [(0.10, 31), (-0.10, 246)])
+def test_drive_code_follows_transducer(mismatch, expected):
+    # I_R (0.88 + 0.00094 c) = (0.88 + 0.00094 * 128) / (1 + mismatch)
+    result = trim.search(bridge(mismatch=mismatch))
+    assert abs(result["codes"]["tdr"] - expected) <= 1
+    assert result["drive_sum_mv"] < 0.2
+
+
+@pytest.mark.parametrize("mismatch, poly", [(0.1, 0.1), (0.1, -0.1), (-0.1, 0.1), (-0.1, -0.1)])
+def test_residual_below_an_lsb(mismatch, poly):
+    result = trim.search(bridge(mismatch, poly))
+    assert abs(result["sense_a_mv"]) < 0.15 and abs(result["sense_b_mv"]) < 0.15
+    checks = bridge(mismatch, poly)([(result["codes"], 0, 1), (result["codes"], 0, 0)])
+    assert max(map(abs, checks)) < 0.15e-3
+
+
+def test_poly_high_lowers_third_source():
+    high = trim.search(bridge(poly=0.1))["codes"]
+    low = trim.search(bridge(poly=-0.1))["codes"]
+    assert high["ts3"] - high["ts1"] < 0 < low["ts3"] - low["ts1"]
+
+
+# ---- Failures ----
+
+def test_out_of_range_fails():
+    with pytest.raises(trim.TrimError, match="stuck at 0"):
+        trim.search(bridge(mismatch=0.2))
+    with pytest.raises(trim.TrimError, match="stuck at 255"):
+        trim.search(bridge(mismatch=-0.2))
+
+
+def test_dead_netlist_fails():
+    with pytest.raises(trim.TrimError, match="do not move"):
+        trim.search(lambda points: [0.0] * len(points))
+
+
+def test_missing_netlist_fails(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(".temp 85\n.param vdd=1.8\n")
+    with pytest.raises(trim.TrimError, match="no cell netlist"):
+        trim.trim(header, tmp_path / "absent.spice", tmp_path)
+    with pytest.raises(trim.TrimError, match="no model header"):
+        trim.trim(tmp_path / "absent.spice", header, tmp_path)
+
+
+def test_garbled_output_fails(tmp_path, monkeypatch):
+    header = tmp_path / "header.spice"
+    header.write_text(".temp 85\n.param vdd=1.8\n")
+    cells = tmp_path / "cells.spice"
+    cells.write_text("* cells\n")
+    monkeypatch.setattr(deck, "run", lambda *args, **kwargs: "tl_0 = 1e-3\ntr_0 = 2e-3\ntl_1 = garbled\n")
+    with pytest.raises((trim.TrimError, ValueError)):
+        trim.trim(header, cells, tmp_path)
+
+
+
+
+# ---- Margin, both orders ----
+
+def test_margin_both_orders():
+    assert trim.margin({"a": 10, "b": 240}) == 10
+    assert trim.margin({"a": 240, "b": 10}) == 10
+    assert trim.margin({"a": 20, "b": 250}) == 5
+    assert trim.margin({"a": 250, "b": 20}) == 5
+
+
+def test_header_temperature(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(".option seed=3\n.temp -20\n.param vdd=1.7\n")
+    text = deck.header(header, temp=27)
+    assert ".temp 27" in text and "-20" not in text
+    assert deck.supply(text) == 1.7

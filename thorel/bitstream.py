@@ -1,0 +1,135 @@
+# ============================================================================
+# bitstream.py  --  bitstream mean, phase and time constant
+# ============================================================================
+"""Reading the modulator's bitstream and converting its mean to phase and tau."""
+
+import math
+
+# ---- Clock plan, counts of the 10 MHz master clock ----
+COUNT_S       = 100e-9
+PERIOD_COUNTS = 1050
+DRIVE_HIGH    = (0, 524)
+REF0_HIGH     = (371, 895)
+REF1_HIGH     = (414, 938)
+TAU_NOMINAL   = 17e-6
+
+BITS_TOTAL = 40
+BITS_KEPT  = 32
+
+
+class BitstreamError(ValueError):
+    """A bitstream or waveform that cannot be read as one."""
+
+
+# ---- Bits ----
+
+def bits_from_levels(levels, vdd):
+    """Logic levels sampled on BS, read against VDD. A level between 30% and 70% of VDD is undecided."""
+    if vdd <= 0:
+        raise BitstreamError(f"supply of {vdd} V")
+    bits = []
+    for index, level in enumerate(levels):
+        if not isinstance(level, (int, float)) or math.isnan(level):
+            raise BitstreamError(f"sample {index} is not a number: {level!r}")
+        if level > 0.7 * vdd:
+            bits.append(1)
+        elif level < 0.3 * vdd:
+            bits.append(0)
+        else:
+            raise BitstreamError(f"sample {index} is undecided: {level:.3f} V with VDD {vdd} V")
+    return bits
+
+
+def _checked(bits, total):
+    bits = list(bits)
+    if len(bits) != total:
+        raise BitstreamError(f"{len(bits)} bits, expected {total}")
+    if any(bit not in (0, 1) for bit in bits):
+        raise BitstreamError("a bit is neither 0 nor 1")
+    return bits
+
+
+def ones_count(bits, total=BITS_TOTAL, kept=BITS_KEPT):
+    """Ones among the last `kept` of `total` bits."""
+    return sum(_checked(bits, total)[total - kept:])
+
+
+def mean_last(bits, total=BITS_TOTAL, kept=BITS_KEPT):
+    """Mean of the last `kept` of `total` bits; the first ones hold the start-up."""
+    return ones_count(bits, total, kept) / kept
+
+
+# ---- Following a tau step ----
+
+def follow(mean_low, mean_nominal, mean_high):
+    """Smaller of the two moves and the whole span, for tau at 0.9, 1.0 and 1.1 of nominal."""
+    step_min = min(mean_nominal - mean_low, mean_high - mean_nominal)
+    return step_min, mean_high - mean_low
+
+
+def largest_swing(ip_excursions, in_excursions):
+    """Largest |IP - VCM| or |IN - VCM| over the run."""
+    values = [abs(value) for value in (*ip_excursions, *in_excursions)]
+    if not values:
+        raise BitstreamError("no output samples")
+    return max(values)
+
+
+# ---- Ideal square-wave transducer ----
+
+def _window(count, high):
+    return high[0] <= count % PERIOD_COUNTS <= high[1]
+
+
+def ideal_charges(tau, steps_per_count=4):
+    """Charge per period with REF0 and with REF1, for a first-order transducer under square drive.
+
+    The heating follows DRV through exp(-t/tau), in its periodic steady state. REF multiplies
+    by +1 while high and -1 while low, as the commutator does.
+    """
+    if tau <= 0:
+        raise BitstreamError(f"tau of {tau} s")
+    steps = PERIOD_COUNTS * steps_per_count
+    step_s = COUNT_S / steps_per_count
+    decay = math.exp(-step_s / tau)
+
+    # steady state at the start of a period
+    on_s = (DRIVE_HIGH[1] + 1) * COUNT_S
+    off_s = PERIOD_COUNTS * COUNT_S - on_s
+    start = (1 - math.exp(-on_s / tau)) * math.exp(-off_s / tau) / (1 - math.exp(-(on_s + off_s) / tau))
+
+    heat, charges = start, [0.0, 0.0]
+    for step in range(steps):
+        count = step // steps_per_count
+        drive = 1.0 if _window(count, DRIVE_HIGH) else 0.0
+        heat = decay * heat + (1 - decay) * drive
+        for index, window in enumerate((REF0_HIGH, REF1_HIGH)):
+            charges[index] += heat * (1 if _window(count, window) else -1) * step_s
+    return charges
+
+
+def ideal_mean(tau_scale):
+    """Bitstream mean of an ideal loop at tau_scale times the nominal tau."""
+    charge0, charge1 = ideal_charges(TAU_NOMINAL * tau_scale)
+    return charge0 / (charge0 - charge1)
+
+
+def tau_from_mean(mean, low=0.6, high=1.4):
+    """Tau in seconds that gives this bitstream mean in the ideal loop (bisection)."""
+    if not 0 < mean < 1:
+        raise BitstreamError(f"mean {mean} is outside the open range 0 to 1")
+    if not ideal_mean(low) < mean < ideal_mean(high):
+        raise BitstreamError(f"mean {mean} is outside the full scale")
+    for _ in range(40):
+        middle = (low + high) / 2
+        if ideal_mean(middle) < mean:
+            low = middle
+        else:
+            high = middle
+    return TAU_NOMINAL * (low + high) / 2
+
+
+def phase_from_mean(mean):
+    """Lag in degrees of the heating fundamental behind the drive, from the bitstream mean."""
+    omega = 2 * math.pi / (PERIOD_COUNTS * COUNT_S)
+    return math.degrees(math.atan(omega * tau_from_mean(mean)))

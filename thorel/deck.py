@@ -1,0 +1,174 @@
+# ============================================================================
+# deck.py  --  ngspice decks around the readout
+# ============================================================================
+"""Pieces of the decks that trim, baseline and modulator runs share."""
+
+import os
+import pathlib
+import re
+import subprocess
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+
+TRIMS = ("TDL", "TDR", "TS1_", "TS2_", "TS3_")
+CODE_NAMES = ("tdl", "tdr", "ts1", "ts2", "ts3")
+
+
+# ngspice loses the timestep at the end of the supply ramp without a shunt on
+# the nodes that sit between two off devices (unused DAC units). 1 Tohm is far
+# above every resistance that the design relies on. Gear and a 1 fC charge
+# tolerance take 2.3 times fewer steps than the defaults and move the
+# integrator outputs by under 0.3 mV over a drive period.
+OPTIONS = ".options rshunt=1e12 method=gear maxord=2 chgtol=1e-12"
+
+
+class DeckError(RuntimeError):
+    """A deck that cannot be built or a simulation that did not finish."""
+
+
+# ---- Files ----
+
+def header(path, temp=None):
+    """The kit's model includes for the corner, optionally at another temperature."""
+    path = pathlib.Path(path or "")
+    if not path.is_file():
+        raise DeckError(f"no model header at '{path}'")
+    text = path.read_text()
+    if temp is not None:
+        text, found = re.subn(r"(?m)^\.temp\s+\S+", f".temp {temp}", text)
+        if found != 1:
+            raise DeckError(f"{path} has {found} .temp lines, expected one")
+    return text
+
+
+def supply(header_text):
+    found = re.findall(r"(?m)^\.param\s+vdd\s*=\s*(\S+)", header_text)
+    if not found:
+        raise DeckError("the header sets no vdd")
+    return float(found[-1])
+
+
+def netlist(path):
+    """The listed cells, then the levels above them and the bench transducer."""
+    path = pathlib.Path(path or "")
+    if not path.is_file():
+        raise DeckError(f"no cell netlist at '{path}'")
+    files = [path, ROOT / "blocks/core.spice", ROOT / "blocks/readout.spice", ROOT / "benches/transducer.spice"]
+    for file in files:
+        if not file.is_file():
+            raise DeckError(f"missing netlist {file}")
+    return "\n".join(f".include {file}" for file in files)
+
+
+# ---- Readout instance ----
+
+def pins(codes):
+    """Readout pin list in order, trim pins tied to code nodes."""
+    names = ["VDD", "0", "IBIAS", "XL", "XR", "TL", "TR", "DRV", "SNS", "REF", "CMPCLK", "BS"]
+    for prefix in TRIMS:
+        names += [f"{prefix}{bit}" for bit in range(8)]
+    return " ".join(names)
+
+
+def code_sources(codes, vdd_node="vdd_src"):
+    """Each trim bit through 1 kohm to the supply or to ground."""
+    lines = []
+    for prefix, name in zip(TRIMS, CODE_NAMES):
+        code = codes[name]
+        if not 0 <= code <= 255 or int(code) != code:
+            raise DeckError(f"code {name} = {code} is not 0 to 255")
+        for bit in range(8):
+            level = vdd_node if (int(code) >> bit) & 1 else "0"
+            lines.append(f"rcode_{prefix}{bit} {prefix}{bit} {level} 1k")
+    return "\n".join(lines)
+
+
+def code_params(codes):
+    """Trim bits as parameters, for searches that change codes with alterparam."""
+    lines = [f".param c_{name}={codes[name]}" for name in CODE_NAMES]
+    for prefix, name in zip(TRIMS, CODE_NAMES):
+        for bit in range(8):
+            value = f"floor(c_{name}/{2 ** bit}) - 2*floor(c_{name}/{2 ** (bit + 1)})"
+            lines.append(f"vcode_{prefix}{bit} {prefix}{bit} 0 {{vdd*({value})}}")
+    return "\n".join(lines)
+
+
+def transducers(tau_scale=1.0, mismatch=0.0, heat=1):
+    return (f"xtl XL 0 transducer r0=110 tau_scale={tau_scale} heat={heat}\n"
+            f"xtr XR 0 transducer r0={110 * (1 + mismatch):.6g} tau_scale={tau_scale} heat={heat}")
+
+
+def poly_lengths(poly_mismatch=0.0, design=11.28):
+    return f"lrp1={design} lrp2={design * (1 + poly_mismatch):.6g}"
+
+
+# ---- Running ----
+
+def run(text, folder, name, minutes=30):
+    """Run one deck in batch mode on one thread; return its log text."""
+    folder = pathlib.Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    deck = folder / f"{name}.sp"
+    log = folder / f"{name}.log"
+    deck.write_text(text)
+    environment = dict(os.environ, OMP_NUM_THREADS="1")
+    try:
+        done = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True,
+                              timeout=minutes * 60, env=environment)
+    except subprocess.TimeoutExpired:
+        raise DeckError(f"{deck} ran past {minutes} minutes") from None
+    except FileNotFoundError:
+        raise DeckError("ngspice is not installed") from None
+    log.write_text(done.stdout + done.stderr)
+    if done.returncode != 0 or re.search(r"(?m)^(Error|.*fatal)", done.stdout + done.stderr, re.I):
+        first = next((line for line in (done.stdout + done.stderr).splitlines() if re.search("error|fatal", line, re.I)), "exit status")
+        raise DeckError(f"ngspice failed on {deck}: {first.strip()}")
+    return done.stdout
+
+
+def values(text, prefix):
+    """Every 'prefix_N = value' line that a run printed, in order of N."""
+    found = {int(index): float(value) for index, value in
+             re.findall(rf"(?m)^{prefix}_(\d+)\s*=\s*(\S+)", text)}
+    return [found[index] for index in sorted(found)]
+
+
+# ---- Clocks of one drive period, in counts ----
+
+COUNT = 100e-9
+PERIOD = 1050 * COUNT
+EDGE = 2e-9
+
+
+def pulse(node, start, high_counts, period_counts=1050):
+    """A clock through 1 kohm with 2 ns edges, high from count start for high_counts."""
+    width = high_counts * COUNT - EDGE
+    return (f"v{node} {node}_src 0 pulse(0 {{vdd}} {start * COUNT:.9g} {EDGE} {EDGE} {width:.9g} {period_counts * COUNT:.9g})\n"
+            f"r{node} {node}_src {node} 1k")
+
+
+def clocks():
+    """DRV, the plain sense clock, both references and CMPCLK, as the clock generator makes them."""
+    return "\n".join([
+        pulse("drv", 0, 525),
+        pulse("snsin", 0, 35, 70),
+        pulse("ref0", 371, 525),
+        pulse("ref1", 414, 525),
+        pulse("cmpclk", 130, 10),
+    ])
+
+
+def phase_select(vvp):
+    """rtl/phase_select.sv in Icarus through d_cosim: REF and the period's SNS from BS and the clocks."""
+    return "\n".join([
+        "abridge_in [cmpclk bs ref0 ref1 snsin rst_n] [d_cmpclk d_bs d_ref0 d_ref1 d_snsin d_rst_n] adc_in",
+        ".model adc_in adc_bridge(in_low={0.3*vdd} in_high={0.7*vdd})",
+        "acosim [d_cmpclk d_bs d_ref0 d_ref1 d_snsin d_rst_n] [d_ref d_sns] null phase_cosim",
+        f'.model phase_cosim d_cosim simulation="ivlng" sim_args=["{vvp}"]',
+        "abridge_out [d_ref d_sns] [ref_dig sns_dig] dac_out",
+        ".model dac_out dac_bridge(out_low=0 out_high={vdd} t_rise=2n t_fall=2n)",
+        "rref ref_dig REF 1k",
+        "rsns sns_dig SNS 1k",
+        "vrst rst_src 0 pwl(0 0 4u 0 4.002u {vdd})",
+        "rrst rst_src rst_n 1k",
+    ])

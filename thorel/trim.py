@@ -1,0 +1,219 @@
+# ============================================================================
+# trim.py  --  trim DAC search through ngspice
+# ============================================================================
+"""Finds the five trim codes of the readout from its pins, as a tester would.
+
+The sense DACs null TL - TR in the two static sense states with the drive off,
+then the right drive DAC nulls the change of the phase sum (TL - TR)A + (TL - TR)B
+between DRV = 1 and DRV = 0, which holds no heating term. TDL stays at mid-scale,
+because one equation fixes one drive code.
+"""
+
+import argparse
+import itertools
+import json
+import pathlib
+import sys
+
+from thorel import deck
+
+MID = 128
+PROBE_STEP = 32
+TRIM_TEMP = 27
+
+
+class TrimError(RuntimeError):
+    """A trim that cannot run or cannot finish inside the DAC range."""
+
+
+# ---- Search ----
+
+def centred(base, probes, delta):
+    """Sense code offsets that null both residuals, spread evenly about mid-scale.
+
+    Scaling all three sense currents together leaves the bridge balanced, so the
+    two residuals fix the codes only along one line; the point of that line with
+    the smallest largest offset from mid-scale is taken.
+    """
+    slopes = [[(probe[state] - base[state]) / delta for probe in probes] for state in (0, 1)]
+    (a1, a2, a3), (b1, b2, b3) = slopes
+    null = (a2 * b3 - a3 * b2, a3 * b1 - a1 * b3, a1 * b2 - a2 * b1)
+    size = max(map(abs, null))
+    if size < 1e-15:
+        raise TrimError("the sense codes do not move the residual; is the netlist wired?")
+    null = [value / size for value in null]
+
+    # particular solution with the second code at mid-scale
+    det = a1 * b3 - a3 * b1
+    if abs(det) < 1e-15:
+        raise TrimError("the sense codes do not move the residual; is the netlist wired?")
+    x1 = (-base[0] * b3 + base[1] * a3) / det
+    x3 = (-base[1] * a1 + base[0] * b1) / det
+    particular = (x1, 0.0, x3)
+
+    def spread(t):
+        return max(abs(value + t * step) for value, step in zip(particular, null))
+
+    low, high = -400.0, 400.0
+    for _ in range(100):
+        left, right = low + (high - low) / 3, high - (high - low) / 3
+        if spread(left) < spread(right):
+            high = right
+        else:
+            low = left
+    t = (low + high) / 2
+    return [value + t * step for value, step in zip(particular, null)]
+
+
+def checked_code(name, value):
+    code = round(value)
+    if code <= 0 or code >= 255:
+        raise TrimError(f"code {name} is stuck at {'0' if code <= 0 else '255'} "
+                        f"(wanted {value:.1f}): the mismatch is beyond the trim range")
+    return code
+
+
+def margin(codes):
+    """Distance of the nearest code to either end of the DAC."""
+    return min(min(code, 255 - code) for code in codes.values())
+
+
+def search(measure, first=None):
+    """Trim codes and residuals; measure(points) returns TL - TR for each point.
+
+    A point is (codes, drv, sns). The search is linear with a neighbour check,
+    because the DACs and the bridge are linear to well inside one LSB.
+    """
+    codes = dict(first or {name: MID for name in deck.CODE_NAMES})
+
+    # sense codes, drive off
+    names = ("ts1", "ts2", "ts3")
+    probes = [codes] + [{**codes, name: codes[name] + PROBE_STEP} for name in names]
+    found = measure([(probe, 0, sns) for probe in probes for sns in (1, 0)])
+    pairs = [tuple(found[2 * index:2 * index + 2]) for index in range(4)]
+    shifts = centred(pairs[0], pairs[1:], PROBE_STEP)
+    for name, shift in zip(names, shifts):
+        codes[name] = checked_code(name.upper(), codes[name] + shift)
+
+    grid = [{**codes, **{name: codes[name] + step for name, step in zip(names, steps)}}
+            for steps in itertools.product((-1, 0, 1), repeat=3)]
+    found = measure([(point, 0, sns) for point in grid for sns in (1, 0)])
+    worst = [max(abs(found[2 * index]), abs(found[2 * index + 1])) for index in range(len(grid))]
+    # ties within 1 uV go to the codes nearest mid-scale
+    near = [index for index in range(len(grid)) if worst[index] <= min(worst) + 1e-6]
+    best = min(near, key=lambda index: max(abs(grid[index][name] - MID) for name in names))
+    codes = grid[best]
+    sense_a, sense_b = found[2 * best], found[2 * best + 1]
+
+    # drive code on the heat-free phase sum
+    probes = [codes, {**codes, "tdr": codes["tdr"] + PROBE_STEP}]
+    found = measure([(codes, 0, 1), (codes, 0, 0)] + [(probe, 1, sns) for probe in probes for sns in (1, 0)])
+    off = found[0] + found[1]
+    sum0, sum1 = found[2] + found[3] - off, found[4] + found[5] - off
+    slope = (sum1 - sum0) / PROBE_STEP
+    if abs(slope) < 1e-12:
+        raise TrimError("the drive code does not move the residual; is the netlist wired?")
+    codes["tdr"] = checked_code("TDR", codes["tdr"] - sum0 / slope)
+
+    line = [{**codes, "tdr": codes["tdr"] + step} for step in (-1, 0, 1)]
+    found = measure([(point, 1, sns) for point in line for sns in (1, 0)])
+    sums = [abs(found[2 * index] + found[2 * index + 1] - off) for index in range(3)]
+    best = min(range(3), key=sums.__getitem__)
+    codes = line[best]
+
+    for name, code in codes.items():
+        checked_code(name.upper(), code)
+    return {"codes": codes, "margin": margin(codes),
+            "sense_a_mv": sense_a * 1e3, "sense_b_mv": sense_b * 1e3, "drive_sum_mv": sums[best] * 1e3}
+
+
+# ---- ngspice ----
+
+SETTLE = 30e-6
+HOLD = 10e-6
+EDGE = 2e-9
+
+
+def static_deck(header_text, netlist_text, mismatch, poly_mismatch, points):
+    """One transient that steps through the static states; TL - TR is read at the end of each.
+
+    Stepping in one run is faster than an operating point per state, whose
+    convergence the open-loop integrator slows down.
+    """
+    ends = [SETTLE + HOLD * (index + 1) for index in range(len(points))]
+
+    def staircase(levels):
+        corners = [(0.0, levels[0])]
+        for index, level in enumerate(levels[1:]):
+            corners += [(ends[index], levels[index]), (ends[index] + EDGE, level)]
+        return " ".join(f"{time:.9g} {{vdd*{level}}}" for time, level in corners)
+
+    lines = ["* static trim states", header_text, netlist_text,
+             deck.OPTIONS,
+             "vvdd VDD 0 pwl(0 0 2u {vdd})",
+             "ibias 0 IBIAS pwl(0 0 2u 10u)",
+             f"vdrv DRV 0 pwl({staircase([drv for _, drv, _ in points])})",
+             f"vsns SNS 0 pwl({staircase([sns for _, _, sns in points])})",
+             "vref REF 0 0",
+             "vclk CMPCLK 0 0",
+             "cbs BS 0 5f"]
+    for prefix, name in zip(deck.TRIMS, deck.CODE_NAMES):
+        for bit in range(8):
+            levels = [(codes[name] >> bit) & 1 for codes, _, _ in points]
+            lines.append(f"vcode_{prefix}{bit} {prefix}{bit} 0 pwl({staircase(levels)})")
+    lines += [f"xdut {deck.pins(None)} readout {deck.poly_lengths(poly_mismatch)}",
+              deck.transducers(mismatch=mismatch, heat=0)]
+    for index, end in enumerate(ends):
+        lines += [f".meas tran tl_{index} find v(tl) at={end - EDGE:.9g}",
+                  f".meas tran tr_{index} find v(tr) at={end - EDGE:.9g}"]
+    lines += [".save v(tl) v(tr)", f".tran 50n {ends[-1]:.9g} 0 1u", ".end"]
+    return "\n".join(lines)
+
+
+def trim(header_path, netlist_path, folder, mismatch=0.0, poly_mismatch=0.0, name="trim"):
+    """Trim at the test temperature on the header's process corner."""
+    try:
+        header_text = deck.header(header_path, temp=TRIM_TEMP)
+        netlist_text = deck.netlist(netlist_path)
+    except deck.DeckError as error:
+        raise TrimError(str(error)) from None
+    runs = itertools.count()
+
+    def measure(points):
+        text = static_deck(header_text, netlist_text, mismatch, poly_mismatch, points)
+        try:
+            log = deck.run(text, folder, f"{name}{next(runs)}")
+            found = [left - right for left, right in zip(deck.values(log, "tl"), deck.values(log, "tr"), strict=True)]
+        except (deck.DeckError, ValueError) as error:
+            raise TrimError(str(error)) from None
+        if len(found) != len(points):
+            raise TrimError(f"{len(found)} of {len(points)} operating points printed a residual")
+        return found
+
+    return search(measure)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Trim the readout's DACs at 27 C")
+    parser.add_argument("--header", required=True)
+    parser.add_argument("--netlist", required=True)
+    parser.add_argument("--folder", default="build/trim")
+    parser.add_argument("--mismatch", type=float, default=0.0)
+    parser.add_argument("--poly-mismatch", type=float, default=0.0)
+    parser.add_argument("--out")
+    args = parser.parse_args(argv)
+    try:
+        result = trim(args.header, args.netlist, args.folder, args.mismatch, args.poly_mismatch)
+    except TrimError as error:
+        print(f"trim failed: {error}", file=sys.stderr)
+        return 1
+    for name, code in result["codes"].items():
+        print(f"code_{name} = {code}")
+    print(f"code_margin = {result['margin']}")
+    if args.out:
+        pathlib.Path(args.out).write_text(json.dumps(result, indent=1))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
