@@ -18,12 +18,11 @@ import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
-from thorel import deck, trim  # noqa: E402
+from thorel import deck, residual, trim  # noqa: E402
 
 MISMATCH = 0.10
 WINDOW_START = 2 * deck.PERIOD + 140 * deck.COUNT
 STEP = 10e-9
-HARMONIC_SENSE = 15
 
 
 def transient(header_text, netlist_text, codes, mismatch, poly_mismatch):
@@ -42,38 +41,7 @@ def transient(header_text, netlist_text, codes, mismatch, poly_mismatch):
         "cbs BS 0 5f",
         ".save v(xdut.xcore.inp) v(xdut.xcore.inn)",
         f".tran {STEP} {stop:.9g} 0 100n",
-        ".control", "set num_threads=1", "run",
-        f"linearize v(xdut.xcore.inp) v(xdut.xcore.inn)",
-        "wrdata residual.txt v(xdut.xcore.inp)-v(xdut.xcore.inn)",
-        ".endc", ".end"])
-
-
-def components(times, values):
-    """DC, f_drive and f_sense amplitudes of one drive period of samples."""
-    inside = [(time, value) for time, value in zip(times, values) if WINDOW_START <= time < WINDOW_START + deck.PERIOD]
-    if len(inside) < 1000:
-        raise deck.DeckError(f"only {len(inside)} samples in the analysis window")
-    count = len(inside)
-    mean = sum(value for _, value in inside) / count
-
-    def amplitude(harmonic):
-        omega = 2 * math.pi * harmonic / deck.PERIOD
-        real = sum(value * math.cos(omega * time) for time, value in inside) / count
-        imaginary = sum(value * math.sin(omega * time) for time, value in inside) / count
-        return 2 * math.hypot(real, imaginary)
-
-    return mean, amplitude(1), amplitude(HARMONIC_SENSE)
-
-
-def read_wrdata(path):
-    times, values = [], []
-    for line in pathlib.Path(path).read_text().splitlines():
-        parts = line.split()
-        if len(parts) != 2:
-            raise deck.DeckError(f"{path}: unreadable line '{line.strip()}'")
-        times.append(float(parts[0]))
-        values.append(float(parts[1]))
-    return times, values
+        ".control", "set filetype=ascii", ".endc", ".end"])
 
 
 def one_case(header_path, netlist_path, folder, mismatch, poly_mismatch):
@@ -83,8 +51,14 @@ def one_case(header_path, netlist_path, folder, mismatch, poly_mismatch):
     shutil.copyfile(deck.ROOT / "build/phase_select.vvp", place / "phase_select.vvp")
     result = trim.trim(header_path, netlist_path, place, mismatch, poly_mismatch)
     text = transient(deck.header(header_path), deck.netlist(netlist_path), result["codes"], mismatch, poly_mismatch)
-    deck.run(text, place, "baseline")
-    dc, drive, sense = components(*read_wrdata(place / "residual.txt"))
+    deck.run(text, place, "baseline", raw=place / "baseline.raw")
+    waves = deck.read_raw(place / "baseline.raw")
+    try:
+        times = waves["time"]
+        difference = [left - right for left, right in zip(waves["v(xdut.xcore.inp)"], waves["v(xdut.xcore.inn)"])]
+    except KeyError as error:
+        raise deck.DeckError(f"the baseline run saved no {error}") from None
+    dc, drive, sense = residual.components(times, difference, WINDOW_START, deck.PERIOD)
     return {"case": name, "dc": dc, "drive": drive, "sense": sense, "margin": result["margin"], "codes": result["codes"]}
 
 
@@ -99,7 +73,7 @@ def main():
     try:
         with concurrent.futures.ThreadPoolExecutor(len(signs)) as pool:
             cases = list(pool.map(lambda pair: one_case(header_path, netlist_path, folder, *pair), signs))
-    except (deck.DeckError, trim.TrimError) as error:
+    except (deck.DeckError, trim.TrimError, residual.ResidualError) as error:
         print(f"baseline failed: {error}", file=sys.stderr)
         return 1
     for case in cases:

@@ -75,26 +75,41 @@ xdut    VDD 0 IBIAS XL XR TL TR DRV SNS REF CMPCLK BS TDL0 TDL1 TDL2 TDL3 TDL4 T
 option noopiter
 
 * ---- Phase A ----
+* vsig first cancels the static residual of the untrimmed bridge, because the
+* open-loop integrator would otherwise rail and lose its gain.
 op
-echo sns_a = $&v(sns)
+let offset = (v(xl) - v(xlt)) - (v(tl) - v(tr))
+alter vsig dc = $&offset
+op
+let residual_a_uv = (v(tl) - v(tr)) * 1e6
+echo residual_a_uv = $&residual_a_uv
 noise v(xdut.ip, xdut.in) vsig lin 101 5k 15k 1
-setplot noise1
+setplot previous
 let psd_a = inoise_spectrum^2
+let power = mean(psd_a)
+set power_a = $&power
 let front_a_nv = sqrt(mean(psd_a)) * 1e9
 echo front_a_nv = $&front_a_nv
 
 * ---- Phase B ----
 alter vsns dc = 0
+alter vsig dc = 0
 op
-echo sns_b = $&v(sns)
+let offset = (v(xl) - v(xlt)) - (v(tl) - v(tr))
+alter vsig dc = $&offset
+op
+let residual_b_uv = (v(tl) - v(tr)) * 1e6
+echo residual_b_uv = $&residual_b_uv
 noise v(xdut.ip, xdut.in) vsig lin 101 5k 15k 1
-setplot noise3
+setplot previous
 let psd_b = inoise_spectrum^2
+let power = mean(psd_b)
+set power_b = $&power
 let front_b_nv = sqrt(mean(psd_b)) * 1e9
 echo front_b_nv = $&front_b_nv
 
 * ---- Both states, power average ----
-let front_nv = sqrt((mean(psd_b) + mean(noise1.psd_a)) / 2) * 1e9
+let front_nv = sqrt(($power_a + $power_b) / 2) * 1e9
 echo front_nv = $&front_nv
 .endc
 .end

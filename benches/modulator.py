@@ -14,7 +14,6 @@ import os
 import pathlib
 import shutil
 import sys
-import time
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
@@ -42,40 +41,42 @@ def transient(header_text, netlist_text, codes, tau_scale, mismatch=0.0, vvp="ph
         at = (period * 1050 + SAMPLE_COUNT) * deck.COUNT
         lines.append(f".meas tran bit_{period} find v(bs) at={at:.9g}")
     start = KEPT_FROM * deck.PERIOD
-    lines += [f".meas tran idd avg i(vvdd) from={start:.9g} to={stop:.9g}",
-              f".meas tran ibias_v avg v(ibias) from={start:.9g} to={stop:.9g}",
+    window = f"from={start:.9g} to={stop:.9g}"
+    lines += [f".meas tran idd avg i(vvdd) {window}",
+              f".meas tran ibias_v avg v(ibias) {window}",
+              f".meas tran vcm avg v(xdut.vcm) {window}",
+              f".meas tran ip_hi max v(xdut.ip) {window}",
+              f".meas tran ip_lo min v(xdut.ip) {window}",
+              f".meas tran in_hi max v(xdut.in) {window}",
+              f".meas tran in_lo min v(xdut.in) {window}",
               ".save v(bs) i(vvdd) v(ibias) v(xdut.ip) v(xdut.in) v(xdut.vcm)",
               f".tran 20n {stop:.9g} 0 200n",
-              ".control", "set num_threads=1", "run",
-              "let ip_dev = v(xdut.ip) - v(xdut.vcm)",
-              "let in_dev = v(xdut.in) - v(xdut.vcm)"]
-    for node in ("ip", "in"):
-        lines += [f"meas tran {node}_hi max {node}_dev from={start:.9g} to={stop:.9g}",
-                  f"meas tran {node}_lo min {node}_dev from={start:.9g} to={stop:.9g}"]
-    lines += ["rusage totalcputime", ".endc", ".end"]
+              ".end"]
     return "\n".join(lines)
 
 
 def measures(text, name):
-    found = {}
+    """The last value that the run printed under this name."""
+    found = None
     for line in text.splitlines():
         parts = line.split("=")
         if len(parts) >= 2 and parts[0].strip() == name:
-            found[name] = float(parts[1].split()[0])
-    if name not in found:
+            found = float(parts[1].split()[0])
+    if found is None:
         raise deck.DeckError(f"the run printed no {name}")
-    return found[name]
+    return found
 
 
 def one_run(header_text, netlist_text, codes, scale, folder, vdd, mismatch):
-    began = time.time()
     text = deck.run(transient(header_text, netlist_text, codes, scale, mismatch), folder, f"tau{scale:.1f}".replace(".", "p"))
     bits = bitstream.bits_from_levels(deck.values(text, "bit"), vdd)
     power = vdd * -measures(text, "idd") + measures(text, "ibias_v") * 10e-6
-    swing = bitstream.largest_swing([measures(text, "ip_hi"), measures(text, "ip_lo")],
-                                    [measures(text, "in_hi"), measures(text, "in_lo")])
+    vcm = measures(text, "vcm")
+    swing = bitstream.largest_swing([measures(text, "ip_hi") - vcm, measures(text, "ip_lo") - vcm],
+                                    [measures(text, "in_hi") - vcm, measures(text, "in_lo") - vcm])
+    cpu = measures(text, "Total analysis time (seconds)")
     return {"bits": bits, "mean": bitstream.mean_last(bits), "power_mw": power * 1e3, "swing_v": swing,
-            "seconds": time.time() - began}
+            "seconds": cpu}
 
 
 def main(argv=None):

@@ -19,7 +19,7 @@ CODE_NAMES = ("tdl", "tdr", "ts1", "ts2", "ts3")
 # above every resistance that the design relies on. Gear and a 1 fC charge
 # tolerance take 2.3 times fewer steps than the defaults and move the
 # integrator outputs by under 0.3 mV over a drive period.
-OPTIONS = ".options rshunt=1e12 method=gear maxord=2 chgtol=1e-12"
+OPTIONS = ".options rshunt=1e12 method=gear maxord=2 chgtol=1e-12 acct"
 
 
 class DeckError(RuntimeError):
@@ -104,8 +104,13 @@ def poly_lengths(poly_mismatch=0.0, design=11.28):
 
 # ---- Running ----
 
-def run(text, folder, name, minutes=30):
-    """Run one deck in batch mode on one thread; return its log text."""
+def run(text, folder, name, minutes=30, raw=None):
+    """Run one deck in batch mode on one thread; return its log text.
+
+    In batch mode ngspice runs the deck's analyses after its .control block,
+    so a deck that needs its waveforms asks for a raw file here rather than
+    running the analysis again from .control.
+    """
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     deck = folder / f"{name}.sp"
@@ -113,7 +118,8 @@ def run(text, folder, name, minutes=30):
     deck.write_text(text)
     environment = dict(os.environ, OMP_NUM_THREADS="1")
     try:
-        done = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True,
+        command = ["ngspice", "-b", *(["-r", str(raw)] if raw else []), str(deck)]
+        done = subprocess.run(command, cwd=folder, capture_output=True, text=True,
                               timeout=minutes * 60, env=environment)
     except subprocess.TimeoutExpired:
         raise DeckError(f"{deck} ran past {minutes} minutes") from None
@@ -123,7 +129,23 @@ def run(text, folder, name, minutes=30):
     if done.returncode != 0 or re.search(r"(?m)^(Error|.*fatal)", done.stdout + done.stderr, re.I):
         first = next((line for line in (done.stdout + done.stderr).splitlines() if re.search("error|fatal", line, re.I)), "exit status")
         raise DeckError(f"ngspice failed on {deck}: {first.strip()}")
-    return done.stdout
+    return done.stdout + done.stderr
+
+
+def read_raw(path):
+    """{vector name: [values]} of an ASCII raw file with real vectors."""
+    text = pathlib.Path(path).read_text()
+    try:
+        head, body = text.split("Values:\n", 1)
+        count = int(re.search(r"No. Variables:\s*(\d+)", head)[1])
+        names = re.findall(r"(?m)^\s+\d+\s+(\S+)\s+\S+\s*$", head.split("Variables:", 1)[1])[:count]
+        numbers = [float(word) for word in body.split()]
+    except (ValueError, TypeError, IndexError) as error:
+        raise DeckError(f"{path}: unreadable raw file ({error})") from None
+    if len(names) != count or len(numbers) % (count + 1):
+        raise DeckError(f"{path}: {len(numbers)} numbers do not fill rows of {count} vectors")
+    rows = [numbers[start + 1:start + 1 + count] for start in range(0, len(numbers), count + 1)]
+    return {name: [row[index] for row in rows] for index, name in enumerate(names)}
 
 
 def values(text, prefix):
