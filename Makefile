@@ -9,7 +9,7 @@ SIM     := signoff sim $(CONFIG)
 
 BENCHES := sources noise cmloop comparator phase baseline modulator
 
-.PHONY: all rtl test signoff $(BENCHES) power255 corners clean
+.PHONY: all rtl test signoff $(BENCHES) power255 corners mismatch clean
 
 all: rtl test
 
@@ -45,3 +45,9 @@ signoff: rtl
 
 clean:
 	rm -rf build
+
+# Heated residual of a 10% transducer mismatch, nominal process
+mismatch: rtl
+	mkdir -p doc/records
+	$(SIM) mismatch_plus --corner tt | tee doc/records/mismatch.txt
+	$(SIM) mismatch_minus --corner tt | tee -a doc/records/mismatch.txt
