@@ -9,7 +9,7 @@ SIM     := signoff sim $(CONFIG)
 
 BENCHES := sources noise cmloop comparator phase baseline modulator
 
-.PHONY: all rtl test signoff $(BENCHES) power255 corners mismatch clean
+.PHONY: all rtl test signoff $(BENCHES) power255 records mismatch results clean
 
 all: rtl test
 
@@ -33,11 +33,15 @@ power255: rtl
 	mkdir -p doc/records
 	$(SIM) power255 --corner tt | tee doc/records/power255.txt
 
-corners: rtl
+# Value files for the README table, each headed by the run that made it
+records: rtl
 	mkdir -p doc/records
-	for bench in noise cmloop comparator sources; do \
-	  $(SIM) $$bench --corner tt,ss_cold,ff_hot; \
-	done | tee doc/records/corners.txt
+	signoff run $(CONFIG) || true
+	{ echo "# signoff run $(CONFIG)"; cat build/signoff/thorel/spec/values.csv; } > doc/records/signoff_run.csv
+	$(SIM) baseline --corner ss_cold,ff_hot --samples 0
+	{ echo "# signoff sim $(CONFIG) baseline --corner ss_cold,ff_hot --samples 0"; \
+	  cat build/signoff/thorel.sim.baseline/spec/values.csv; } > doc/records/baseline_corners.csv
+	$(PYTHON) doc/tabulate.py doc/records/*.csv
 
 # ---- Sign-off ----
 signoff: rtl
@@ -51,3 +55,7 @@ mismatch: rtl
 	mkdir -p doc/records
 	$(SIM) mismatch_plus --corner tt | tee doc/records/mismatch.txt
 	$(SIM) mismatch_minus --corner tt | tee -a doc/records/mismatch.txt
+
+# README results table from the recorded value files
+results:
+	$(PYTHON) doc/tabulate.py doc/records/*.csv

@@ -36,6 +36,7 @@ def transient(header_text, netlist_text, codes, mismatch, poly_mismatch):
         deck.code_sources(codes, "VDD"),
         deck.clocks(),
         deck.phase_select("phase_select.vvp"),
+        deck.decision_guide(4),
         f"xdut {deck.pins(codes)} readout {deck.poly_lengths(poly_mismatch)}",
         deck.transducers(mismatch=mismatch, heat=0),
         "cbs BS 0 5f",

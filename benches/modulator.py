@@ -34,6 +34,7 @@ def transient(header_text, netlist_text, codes, tau_scale, mismatch=0.0, vvp="ph
              deck.code_sources(codes, "VDD"),
              deck.clocks(),
              deck.phase_select(vvp),
+             deck.decision_guide(PERIODS),
              f"xdut {deck.pins(codes)} readout",
              deck.transducers(tau_scale=tau_scale, mismatch=mismatch, heat=1),
              "cbs BS 0 5f"]

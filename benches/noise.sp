@@ -117,6 +117,23 @@ let gm_bias_psd = gm_bias_psd + onoise_r.xcore.xgm.xrnp.rsky130_fd_pr__res_gener
 let gm_bias_nv = sqrt(mean(gm_bias_psd / gain2)) * 1e9
 echo gm_bias_nv = $&gm_bias_nv
 
+let boosters_psd = 0
+let boosters_psd = boosters_psd + onoise.m.xcore.xgm.xboostn.xtail.msky130_fd_pr__pfet_01v8^2
+let boosters_psd = boosters_psd + onoise.m.xcore.xgm.xboostn.xsense.msky130_fd_pr__pfet_01v8^2
+let boosters_psd = boosters_psd + onoise.m.xcore.xgm.xboostn.xref.msky130_fd_pr__pfet_01v8^2
+let boosters_psd = boosters_psd + onoise.m.xcore.xgm.xboostn.xmirin.msky130_fd_pr__nfet_01v8^2
+let boosters_psd = boosters_psd + onoise.m.xcore.xgm.xboostn.xmirout.msky130_fd_pr__nfet_01v8^2
+let boosters_psd = boosters_psd + onoise.m.xcore.xgm.xboostp.xtail.msky130_fd_pr__pfet_01v8^2
+let boosters_psd = boosters_psd + onoise.m.xcore.xgm.xboostp.xsense.msky130_fd_pr__pfet_01v8^2
+let boosters_psd = boosters_psd + onoise.m.xcore.xgm.xboostp.xref.msky130_fd_pr__pfet_01v8^2
+let boosters_psd = boosters_psd + onoise.m.xcore.xgm.xboostp.xmirin.msky130_fd_pr__nfet_01v8^2
+let boosters_psd = boosters_psd + onoise.m.xcore.xgm.xboostp.xmirout.msky130_fd_pr__nfet_01v8^2
+let boosters_psd = boosters_psd + onoise.m.xcore.xgm.xbsink.msky130_fd_pr__nfet_01v8^2
+let boosters_psd = boosters_psd + onoise.m.xcore.xgm.xbdiode.msky130_fd_pr__pfet_01v8^2
+let boosters_psd = boosters_psd + onoise_r.xcore.xgm.xbres.rsky130_fd_pr__res_generic_po^2
+let boosters_nv = sqrt(mean(boosters_psd / gain2)) * 1e9
+echo boosters_nv = $&boosters_nv
+
 let chopper_psd = 0
 let chopper_psd = chopper_psd + onoise.m.xcore.xchopper.xna1.msky130_fd_pr__nfet_01v8^2
 let chopper_psd = chopper_psd + onoise.m.xcore.xchopper.xna2.msky130_fd_pr__nfet_01v8^2

@@ -49,12 +49,24 @@ point.
 1.5 Output resistance below the leak budget
 -------------------------------------------
 
-gm_fc gives 18 to 51 Mohm per output against the 100 Mohm of the leak
-budget, because the fold node is loaded by the short-channel input pair and
-the fold sinks. The integrator leak time constant is therefore 1.8 to 5 ms,
-not 10 ms. The comparator samples mid-ripple, where leak moves the mean
-little, so the modulator rows are judged with this value. A gain-boosted
-NMOS cascode is the planned fix and needs its own stability row.
+The first gm_fc gave 18 to 51 Mohm per output against the 100 Mohm of the
+leak budget. The fold node sees only about 160 kohm, because the input pair
+has L = 0.5 um and cannot be cascoded with a 1 V PMOS threshold and inputs
+down to 0.11 V, and the NMOS cascode's own gain of about 150 could not make
+up for it. Each NMOS cascode now has a booster, a five-transistor PMOS-input
+amplifier that holds its fold node at the existing fold reference, with a
+1.8 pF MIM capacitor on the cascode gate for compensation. Rout is 326 to
+807 Mohm, the booster loops have 64.9 to 70.5 degrees of phase margin
+(boost_phase_margin), and the boosters add about 2 nV/rtHz to the input
+noise. The cost is output range: with Rout above 100 Mohm, each output
+covers 0.63 to 1.16 V at ss_cold and 85 C, against the planned 0.55 to
+1.25 V. The modulator used at most 0.28 V of swing at ff_hot.
+
+The pair bulks of the boosters sit at VDD. The body effect then raises
+their Vsg, which keeps the sensing device saturated at ff_hot, where it
+otherwise fell into triode with 0.09 V across it. The booster's NMOS mirror
+is 8/16 um, because at 4/2 um its flicker noise raised the input noise to
+22.2 nV/rtHz at ff_hot and 85 C.
 
 2. Modulator
 ============
@@ -97,17 +109,27 @@ unused DAC units have no DC path. The transient decks add rshunt of 1 Tohm.
 
 With default tolerances the whole modulator took about 4000 steps per drive
 period, most of them in the 150 ns after each SNS edge. Gear integration and
-a charge tolerance of 1 fC take 2.3 times fewer steps and move the integrator
-outputs by under 0.3 mV over a period. A looser relative tolerance (3e-3)
-moved them by 13 mV and was not used.
+a charge tolerance of 1 pC take 2.3 times fewer steps and move the
+integrator outputs by under 0.3 mV over a drive period. A looser relative
+tolerance (3e-3) moved them by 13 mV and was not used.
 
-3.3 Comparator accuracy at the default tolerance
--------------------------------------------------
+3.3 Comparator decisions lost between time steps
+------------------------------------------------
 
-At the default relative tolerance the integration error on the latch nodes
-approaches 1 mV, and 1 mV decisions came out inverted. The comparator bench
-runs at reltol 1e-5. In the loop, a wrong decision at under 1 mV acts as a
-small offset of a first-order modulator and is not corrected.
+The first whole-modulator runs came out at random: at ff_hot the bitstream
+stayed at 0 with the integrator 20 to 50 mV positive. The comparator alone,
+with the transient options of the modulator and a 105 us clock period, gave
+0 for inputs of +20 mV and +30 mV. The StrongARM decides in about 0.3 ns at
+tt, and with the relaxed charge tolerance the step control does not see its
+small nodes, so one step of 0.4 ns crossed the whole regeneration and left
+both outputs near 0.9 V. At default tolerances it still failed at 2 to 3 mV,
+and only a relative tolerance of 1e-4 decided correctly, at 1.5 to 2 times
+the run time. The modulator and baseline decks now place time points every
+10 ps for 2 ns, every 50 ps to 20 ns and every 0.5 ns to 100 ns after each
+CMPCLK rising edge, with a source that loads nothing. The comparator then
+decides +-0.3 mV correctly at every corner with the fast options. The
+comparator bench itself runs at reltol 1e-5. The results of the modulator
+runs made before this fix were discarded.
 
 3.4 Trim by operating points
 ----------------------------

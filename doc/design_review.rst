@@ -61,7 +61,9 @@ that covers it.
      - Comparator sampled at count 130, mid-ripple. REF selected at count
        140. Integrating capacitors floating and antiparallel. Leak budget of
        10 ms.
-     - swing_v of the modulator bench, and follow_all.
+     - swing_v of the modulator bench, follow_all, and output_resistance
+       (at least 100 Mohm per output, with boost_phase_margin for the
+       cascode boosters that it needed).
    * - R5
      - Trimming again at each corner hid the drift between tungsten and
        poly, which leaves +2.42 mV at 85 C and -2.19 mV at -20 C with
@@ -119,8 +121,13 @@ outcome of each.
        The chopper moves it to f_sense, the 15th harmonic of REF, so it
        does not average out.
      - serious
-     - PENDING
-     - PENDING
+     - phase_select inverts SNS on every second use of each reference. The
+       wanted signal passes both the sense routing and the chopper, so it is
+       unchanged, while the residual changes sign and cancels in pairs. A
+       behavioural loop model gave means of 0.94 and 1.00 at nominal and
+       +10% tau without the fix, and 0.71 and 0.91 with it.
+     - benches/phase.sp (phase_select_cosim), and ``make mismatch``, the
+       modulator at tt with the transducers 10% apart either way.
    * - S2
      - The trim read TL and TR, which were internal nodes, and the
        controller cannot hold the static trim states.
@@ -132,5 +139,10 @@ outcome of each.
      - Sense-source flicker noise reaches the transconductor input
        unchopped, and no bench sees it.
      - serious
-     - PENDING
-     - PENDING
+     - A bench of the whole front end: sense sources, bias, poly resistors,
+       transducers as resistors, chopper and transconductor, in both static
+       sense states. The noise that the sources share through their bias
+       cancels in the bridge, and each source's own noise adds about 4
+       nV/rtHz, so the front end is 15.7 to 18.9 nV/rtHz against 40.
+     - front_noise at every corner and at -20, 27 and 85 C. The model's
+       noise density waits for the model.

@@ -16,9 +16,10 @@ CODE_NAMES = ("tdl", "tdr", "ts1", "ts2", "ts3")
 
 # ngspice loses the timestep at the end of the supply ramp without a shunt on
 # the nodes that sit between two off devices (unused DAC units). 1 Tohm is far
-# above every resistance that the design relies on. Gear and a 1 fC charge
+# above every resistance that the design relies on. Gear and a 1 pC charge
 # tolerance take 2.3 times fewer steps than the defaults and move the
-# integrator outputs by under 0.3 mV over a drive period.
+# integrator outputs by under 0.3 mV over a drive period. The comparator's
+# decisions then need the time points of decision_guide().
 OPTIONS = ".options rshunt=1e12 method=gear maxord=2 chgtol=1e-12 acct"
 
 
@@ -178,6 +179,28 @@ def clocks():
         pulse("ref1", 414, 525),
         pulse("cmpclk", 130, 10),
     ])
+
+
+def decision_guide(periods, first_count=130):
+    """Time points through each comparator decision, as a source that loads nothing.
+
+    With the relaxed charge tolerance of OPTIONS the step control does not see
+    the comparator's small nodes, and one step can cross the whole regeneration,
+    so the decision comes out at random. Breakpoints every 10 ps for 2 ns, 50 ps
+    to 20 ns and 0.5 ns to 100 ns after each CMPCLK rising edge resolve it.
+    """
+    corners = []
+    for period in range(periods):
+        start = (period * 1050 + first_count) * COUNT
+        time = start
+        for stop, step in ((start + 2e-9, 10e-12), (start + 20e-9, 50e-12), (start + 100e-9, 0.5e-9)):
+            while time < stop - step / 2:
+                time += step
+                corners.append(time)
+    lines = ["vguide guide 0 pwl(0 0"]
+    lines += [f"+ {time:.12g} {(index % 2) * 1e-3:g}" for index, time in enumerate(corners)]
+    lines += ["+ )", "rguide guide 0 1meg"]
+    return "\n".join(lines)
 
 
 def phase_select(vvp):
