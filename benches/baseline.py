@@ -71,16 +71,25 @@ def main():
         print("baseline failed: no build/phase_select.vvp; run 'make rtl' first", file=sys.stderr)
         return 1
     signs = list(itertools.product((MISMATCH, -MISMATCH), repeat=2))
-    try:
-        with concurrent.futures.ThreadPoolExecutor(len(signs)) as pool:
-            cases = list(pool.map(lambda pair: one_case(header_path, netlist_path, folder, *pair), signs))
-    except (deck.DeckError, trim.TrimError, residual.ResidualError) as error:
-        print(f"baseline failed: {error}", file=sys.stderr)
-        return 1
+
+    def attempt(pair):
+        try:
+            return one_case(header_path, netlist_path, folder, *pair)
+        except (deck.DeckError, trim.TrimError, residual.ResidualError) as error:
+            return {"case": f"transducer {pair[0]:+.2f}, poly {pair[1]:+.2f}", "error": str(error)}
+
+    with concurrent.futures.ThreadPoolExecutor(len(signs)) as pool:
+        everything = list(pool.map(attempt, signs))
+    cases = [case for case in everything if "error" not in case]
+    failed = [case for case in everything if "error" in case]
     for case in cases:
         codes = " ".join(f"{name}={code}" for name, code in case["codes"].items())
         print(f"case {case['case']}: dc {case['dc'] * 1e3:+.4f} mV, f_drive {case['drive'] * 1e3:.4f} mV, "
               f"f_sense {case['sense'] * 1e3:.4f} mV, {codes}")
+    if failed:
+        for case in failed:
+            print(f"baseline failed, {case['case']}: {case['error']}", file=sys.stderr)
+        return 1
     print(f"dc_mv = {max(abs(case['dc']) for case in cases) * 1e3:.4f}")
     print(f"fdrive_mv = {max(case['drive'] for case in cases) * 1e3:.4f}")
     print(f"fsense_mv = {max(case['sense'] for case in cases) * 1e3:.4f}")

@@ -19,7 +19,24 @@ only along one line. The trim now moves all three sense codes and takes the
 point of that line nearest mid-scale. The linear bridge test in
 tests/test_trim.py covers all four mismatch signs.
 
-1.2 Sense-source noise set by the bias mirror
+1.2 Trim range at the resistor corners
+--------------------------------------
+
+The plan gave 11.5 to 11.9% of trim as enough for the resistor corners, the
+poly width term and 10% of transducer and poly mismatch. The baseline bench
+at ss_cold and ff_hot (27 C, poly sheet +15.4% and -12.7%) stopped in the
+trim for two of the four mismatch signs. With poly high, the right
+transducer 10% low and the right poly 10% high, the bridge balances only
+with sense currents of 0.934 : 1.235 : 1, a ratio of 1.32 between two
+sources, while DACs over +-12% reach 1.12 / 0.88 = 1.27. Poly low with the
+opposite signs is the mirror case. No choice of codes balances the bridge
+there, so the residual rows cannot be met at those two corners with the
+specification's DAC range, and they stay open. The other signs trim with
+9 to 31 codes to spare, and tt meets the rows over eight mismatch samples.
+A DAC over +-14% (LSB 0.11%) would cover every case with a residual step of
+0.06 mV, but it departs from the specification.
+
+1.3 Sense-source noise set by the bias mirror
 ---------------------------------------------
 
 The first cut of isrc_sense gave 283 pA/rtHz at 9.5 kHz, mostly flicker of
@@ -30,14 +47,14 @@ through VPS cancels in the bridge (the gains of Is1, Is2 and Is3 add to
 zero), which front_noise confirms: the whole front end is 15.9 to 18.6
 nV/rtHz against 15.2 to 18.2 nV/rtHz for chopper and transconductor alone.
 
-1.3 PMOS steering switches do not turn on
+1.4 PMOS steering switches do not turn on
 -----------------------------------------
 
 pfet_01v8 has a threshold of 1.0 to 1.1 V at these lengths, so a PMOS switch
 passing 0.6 V at ss_cold has almost no overdrive. The source steering uses
 NMOS switches, driven by cross-coupled NAND gates that make them overlap.
 
-1.4 Input pair headroom
+1.5 Input pair headroom
 -----------------------
 
 The same PMOS threshold leaves the input pair at Vsg of 1.005 V at ss_cold
@@ -46,7 +63,7 @@ to keep Vsg down. At 0.42 V in, about 0.24 V remains for the tail, whose
 saturation voltage is 0.13 V. This is an estimate from the 0.3 V operating
 point.
 
-1.5 Output resistance below the leak budget
+1.6 Output resistance below the leak budget
 -------------------------------------------
 
 The first gm_fc gave 18 to 51 Mohm per output against the 100 Mohm of the
@@ -125,9 +142,10 @@ small nodes, so one step of 0.4 ns crossed the whole regeneration and left
 both outputs near 0.9 V. At default tolerances it still failed at 2 to 3 mV,
 and only a relative tolerance of 1e-4 decided correctly, at 1.5 to 2 times
 the run time. The modulator and baseline decks now place time points every
-10 ps for 2 ns, every 50 ps to 20 ns and every 0.5 ns to 100 ns after each
+20 ps from 0.5 to 2 ns, every 100 ps to 10 ns and every 1 ns to 80 ns after each
 CMPCLK rising edge, with a source that loads nothing. The comparator then
-decides +-0.3 mV correctly at every corner with the fast options. The
+decides +-0.3 mV correctly at every corner, at common modes of 0.7 to 1.2 V,
+with the fast options. The
 comparator bench itself runs at reltol 1e-5. The results of the modulator
 runs made before this fix were discarded.
 

@@ -79,7 +79,10 @@ that covers it.
      - Poly resistors 5 um wide, and the trim reports each code's distance
        to 0 and 255.
      - residual_dc and residual_fdrive at every process corner and eight
-       mismatch samples, and code_margin.
+       mismatch samples, and code_margin. These runs showed the stated need
+       too low: at the resistor corners two mismatch signs need a current
+       ratio of 1.32 against the 1.27 of +-12% DACs, so the rows stay open
+       at ss_cold and ff_hot (design notes, section 1.2).
    * - R7
      - A static DRV = 1 state holds 1.5 mV of sense heating, so nulling it
        leaves a drive residual that moves the mean from 0.70 to 0.56.

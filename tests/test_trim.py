@@ -6,9 +6,9 @@ import pytest
 from thorel import deck, trim
 
 
-def bridge(mismatch=0.0, poly=0.0):
+def bridge(mismatch=0.0, poly=0.0, sheet=1.0):
     """Static TL - TR of the ideal bridge of the readout, heat off."""
-    rt1, rt2, rp1, rp2 = 110.0, 110.0 * (1 + mismatch), 110.0, 110.0 * (1 + poly)
+    rt1, rt2, rp1, rp2 = 110.0, 110.0 * (1 + mismatch), 110.0 * sheet, 110.0 * sheet * (1 + poly)
 
     def current(nominal, code):
         return nominal * (0.88 + 0.00094 * code)
@@ -111,3 +111,18 @@ def test_header_temperature(tmp_path):
     text = deck.header(header, temp=27)
     assert ".temp 27" in text and "-20" not in text
     assert deck.supply(text) == 1.7
+
+
+# ---- Resistor corners ----
+
+@pytest.mark.parametrize("sheet, mismatch, poly", [(1.154, 0.1, 0.1), (1.154, -0.1, -0.1), (0.873, -0.1, 0.1)])
+def test_resistor_corner_within_range(sheet, mismatch, poly):
+    result = trim.search(bridge(mismatch, poly, sheet))
+    assert max(map(abs, bridge(mismatch, poly, sheet)([(result["codes"], 0, 1), (result["codes"], 0, 0)]))) < 0.15e-3
+
+
+@pytest.mark.parametrize("sheet, mismatch, poly", [(1.154, -0.1, 0.1), (0.873, 0.1, -0.1)])
+def test_resistor_corner_beyond_range(sheet, mismatch, poly):
+    # sense currents 0.934 : 1.235 : 1 at poly +15.4%, a ratio of 1.32 against 1.12 / 0.88
+    with pytest.raises(trim.TrimError, match="beyond the trim range"):
+        trim.search(bridge(mismatch, poly, sheet))

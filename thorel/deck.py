@@ -105,7 +105,7 @@ def poly_lengths(poly_mismatch=0.0, design=11.28):
 
 # ---- Running ----
 
-def run(text, folder, name, minutes=30, raw=None):
+def run(text, folder, name, minutes=60, raw=None):
     """Run one deck in batch mode on one thread; return its log text.
 
     In batch mode ngspice runs the deck's analyses after its .control block,
@@ -186,15 +186,16 @@ def decision_guide(periods, first_count=130):
 
     With the relaxed charge tolerance of OPTIONS the step control does not see
     the comparator's small nodes, and one step can cross the whole regeneration,
-    so the decision comes out at random. Breakpoints every 10 ps for 2 ns, 50 ps
-    to 20 ns and 0.5 ns to 100 ns after each CMPCLK rising edge resolve it.
+    so the decision comes out at random. Breakpoints every 20 ps from 0.5 to
+    2 ns, 100 ps to 10 ns and 1 ns to 80 ns after each CMPCLK rising edge
+    resolve +-0.3 mV at every corner and common modes of 0.7 to 1.2 V.
     """
     corners = []
     for period in range(periods):
         start = (period * 1050 + first_count) * COUNT
-        time = start
-        for stop, step in ((start + 2e-9, 10e-12), (start + 20e-9, 50e-12), (start + 100e-9, 0.5e-9)):
-            while time < stop - step / 2:
+        time = start + 0.5e-9
+        for stop, step in ((2e-9, 20e-12), (10e-9, 100e-12), (80e-9, 1e-9)):
+            while time < start + stop - step / 2:
                 time += step
                 corners.append(time)
     lines = ["vguide guide 0 pwl(0 0"]
