@@ -37,10 +37,13 @@ power255: rtl
 records: rtl
 	mkdir -p doc/records
 	signoff run $(CONFIG) || true
-	{ echo "# signoff run $(CONFIG)"; cat build/signoff/thorel/spec/values.csv; } > doc/records/signoff_run.csv
-	$(SIM) baseline --corner ss_cold,ff_hot --samples 0
-	{ echo "# signoff sim $(CONFIG) baseline --corner ss_cold,ff_hot --samples 0"; \
-	  cat build/signoff/thorel.sim.baseline/spec/values.csv; } > doc/records/baseline_corners.csv
+	{ echo "# signoff run $(CONFIG) (the whole configuration, schematic)"; \
+	  cat build/signoff/thorel/spec/values.csv; } > doc/records/signoff_run.csv
+	{ echo "# signoff run $(CONFIG), modulator command logs"; \
+	  for corner in tt ss_cold ff_hot; do echo "# $$corner"; \
+	  cat build/signoff/thorel/spec/modulator/$$corner/command.log; done; } > doc/records/modulator.txt
+	{ echo "# $(SIM) baseline --corner ss_cold,ff_hot --samples 0"; \
+	  $(SIM) baseline --corner ss_cold,ff_hot --samples 0 2>&1 || true; } > doc/records/baseline_corners.txt
 	$(PYTHON) doc/tabulate.py doc/records/*.csv
 
 # ---- Sign-off ----
@@ -53,8 +56,8 @@ clean:
 # Heated residual of a 10% transducer mismatch, nominal process
 mismatch: rtl
 	mkdir -p doc/records
-	$(SIM) mismatch_plus --corner tt | tee doc/records/mismatch.txt
-	$(SIM) mismatch_minus --corner tt | tee -a doc/records/mismatch.txt
+	{ echo "# $(SIM) mismatch_plus and mismatch_minus --corner tt"; \
+	  $(SIM) mismatch_plus --corner tt; $(SIM) mismatch_minus --corner tt; } | tee doc/records/mismatch.txt
 
 # README results table from the recorded value files
 results:

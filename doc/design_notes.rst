@@ -102,7 +102,10 @@ mismatch. phase_select now inverts SNS on every second use of each
 reference. The wanted signal is modulated at the bridge and demodulated at
 the chopper by the same SNS, so it is unchanged, while the residual changes
 sign and cancels in pairs. The same model then gave 0.50, 0.71 and 0.91 for
-either sign of mismatch.
+either sign of mismatch. On transistors the fix is not enough: the modulator
+at tt with the right transducer 10% high gave 0.75, 0.56 and 1.00
+(mismatch_plus, doc/records/mismatch.txt). The cause is not found yet, and
+the case stays open.
 
 2.2 Comparator decisions followed the old state
 -----------------------------------------------

@@ -36,13 +36,13 @@ file's first line names its run.
 
 | Row | Limit | Unit | tt | ss_cold | ff_hot | Bench | From |
 |---|---|---|---|---|---|---|---|
-| noise_in | <= 20 | nV/rtHz | 15.24 / 16.83 / 18.07 | 15.32 / 16.92 / 18.21 | 15.18 / 16.79 / 18.05 | noise | schematic |
-| cm_phase_margin | >= 55 | deg | 70.53 / 70.29 / 70.25 | 73.45 / 74.01 / 74.21 | 65.97 / 65.54 / 65.34 | cmloop | schematic |
+| noise_in | <= 20 | nV/rtHz | 15.25 / 16.85 / 18.13 | 15.32 / 16.92 / 18.22 | 15.24 / 16.97 / 18.45 | noise | schematic |
+| cm_phase_margin | >= 55 | deg | 70.09 / 69.83 / 69.72 | 73.27 / 73.76 / 73.9 | 65.39 / 65.06 / 64.88 | cmloop | schematic |
 | residual_dc | <= 0.2 | mV | 0.0193 to 0.0298 (8 samples) | not run | not run | baseline | schematic |
-| residual_fdrive | <= 0.2 | mV | not run | not run | not run | baseline | not built |
-| follow_typ | >= 0.0625 |  | 0.1562 | not asked | not asked | modulator | schematic |
-| follow_all | >= 0.25 |  | 0.4062 | 0.4062 | 0.4688 | modulator | schematic |
-| supply_power | <= 14.5 | mW | 12 | not asked | not asked | modulator | schematic |
+| residual_fdrive | <= 0.2 | mV | 0.0021 to 0.0084 (8 samples) | not run | not run | baseline | schematic |
+| follow_typ | >= 0.0625 |  | 0.2188 | not asked | not asked | modulator | schematic |
+| follow_all | >= 0.25 |  | 0.4375 | 0.4062 | 0.4062 | modulator | schematic |
+| supply_power | <= 14.5 | mW | 12.02 | not asked | not asked | modulator | schematic |
 | tau_resolution | <= 100 | ppm | not run | not run | not run | model | not built |
 | model_agreement | <= 0.07 |  | not run | not run | not run | agreement | not built |
 | ctrl_bench | <= 0 |  | not run | not asked | not asked | ctrl | not built |
@@ -50,7 +50,7 @@ file's first line names its run.
 | flow_violations | <= 0 |  | not run | not asked | not asked | flow | not built |
 | flow_setup_slack | >= 0 | ns | not run | not asked | not asked | flow | not built |
 | flow_hold_slack | >= 0 | ns | not run | not asked | not asked | flow | not built |
-| front_noise | <= 40 | nV/rtHz | 15.74 / 17.33 / 18.61 | 15.89 / 17.52 / 18.9 | 15.74 / 17.31 / 18.57 | front_noise | schematic |
+| front_noise | <= 40 | nV/rtHz | 15.75 / 17.36 / 18.68 | 15.89 / 17.53 / 18.92 | 15.8 / 17.5 / 18.98 | front_noise | schematic |
 | drive_trim_low | <= -11.9 and >= -13 | % | -12.03 | -12.02 | -12.03 | sources | schematic |
 | drive_trim_high | <= 13 and >= 11.9 | % | 11.94 | 11.93 | 11.94 | sources | schematic |
 | sense_trim_low | <= -11.9 and >= -13 | % | -12.03 | -12.02 | -12.03 | sources | schematic |
@@ -61,13 +61,31 @@ file's first line names its run.
 | comparator_decisions | <= 0 |  | 0 | 0 | 0 | comparator | schematic |
 | comparator_delay | <= 300 | ns | 13.65 | 65.85 | 4.718 | comparator | schematic |
 | phase_select_cosim | <= 0 |  | 0 | 0 | 0 | phase | logic in d_cosim |
-| output_resistance | >= 100 | Mohm | 42.68 / 38.22 / 31.94 | 51.21 / 49.97 / 44.3 | 25.58 / 21.53 / 17.89 | noise | schematic |
-| boost_phase_margin | >= 60 | deg | not run | not run | not run | boost | not built |
+| output_resistance | >= 100 | Mohm | 724.1 / 729.9 / 691 | 326.3 / 390.4 / 431.2 | 806.6 / 716.4 / 622.2 | noise | schematic |
+| boost_phase_margin | >= 60 | deg | 67.36 / 67.85 / 67.47 | 69.96 / 70.49 / 70.36 | 64.92 / 65.64 / 65.58 | boost | schematic |
 
 <!-- end of results -->
 
-The rows that are not met or not built yet are listed in `signoff/pending`,
-which CI prints.
+The residual rows are sampled at tt only. At ss_cold and ff_hot two of the
+four mismatch signs are beyond the +-12% trim DACs, so the trim stops there
+(`doc/records/baseline_corners.txt`, design notes section 1.2).
+
+The bitstream means of the whole modulator, trimmed at 27 C and run for 40
+drive periods at each corner's own temperature, are listed below
+(`signoff run`, schematic, `doc/records/modulator.txt`).
+
+| Corner | tau x0.9 | tau x1.0 | tau x1.1 | Supply | Largest swing |
+|---|---|---|---|---|---|
+| tt | 0.5625 | 0.7813 | 1.0000 | 12.02 mW | 0.107 V |
+| ss_cold | 0.5000 | 0.6875 | 0.9063 | 11.24 mW | 0.095 V |
+| ff_hot | 0.5625 | 0.7500 | 0.9688 | 12.80 mW | 0.245 V |
+
+The ideal square-wave loop gives 0.50, 0.71 and 0.91. One 40-period
+transient took 1440 to 1480 s of CPU in that run, with twelve simulations
+sharing eight cores.
+
+The rows that are not met or not built yet, and the figures that no row
+sees, are listed in `signoff/pending`, which CI prints.
 
 ## 2. Running
 
