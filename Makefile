@@ -31,7 +31,8 @@ $(BENCHES): rtl
 # ---- Recorded runs ----
 power255: rtl
 	mkdir -p doc/records
-	$(SIM) power255 --corner tt | tee doc/records/power255.txt
+	{ echo "# $(SIM) power255 --corner tt (every trim code at 255, nominal tau, schematic)"; \
+	  $(SIM) power255 --corner tt; } | tee doc/records/power255.txt
 
 # Value files for the README table, each headed by the run that made it
 records: rtl

@@ -80,9 +80,11 @@ drive periods at each corner's own temperature, are listed below
 | ss_cold | 0.5000 | 0.6875 | 0.9063 | 11.24 mW | 0.095 V |
 | ff_hot | 0.5625 | 0.7500 | 0.9688 | 12.80 mW | 0.245 V |
 
-The ideal square-wave loop gives 0.50, 0.71 and 0.91. One 40-period
+The ideal square-wave loop gives 0.50, 0.71 and 0.91. With every trim code at
+255 the supply power at tt is 13.42 mW (`make power255`,
+`doc/records/power255.txt`). One 40-period
 transient took 1440 to 1480 s of CPU in that run, with twelve simulations
-sharing eight cores.
+sharing eight cores, and 1007 to 1088 s in a clean-clone CI run.
 
 The rows that are not met or not built yet, and the figures that no row
 sees, are listed in `signoff/pending`, which CI prints.
