@@ -2,9 +2,9 @@
 .. design_notes.rst  --  design failures met, with cause and fix
 .. ============================================================================
 
-==================
+===================
 Thorel design notes
-==================
+===================
 
 1. Front end
 ============
