@@ -37,7 +37,7 @@ def transient(header_text, netlist_text, codes, mismatch, poly_mismatch):
         deck.clocks(),
         deck.phase_select("phase_select.vvp"),
         deck.decision_guide(4),
-        f"xdut {deck.pins(codes)} readout {deck.poly_lengths(poly_mismatch)}",
+        f"xdut {deck.pins()} readout {deck.poly_lengths(poly_mismatch)}",
         deck.transducers(mismatch=mismatch, heat=0),
         "cbs BS 0 5f",
         ".save v(xdut.xcore.inp) v(xdut.xcore.inn)",

@@ -35,7 +35,7 @@ def transient(header_text, netlist_text, codes, tau_scale, mismatch=0.0, vvp="ph
              deck.clocks(),
              deck.phase_select(vvp),
              deck.decision_guide(PERIODS),
-             f"xdut {deck.pins(codes)} readout",
+             f"xdut {deck.pins()} readout",
              deck.transducers(tau_scale=tau_scale, mismatch=mismatch, heat=1),
              "cbs BS 0 5f"]
     for period in range(PERIODS):

@@ -63,7 +63,7 @@ def netlist(path):
 
 # ---- Readout instance ----
 
-def pins(codes):
+def pins():
     """Readout pin list in order, trim pins tied to code nodes."""
     names = ["VDD", "0", "IBIAS", "XL", "XR", "TL", "TR", "DRV", "SNS", "REF", "CMPCLK", "BS"]
     for prefix in TRIMS:
@@ -81,16 +81,6 @@ def code_sources(codes, vdd_node="vdd_src"):
         for bit in range(8):
             level = vdd_node if (int(code) >> bit) & 1 else "0"
             lines.append(f"rcode_{prefix}{bit} {prefix}{bit} {level} 1k")
-    return "\n".join(lines)
-
-
-def code_params(codes):
-    """Trim bits as parameters, for searches that change codes with alterparam."""
-    lines = [f".param c_{name}={codes[name]}" for name in CODE_NAMES]
-    for prefix, name in zip(TRIMS, CODE_NAMES):
-        for bit in range(8):
-            value = f"floor(c_{name}/{2 ** bit}) - 2*floor(c_{name}/{2 ** (bit + 1)})"
-            lines.append(f"vcode_{prefix}{bit} {prefix}{bit} 0 {{vdd*({value})}}")
     return "\n".join(lines)
 
 

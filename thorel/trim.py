@@ -161,7 +161,7 @@ def static_deck(header_text, netlist_text, mismatch, poly_mismatch, points):
         for bit in range(8):
             levels = [(codes[name] >> bit) & 1 for codes, _, _ in points]
             lines.append(f"vcode_{prefix}{bit} {prefix}{bit} 0 pwl({staircase(levels)})")
-    lines += [f"xdut {deck.pins(None)} readout {deck.poly_lengths(poly_mismatch)}",
+    lines += [f"xdut {deck.pins()} readout {deck.poly_lengths(poly_mismatch)}",
               deck.transducers(mismatch=mismatch, heat=0)]
     for index, end in enumerate(ends):
         lines += [f".meas tran tl_{index} find v(tl) at={end - EDGE:.9g}",
