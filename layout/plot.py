@@ -1,0 +1,51 @@
+"""Render a GDS cell to a PNG with KLayout's LayoutView, headless.
+
+    $PYTHON_EXE layout/plot.py build/gds/core.gds doc/core_layout.png [cell] [width_px]
+
+Uses the kit's layer properties (sky130A.lyp) when $PDK_ROOT has them, so colours match
+KLayout's; only the drawing layers that make the picture readable are shown.
+"""
+import os
+import sys
+
+import klayout.db as db
+import klayout.lay as lay
+
+SHOWN = {(64, 20), (65, 20), (65, 44), (66, 20), (66, 13), (67, 20), (68, 20), (69, 20), (70, 20), (89, 44), (71, 20)}
+
+
+def main(gds, png, cell=None, width=1400):
+    view = lay.LayoutView()
+    view.set_config("background-color", "#ffffff")
+    view.set_config("grid-visible", "false")
+    view.set_config("text-visible", "true")
+    view.load_layout(gds, True)
+    lyp = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.tech/klayout/tech/sky130A.lyp")
+    if os.path.exists(lyp):
+        view.load_layer_props(lyp)
+    view.add_missing_layers()
+    layout = view.cellview(0).layout()
+    if cell:
+        view.select_cell(layout.cell(cell).cell_index(), 0)
+    it = view.begin_layers()
+    while not it.at_end():
+        props = it.current()
+        info = layout.get_info(props.layer_index()) if props.layer_index() >= 0 else None
+        props.visible = bool(info) and (info.layer, info.datatype) in SHOWN
+        props.transparent = False
+        view.set_layer_properties(it, props)
+        it.next()
+    view.max_hier()
+    view.zoom_fit()
+    box = view.box()
+    height = int(width * box.height() / box.width())
+    os.makedirs(os.path.dirname(png) or ".", exist_ok=True)
+    view.save_image(png, width, height)
+    print("wrote %s (%d x %d px)" % (png, width, height))
+
+
+if __name__ == "__main__":
+    args = sys.argv[1:]
+    if len(args) < 2:
+        sys.exit(__doc__)
+    main(args[0], args[1], args[2] if len(args) > 2 else None, int(args[3]) if len(args) > 3 else 1400)
