@@ -14,8 +14,9 @@ Routing is written out per net: in each MOS row the source/drain columns run dow
 to the channel below the row and the gates run up on met1 to the channel above. Each channel
 holds one met2 track per net, in the order that CHANNELS lists. A net that lives in more
 than one channel has a met3 strap in the spine on the left (STRAPS lists their order); its
-tracks run left to the strap and meet it with a via2. Left of the spine sit the two MIM
-caps (met4 jumpers to GATEN/GATEP, bottom plates joined to the VSS strap on met3).
+tracks run to the strap and meet it with a via2. The chopper's and the commutator's local
+nets have their straps beside their own rows. The two MIM caps sit between the spine and the
+chopper, below the analog rows (met4 jumpers to the GATEN, GATEP and VSS straps).
 """
 import sys
 import klayout.db as db
@@ -594,15 +595,27 @@ def build(path):
             D.box("met2", lo, yt - w // 2, hi, yt + w // 2)
             tracks.setdefault(net, []).append((yt, lo, hi))
     top = y
-    # MIM caps left of the spine, bottom plate joined to the VSS strap on met3
-    vss_l = sx["VSS"] - strap_width("VSS") // 2
-    vss_r = sx["VSS"] + strap_width("VSS") // 2
-    cx1 = vss_l - 1500
-    cx0 = cx1 - MIM
-    cy0 = ROWS[4].bottom
-    caps = {"GATEN": cy0, "GATEP": cy0 + MIM + 2000}
-    D.box("met3", cx0 - 1000, cy0 - 1000, vss_r, cy0 + 2 * MIM + 2000 + 1000)
+    # MIM caps between the spine and the chopper's local straps, below the analog rows.
+    # Bottom plates (one met3 plate, VSS) reach the VSS strap by a met4 jumper along the
+    # plate's bottom margin; each top plate (met4 over its via3 array) reaches its strap by
+    # a met4 jumper to the left.
+    px0 = lefts["spine"] + 1500
+    cx0 = px0 + 2000
+    cx1 = cx0 + MIM
+    px1 = cx1 + 1000
+    py0 = 1000
+    caps = {"GATEN": py0 + 2000, "GATEP": py0 + 2000 + MIM + 2000}
+    py1 = caps["GATEP"] + MIM + 1000
+    assert px1 + 1500 <= min(sx[n] for n in STRAPS["chopper"]) - STRAP_W // 2, "no room for the MIM caps"
+    assert py1 + 1500 <= ROWS[4].bottom, "no room for the MIM caps"
+    D.box("met3", px0, py0, px1, py1)
     jumpers = {}
+    yv = py0 + 1000
+    for i in range(16):
+        D.cut("via3", cx0 + 2000 * i, yv, 200)
+    D.box("met4", sx["VSS"] - 400, yv - 300, cx0 + 30000 + 300, yv + 300)
+    D.cut("via3", sx["VSS"], yv, 200)
+    jumpers["VSS"] = yv
     for net, by in caps.items():
         D.box("capm", cx0, by, cx1, by + MIM)
         D.box("met4", cx0 + 300, by + 300, cx1 - 300, by + MIM - 300)
@@ -610,7 +623,7 @@ def build(path):
             for j in range(15):
                 D.cut("via3", cx0 + 1000 + 2000 * i, by + 1000 + 2000 * j, 200)
         yj = by + MIM // 2
-        D.box("met4", cx1 - 1000, yj - 300, sx[net] + 400, yj + 300)
+        D.box("met4", sx[net] - 400, yj - 300, cx0 + 1000, yj + 300)
         D.cut("via3", sx[net], yj, 200)
         jumpers[net] = yj
     # straps
