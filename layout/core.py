@@ -161,16 +161,20 @@ class Mos:
 
 
 class Res:
-    """res_generic_po of width w and length l as an even number of marked straight segments.
+    """res_generic_po of width w and length l as one straight segment or a serpentine of an
+    even number of marked straight segments.
 
     The segments are joined by unmarked poly turns, so Magic sees a string of straight
-    resistors (merged in series by LVS); both heads sit at the bottom of the row.
+    resistors (merged in series by LVS); both heads sit at the bottom of the row. Each turn
+    adds about 1.1 to 1.6 squares of unmarked poly, and each head 0.5 um of poly between its
+    contacts and the marker.
     """
 
     def __init__(self, name, a, b, w, l, nseg=None):
         self.name, self.a, self.b, self.w, self.l = name, a, b, snap(w), snap(l)
         if nseg is None:
             nseg = max(2, 2 * round(self.l / RES_SEG / 2))
+        assert nseg == 1 or nseg % 2 == 0
         self.n = nseg
         seg = -(-self.l // nseg)              # ceil, nm
         seg = -(-seg // 5) * 5                # on grid
@@ -194,20 +198,29 @@ class Res:
                 D.box("poly", xs[k], yb + seg, xs[k + 1] + w, yb + seg + bar)
             else:
                 D.box("poly", xs[k], yb - bar, xs[k + 1] + w, yb)
-        # heads with contacts
+        # heads with contacts: both at the bottom, or for a single straight segment one at
+        # each end (the top one goes up to the channel above the row)
         nc = max(1, (w - 160 - CUT) // LIC_PITCH + 1)
         cspan = CUT + (nc - 1) * LIC_PITCH
-        for x, net in ((xs[0], self.a), (xs[-1], self.b)):
-            D.box("poly", x, y0, x + w, yb)
+        yt = yb + seg + RES_HEAD
+        heads = [(xs[0], self.a, y0, False), (xs[-1], self.b, y0, False)]
+        if n == 1:
+            heads[1] = (xs[0], self.b, yt - 370, True)
+            D.box("poly", xs[0], yb + seg, xs[0] + w, yt)
+        for x, net, hy, up in heads:
+            D.box("poly", x, y0, x + w, yb) if not up else None
             cx0 = x + snap((w - cspan) / 2)
             for i in range(nc):
-                D.box("licon", cx0 + i * LIC_PITCH, y0 + 100, cx0 + i * LIC_PITCH + CUT, y0 + 270)
-            D.box("li", cx0 - 80, y0 + 100, cx0 + cspan + 80, y0 + 270)
-            D.box("npc", min(cx0 - 180, x - 100), y0 - 100, max(cx0 + cspan + 180, x + w + 100), y0 + 470)
+                D.box("licon", cx0 + i * LIC_PITCH, hy + 100, cx0 + i * LIC_PITCH + CUT, hy + 270)
+            D.box("li", cx0 - 80, hy + 100, cx0 + cspan + 80, hy + 270)
+            D.box("npc", min(cx0 - 180, x - 100), hy - 100, max(cx0 + cspan + 180, x + w + 100), hy + 470)
             cx = x + w // 2
-            D.box("mcon", cx - 85, y0 + 100, cx + 85, y0 + 270)
-            row.down.append(Stub(net, cx, y0 + 330))
-        return yb + seg + bar
+            D.box("mcon", cx - 85, hy + 100, cx + 85, hy + 270)
+            if up:
+                row.up.append(Stub(net, cx, hy + 100 - 60))
+            else:
+                row.down.append(Stub(net, cx, hy + 330))
+        return yt if n == 1 else yb + seg + bar
 
 
 class Gap:
@@ -413,9 +426,9 @@ ROWS = [
         R("xrcn", "fcrep", "VSS", 0.5, 417),
         R("xrrep", "srep", "VSS", 1, 522),
         R("xrs1", "rsn", "VSS", 1, 174),
-        R("xrdp", "tail", "sp", 2, 25, 2),
+        R("xrdp", "tail", "sp", 2, 25, 1),
         R("xbres", "boostsrc", "VSS", 1, 522),
-        R("xrdn", "tail", "sn", 2, 25, 2),
+        R("xrdn", "tail", "sn", 2, 25, 1),
         R("xrs2", "rsp", "VSS", 1, 174),
         R("xrnp", "sprep", "VSS", 1, 522),
         R("xrcp", "VDD", "lrep", 0.5, 365),
@@ -458,8 +471,8 @@ CHANNELS = [
     (['bn_mirror', 'GATEN', 'vbcn', 'GATEP', 'bp_mirror'],
      ['VSS', 'sa1', 'VDD', 'sa2', 'CMFB', 'cf_vbn', 'sb2', 'sb1']),
     (['cf_vbn', 'IP', 'VCM', 'IN'],
-     ['sa1', 'sa2', 'fcrep', 'VSS', 'srep', 'rsn', 'tail', 'sp', 'boostsrc', 'sn', 'rsp', 'sprep', 'VDD', 'lrep', 'sb1', 'sb2']),
-    ([],
+     ['sa1', 'sa2', 'fcrep', 'VSS', 'srep', 'rsn', 'tail', 'boostsrc', 'rsp', 'sprep', 'VDD', 'lrep', 'sb1', 'sb2']),
+    (['sp', 'sn'],
      ['VDD', 'IBCM', 'cf_vbn', 'IBGM', 'tail', 'vbn', 'vbcn']),
     (['IBCM', 'IBGM'],
      ['VDD', 'bn_common', 'BOOSTN', 'bn_mirror', 'ldn', 'OUTN', 'boostbias', 'ldp', 'OUTP', 'bp_common', 'bp_mirror', 'BOOSTP']),
