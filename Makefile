@@ -1,17 +1,21 @@
 # ============================================================================
-# Makefile  --  Thorel benches, tests and sign-off
+# Makefile  --  Thorel benches, layout, tests and sign-off
 # ============================================================================
 
-CONFIG  := signoff/thorel.toml
-CORNER  ?= tt
-PYTHON  ?= python3
-SIM     := signoff sim $(CONFIG)
+CONFIG     := signoff/thorel.toml
+RECORDS    := runs/records.toml
+CORNER     ?= tt
+PYTHON     ?= python3
+# Python with the klayout module: the machine's EDA Python where it has one
+KLAYOUT_PY ?= $(or $(PYTHON_EXE),$(PYTHON))
+SIM        := signoff sim $(CONFIG)
 
-BENCHES := sources noise cmloop comparator phase baseline modulator
+BENCHES := sources noise cmloop boost comparator phase baseline modulator mismatch front_noise drift
 
-.PHONY: all rtl test signoff $(BENCHES) power255 records mismatch results clean
+.PHONY: all rtl layout plot test tools signoff $(BENCHES) power255 records results \
+        crossed seeds shares baseline_corners clean
 
-all: rtl test
+all: rtl layout test
 
 # ---- Logic ----
 rtl: build/phase_select.vvp
@@ -20,46 +24,82 @@ build/phase_select.vvp: rtl/phase_select.sv
 	mkdir -p build
 	iverilog -g2012 -s phase_select_cosim -o $@ $<
 
+# ---- Layout ----
+layout: build/gds/core.gds
+
+build/gds/core.gds: layout/core.py
+	mkdir -p build/gds
+	$(KLAYOUT_PY) layout/core.py $@
+
+plot: build/gds/core.gds
+	$(KLAYOUT_PY) layout/plot.py build/gds/core.gds doc/core_layout.png core 900
+
 # ---- Tests ----
-test:
+tools:
+	@$(PYTHON) -c "import pytest" 2>/dev/null || \
+	  $(PYTHON) -m pip install --quiet --disable-pip-version-check pytest
+
+test: tools
 	$(PYTHON) -m pytest -q tests
 
 # ---- Benches at one corner ----
-$(BENCHES): rtl
+$(BENCHES): rtl layout
 	$(SIM) $@ --corner $(CORNER)
 
+# ---- Sign-off ----
+signoff: rtl layout
+	signoff run $(CONFIG)
+	signoff run signoff/core.toml
+
 # ---- Recorded runs ----
-power255: rtl
+power255: rtl layout
 	mkdir -p doc/records
-	{ echo "# $(SIM) power255 --corner tt (every trim code at 255, nominal tau, schematic)"; \
+	{ echo "# $(SIM) power255 --corner tt (every trim code at 255, nominal tau, extracted core)"; \
 	  $(SIM) power255 --corner tt; } | tee doc/records/power255.txt
 
+# Crossed corners of each block's shortest bench, outside CI
+crossed: rtl layout
+	mkdir -p doc/records
+	{ echo "# signoff sim $(RECORDS) (crossed corners, block benches, extracted core)"; \
+	  signoff sim $(RECORDS) sources comparator phase noise cmloop boost front_noise \
+	    --corner ss_cold_low,ff_low_high,tt_high,tt_low --out build/records 2>&1; } \
+	  | tee doc/records/crossed.txt
+
+# Modulator at nominal tau over four mismatch seeds, tt
+seeds: rtl layout
+	mkdir -p doc/records
+	{ echo "# signoff sim $(RECORDS) nominal --corner tt --samples 4 (extracted core)"; \
+	  signoff sim $(RECORDS) nominal --corner tt --samples 4 --out build/records 2>&1; } \
+	  | tee doc/records/seeds.txt
+
+# Noise shares of each device group, schematic names
+shares: rtl
+	mkdir -p doc/records
+	{ echo "# signoff sim $(RECORDS) noise_shares --corner tt,ss_cold,ff_hot --schematic"; \
+	  signoff sim $(RECORDS) noise_shares --corner tt,ss_cold,ff_hot --schematic --out build/records 2>&1; } \
+	  | tee doc/records/noise_shares.txt
+
+# Residual of the mismatch signs that trim at the resistor corners
+baseline_corners: rtl layout
+	mkdir -p doc/records
+	{ echo "# signoff sim $(RECORDS) baseline_trimmed --corner ss_cold,ff_hot --samples 0"; \
+	  signoff sim $(RECORDS) baseline_trimmed --corner ss_cold,ff_hot --samples 0 --out build/records 2>&1; } \
+	  | tee doc/records/baseline_corners.txt
+
 # Value files for the README table, each headed by the run that made it
-records: rtl
+records: rtl layout
 	mkdir -p doc/records
 	signoff run $(CONFIG) || true
-	{ echo "# signoff run $(CONFIG) (the whole configuration, schematic)"; \
+	{ echo "# signoff run $(CONFIG) (the whole configuration, extracted core)"; \
 	  cat build/signoff/thorel/spec/values.csv; } > doc/records/signoff_run.csv
 	{ echo "# signoff run $(CONFIG), modulator command logs"; \
 	  for corner in tt ss_cold ff_hot; do echo "# $$corner"; \
 	  cat build/signoff/thorel/spec/modulator/$$corner/command.log; done; } > doc/records/modulator.txt
-	{ echo "# $(SIM) baseline --corner ss_cold,ff_hot --samples 0"; \
-	  $(SIM) baseline --corner ss_cold,ff_hot --samples 0 2>&1 || true; } > doc/records/baseline_corners.txt
 	$(PYTHON) doc/tabulate.py doc/records/*.csv
-
-# ---- Sign-off ----
-signoff: rtl
-	signoff run $(CONFIG)
-
-clean:
-	rm -rf build
-
-# Heated residual of a 10% transducer mismatch, nominal process
-mismatch: rtl
-	mkdir -p doc/records
-	{ echo "# $(SIM) mismatch_plus and mismatch_minus --corner tt"; \
-	  $(SIM) mismatch_plus --corner tt; $(SIM) mismatch_minus --corner tt; } | tee doc/records/mismatch.txt
 
 # README results table from the recorded value files
 results:
 	$(PYTHON) doc/tabulate.py doc/records/*.csv
+
+clean:
+	rm -rf build

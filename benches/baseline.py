@@ -8,6 +8,7 @@ between the chopper outputs over the last whole drive period, from count 140
 (where SNS may change polarity) to count 140 of the next period.
 """
 
+import argparse
 import concurrent.futures
 import itertools
 import math
@@ -27,19 +28,10 @@ STEP = 10e-9
 
 def transient(header_text, netlist_text, codes, mismatch, poly_mismatch):
     stop = WINDOW_START + deck.PERIOD
-    return "\n".join([
-        f"* baseline, transducer {mismatch:+.2f}, poly {poly_mismatch:+.2f}",
-        header_text, netlist_text,
-        deck.OPTIONS,
-             "vvdd VDD 0 pwl(0 0 2u {vdd})",
-        "ibias 0 IBIAS pwl(0 0 2u 10u)",
-        deck.code_sources(codes, "VDD"),
-        deck.clocks(),
-        deck.phase_select("phase_select.vvp"),
-        deck.decision_guide(4),
-        f"xdut {deck.pins()} readout {deck.poly_lengths(poly_mismatch)}",
-        deck.transducers(mismatch=mismatch, heat=0),
-        "cbs BS 0 5f",
+    lines = deck.readout_transient(f"Thorel baseline, transducer {mismatch:+.2f}, poly {poly_mismatch:+.2f}",
+                                   header_text, netlist_text, codes, 4,
+                                   mismatch=mismatch, heat=0, poly_mismatch=poly_mismatch)
+    return "\n".join(lines + [
         ".save v(xdut.xcore.inp) v(xdut.xcore.inn)",
         f".tran {STEP} {stop:.9g} 0 100n",
         ".control", "set filetype=ascii", ".endc", ".end"])
@@ -63,7 +55,11 @@ def one_case(header_path, netlist_path, folder, mismatch, poly_mismatch):
     return {"case": name, "dc": dc, "drive": drive, "sense": sense, "margin": result["margin"], "codes": result["codes"]}
 
 
-def main():
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("--trimmed-only", action="store_true",
+                        help="report the signs that trim and list the others, as at the resistor corners")
+    args = parser.parse_args(argv)
     header_path = os.environ.get("SIGNOFF_HEADER", "")
     netlist_path = os.environ.get("SIGNOFF_NETLIST", "")
     folder = os.environ.get("SIGNOFF_DIR", "build/baseline")
@@ -86,10 +82,11 @@ def main():
         codes = " ".join(f"{name}={code}" for name, code in case["codes"].items())
         print(f"case {case['case']}: dc {case['dc'] * 1e3:+.4f} mV, f_drive {case['drive'] * 1e3:.4f} mV, "
               f"f_sense {case['sense'] * 1e3:.4f} mV, {codes}")
-    if failed:
-        for case in failed:
-            print(f"baseline failed, {case['case']}: {case['error']}", file=sys.stderr)
+    for case in failed:
+        print(f"baseline failed, {case['case']}: {case['error']}", file=sys.stderr)
+    if failed and not (args.trimmed_only and cases):
         return 1
+    print(f"untrimmed_signs = {len(failed)}")
     print(f"dc_mv = {max(abs(case['dc']) for case in cases) * 1e3:.4f}")
     print(f"fdrive_mv = {max(case['drive'] for case in cases) * 1e3:.4f}")
     print(f"fsense_mv = {max(case['sense'] for case in cases) * 1e3:.4f}")

@@ -1,64 +1,68 @@
-* cmloop.sp  --  common-mode loop gain with the integrator as load
+Thorel common-mode loop gain
 * ============================================================================
-* cmloop.sp  --  common-mode loop gain with the integrator as load
+* cmloop.sp  --  common-mode loop gain, integrator as load
 * ============================================================================
-* The loop is broken at the cmfb output. A 1 MH choke keeps it closed at DC
-* and a 1 F capacitor injects the test signal. A second gm_fc, biased like the
-* first, hangs on the cmfb side so that node keeps the load-gate capacitance.
+* The loop is opened at the core's CMFB and CMC ports, which readout joins.
+* Tian's double injection (a voltage source in series and a current source
+* into CMC, one AC run each) gives the loaded loop gain with no choke, so the
+* extracted core is judged exactly as drawn.
 
 * ---- Supplies and bias ------------------------------------------------------
 vdd     VDD    0      {vdd}
 vcm     VCM    0      0.9
 ibgm    IBGM   0      10u
 ibcm    IBCM   0      10u
-ibgmr   IBGMR  0      10u
 
-* ---- Clocks held --------------------------------------------------------------
+* ---- Clocks held ------------------------------------------------------------
 vsns    sns0   0      {vdd}
 rsns    sns0   SNS    1k
 vref    ref0   0      {vdd}
 rref    ref0   REF    1k
 
-* ---- Sense nodes ----------------------------------------------------------------
+* ---- Sense nodes ------------------------------------------------------------
 vtl     TL     0      0.3
 vtr     TR     0      0.3
 
-* ---- Core, opened at CMC ---------------------------------------------------------
-xchopper    VDD 0 TL   TR   INP  INN  SNS              chopper
-xgm         VDD 0 INP  INN  OUTP OUTN cmcin IBGM       gm_fc
-xcommutator VDD 0 OUTP OUTN IP   IN   REF              commutator
-xcmfb       VDD 0 IP   IN   VCM  cmcout IBCM           cmfb
-xcint       IP IN 0 cint
+* ---- Core, opened at CMC ----------------------------------------------------
+xcore   VDD 0 TL TR SNS REF IP IN VCM IBGM IBCM CMFB CMC GATEN GATEN GATEP GATEP core
+xcint   IP IN 0 cint
+xcmp    VDD 0 IP IN CMPCLK BS comparator
+vclk    CMPCLK 0      0
+cbs     BS     0      5f
 
-* loop break
-lbreak  cmcout cmcin  1e6
-cinj    inj    cmcin  1
-vinj    inj    0      dc 0 ac 1
+* double injection
+vinj    CMC    CMFB   dc 0 ac 1
+iinj    0      CMC    dc 0 ac 0
 
-* replica of the gm_fc load gates on the cmfb side
-xgmr        VDD 0 TL   TR   OUTPR OUTNR cmcout IBGMR   gm_fc
-voutpr  OUTPR  0      0.9
-voutnr  OUTNR  0      0.9
-
-* estimated wire loads
-cwinp   INP    0      20f
-cwinn   INN    0      20f
-cwoutp  OUTP   0      20f
-cwoutn  OUTN   0      20f
+* readout wires between core, integrator and comparator
 cwip    IP     0      30f
 cwin    IN     0      30f
-cwcmc   cmcout 0      20f
+
+* DC servo in place of the modulator's loop: holds IP - IN at zero against
+* the core's offset, so that no output rails under mismatch, and loads the
+* common mode not at all
+lservo  IP     IN     1e6
 
 .control
 op
 echo ip_v = $&v(IP)
 echo in_v = $&v(IN)
-echo cmc_v = $&v(cmcout)
+echo cmc_v = $&v(CMC)
 
+* voltage injection
 ac dec 20 1 1g
-let loop  = -v(cmcout) / v(cmcin)
-let ldb   = db(loop)
-let lph   = cph(loop) * 180 / pi
+let tv = -v(CMFB) / v(CMC)
+
+* current injection
+alter @vinj[acmag] = 0
+alter @iinj[acmag] = 1
+ac dec 20 1 1g
+let ti = i(vinj) / (1 - i(vinj))
+
+* loop gain (Tv Ti - 1) / (Tv + Ti + 2)
+let loop = (ac1.tv * ti - 1) / (ac1.tv + ti + 2)
+let ldb  = db(loop)
+let lph  = cph(loop) * 180 / pi
 meas ac gain_low   find ldb at=1
 meas ac crossing   when ldb=0 fall=1
 meas ac phase_unit find lph at=crossing

@@ -1,3 +1,4 @@
+Thorel comparator decisions and delay
 * ============================================================================
 * comparator.sp  --  1 mV decisions at three common modes
 * ============================================================================

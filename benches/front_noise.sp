@@ -1,4 +1,4 @@
-* front_noise.sp  --  noise of sources, bridge, chopper and transconductor
+Thorel front-end noise at the transconductor input
 * ============================================================================
 * front_noise.sp  --  noise of sources, bridge, chopper and transconductor
 * ============================================================================
@@ -6,7 +6,6 @@
 * with the drive off and every trim code at mid-scale. The sense sources
 * reach the input unchopped at f_drive, so their flicker counts in full.
 
-.include blocks/core.spice
 .include blocks/readout.spice
 
 * ---- Supplies and bias ----

@@ -4,8 +4,8 @@
 """Trim at 27 C on the corner's process, then 40 drive periods at tau x0.9, 1.0, 1.1.
 
 Run by signoff as a command bench; SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR
-and SIGNOFF_TEMP come from it. The three transients run as three one-thread
-ngspice processes.
+and SIGNOFF_TEMP come from it. The transients run as one-thread ngspice
+processes side by side.
 """
 
 import argparse
@@ -21,28 +21,17 @@ from thorel import bitstream, deck, trim  # noqa: E402
 
 SCALES = (0.9, 1.0, 1.1)
 PERIODS = bitstream.BITS_TOTAL
-SAMPLE_COUNT = 139.5
 KEPT_FROM = PERIODS - bitstream.BITS_KEPT
+SAVED = ("v(bs)", "v(ref)", "v(sns)", "v(snsin)", "v(xdut.ip)", "v(xdut.in)")
 
 
 def transient(header_text, netlist_text, codes, tau_scale, mismatch=0.0, vvp="phase_select.vvp"):
     stop = PERIODS * deck.PERIOD
-    lines = [f"* modulator at tau x{tau_scale}", header_text, netlist_text,
-             deck.OPTIONS,
-             "vvdd VDD 0 pwl(0 0 2u {vdd})",
-             "ibias 0 IBIAS pwl(0 0 2u 10u)",
-             deck.code_sources(codes, "VDD"),
-             deck.clocks(),
-             deck.phase_select(vvp),
-             deck.decision_guide(PERIODS),
-             f"xdut {deck.pins()} readout",
-             deck.transducers(tau_scale=tau_scale, mismatch=mismatch, heat=1),
-             "cbs BS 0 5f"]
-    for period in range(PERIODS):
-        at = (period * 1050 + SAMPLE_COUNT) * deck.COUNT
-        lines.append(f".meas tran bit_{period} find v(bs) at={at:.9g}")
     start = KEPT_FROM * deck.PERIOD
     window = f"from={start:.9g} to={stop:.9g}"
+    lines = deck.readout_transient(f"Thorel modulator at tau x{tau_scale}, right transducer {mismatch:+.2f}",
+                                   header_text, netlist_text, codes, PERIODS, vvp,
+                                   tau_scale=tau_scale, mismatch=mismatch)
     lines += [f".meas tran idd avg i(vvdd) {window}",
               f".meas tran ibias_v avg v(ibias) {window}",
               f".meas tran vcm avg v(xdut.vcm) {window}",
@@ -50,8 +39,9 @@ def transient(header_text, netlist_text, codes, tau_scale, mismatch=0.0, vvp="ph
               f".meas tran ip_lo min v(xdut.ip) {window}",
               f".meas tran in_hi max v(xdut.in) {window}",
               f".meas tran in_lo min v(xdut.in) {window}",
-              ".save v(bs) i(vvdd) v(ibias) v(xdut.ip) v(xdut.in) v(xdut.vcm)",
-              f".tran 20n {stop:.9g} 0 200n",
+              f".save {' '.join(SAVED)} i(vvdd) v(ibias) v(xdut.vcm)",
+              deck.TRAN.format(stop=stop),
+              ".control", "set filetype=ascii", ".endc",
               ".end"]
     return "\n".join(lines)
 
@@ -69,58 +59,101 @@ def measures(text, name):
 
 
 def one_run(header_text, netlist_text, codes, scale, folder, vdd, mismatch):
-    text = deck.run(transient(header_text, netlist_text, codes, scale, mismatch), folder, f"tau{scale:.1f}".replace(".", "p"))
-    bits = bitstream.bits_from_levels(deck.values(text, "bit"), vdd)
+    name = f"tau{scale:.1f}_{'p' if mismatch > 0 else 'm' if mismatch < 0 else 'o'}".replace(".", "p")
+    raw = pathlib.Path(folder) / f"{name}.raw"
+    text = deck.run(transient(header_text, netlist_text, codes, scale, mismatch), folder, name, raw=raw)
+    waves = deck.read_raw(raw)
+    try:
+        times, bs, ref, sns, snsin, ip, inn = (waves[key] for key in ("time", *SAVED))
+    except KeyError as error:
+        raise deck.DeckError(f"the modulator run saved no {error}") from None
+
+    decided = bitstream.decisions(times, bs, vdd, PERIODS)
+    used = bitstream.loop_bits(times, ref, vdd, PERIODS)
+    steps = bitstream.integrator_steps(times, [p - n for p, n in zip(ip, inn)], PERIODS - 1)
+    kept = slice(KEPT_FROM - 1, PERIODS - 1)
+    charge_mean, _, _ = bitstream.charge_balance(steps[kept], used[kept])
+
+    points, seconds = deck.run_statistics(text)
     power = vdd * -measures(text, "idd") + measures(text, "ibias_v") * 10e-6
     vcm = measures(text, "vcm")
     swing = bitstream.largest_swing([measures(text, "ip_hi") - vcm, measures(text, "ip_lo") - vcm],
                                     [measures(text, "in_hi") - vcm, measures(text, "in_lo") - vcm])
-    cpu = measures(text, "Total analysis time (seconds)")
-    return {"bits": bits, "mean": bitstream.mean_last(bits), "power_mw": power * 1e3, "swing_v": swing,
-            "seconds": cpu}
+    return {"bits": used, "mean": bitstream.mean_last(used), "charge_mean": charge_mean,
+            "loop_misses": sum(a != b for a, b in zip(decided[1:], used[1:])),
+            "late": bitstream.late_changes(times, bs, vdd, PERIODS - 1, first=1),
+            "inverted": bitstream.inverted_periods(times, sns, snsin, vdd, PERIODS),
+            "power_mw": power * 1e3, "swing_v": swing,
+            "points_per_period": points / PERIODS, "seconds": seconds}
+
+
+def prepare(folder):
+    """The run folder with phase_select's program in it."""
+    vvp = deck.ROOT / "build/phase_select.vvp"
+    if not vvp.is_file():
+        raise deck.DeckError(f"no {vvp}; run 'make rtl' first")
+    folder.mkdir(parents=True, exist_ok=True)
+    # ngspice lowers the case of sim_args, so the file is copied in under a plain name
+    shutil.copyfile(vvp, folder / "phase_select.vvp")
+
+
+def run_all(header_path, netlist_path, folder, cases, codes_for):
+    """Each (scale, mismatch) case with the codes that codes_for(mismatch) gives, side by side."""
+    header_text = deck.header(header_path)
+    netlist_text = deck.netlist(netlist_path)
+    vdd = deck.supply(header_text)
+    with concurrent.futures.ThreadPoolExecutor(len(cases)) as pool:
+        return list(pool.map(lambda case: one_run(header_text, netlist_text, codes_for(case[1]), case[0],
+                                                  folder, vdd, case[1]), cases))
+
+
+def report(scale, run, suffix=""):
+    tag = f"{scale:.1f}".replace(".", "p") + suffix
+    print(f"bits_{tag}: {''.join(map(str, run['bits']))}")
+    print(f"mean_{tag} = {run['mean']:.5f}")
+    print(f"charge_mean_{tag} = {run['charge_mean']:.5f}")
+    print(f"inverted_{tag} = {run['inverted']}")
+    print(f"points_per_period_{tag} = {run['points_per_period']:.0f}")
+    print(f"seconds_{tag} = {run['seconds']:.1f}")
+
+
+def summary(runs):
+    """Figures that hold every run of the bench."""
+    print(f"late_periods = {max(run['late'] for run in runs)}")
+    print(f"loop_misses = {max(run['loop_misses'] for run in runs)}")
+    print(f"inverted_min = {min(run['inverted'] for run in runs)}")
+    print(f"charge_error = {max(abs(run['mean'] - run['charge_mean']) for run in runs):.5f}")
+    print(f"points_per_period = {max(run['points_per_period'] for run in runs):.0f}")
+    print(f"transient_seconds = {max(run['seconds'] for run in runs):.1f}")
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("--mismatch", type=float, default=0.0)
     parser.add_argument("--codes", type=int, help="every trim code at this value, no trim, nominal tau only")
+    parser.add_argument("--nominal", action="store_true", help="nominal tau only")
     args = parser.parse_args(argv)
-    scales = (1.0,) if args.codes is not None else SCALES
+    scales = (1.0,) if args.codes is not None or args.nominal else SCALES
 
     header_path = os.environ.get("SIGNOFF_HEADER", "")
     netlist_path = os.environ.get("SIGNOFF_NETLIST", "")
     folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", "build/modulator"))
-    vvp = deck.ROOT / "build/phase_select.vvp"
     try:
-        if not vvp.is_file():
-            raise deck.DeckError(f"no {vvp}; run 'make rtl' first")
-        folder.mkdir(parents=True, exist_ok=True)
-        # ngspice lowers the case of sim_args, so the file is linked in under a plain name
-        link = folder / "phase_select.vvp"
-        link.unlink(missing_ok=True)
-        shutil.copyfile(vvp, link)
-
+        prepare(folder)
         if args.codes is None:
-            result = trim.trim(header_path, netlist_path, folder / "trim", mismatch=args.mismatch)
+            result = trim.trim(header_path, netlist_path, folder / "trim")
         else:
             codes = {name: args.codes for name in deck.CODE_NAMES}
             result = {"codes": codes, "margin": trim.margin(codes)}
-        header_text = deck.header(header_path)
-        netlist_text = deck.netlist(netlist_path)
-        vdd = deck.supply(header_text)
-        with concurrent.futures.ThreadPoolExecutor(len(scales)) as pool:
-            runs = list(pool.map(lambda scale: one_run(header_text, netlist_text, result["codes"], scale,
-                                                       folder, vdd, args.mismatch), scales))
+        runs = run_all(header_path, netlist_path, folder, [(scale, 0.0) for scale in scales],
+                       lambda mismatch: result["codes"])
     except (deck.DeckError, trim.TrimError, bitstream.BitstreamError) as error:
         print(f"modulator failed: {error}", file=sys.stderr)
         return 1
 
     for scale, run in zip(scales, runs):
-        tag = f"{scale:.1f}".replace(".", "p")
-        print(f"bits_{tag}: {''.join(map(str, run['bits']))}")
-        print(f"mean_{tag} = {run['mean']:.5f}")
-        print(f"seconds_{tag} = {run['seconds']:.1f}")
-    if args.codes is not None:
+        report(scale, run)
+    summary(runs)
+    if len(scales) == 1:
         print(f"supply_mw = {runs[0]['power_mw']:.4f}")
         return 0
     step_min, span = bitstream.follow(*(run["mean"] for run in runs))

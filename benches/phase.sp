@@ -1,3 +1,4 @@
+Thorel phase_select in d_cosim
 * ============================================================================
 * phase.sp  --  phase_select in d_cosim over six drive periods
 * ============================================================================

@@ -1,4 +1,4 @@
-sources -- bias, drive and sense current sources with trim DAC
+Thorel current sources and trim DACs
 * ============================================================================
 * sources.sp  --  current, trim range, settling and noise of the sources
 * ============================================================================

@@ -22,7 +22,7 @@ xmirout OUT    mirror VSS    VSS  sky130_fd_pr__nfet_01v8 w=8    l=16   nf=1
 + ad=2.32 as=2.32 pd=16.58 ps=16.58
 .ends gm_fc_booster
 
-.subckt gm_fc VDD VSS INP INN OUTP OUTN CMC IBGM
+.subckt gm_fc VDD VSS INP INN OUTP OUTN CMC IBGM BOOSTN GATEN BOOSTP GATEP
 
 * ---- Bias from IBGM --------------------------------------------------------
 xpb     IBGM   IBGM   VDD    VDD  sky130_fd_pr__pfet_01v8 w=24   l=2    nf=1
@@ -84,10 +84,10 @@ xs2     foldp  vbn    rsp    VSS  sky130_fd_pr__nfet_01v8 w=32   l=8    nf=1 m=3
 xrs2    rsp    VSS    sky130_fd_pr__res_generic_po w=1 l=174
 
 * ---- Output branches -------------------------------------------------------
-xc1     OUTN   gaten  foldn  VSS  sky130_fd_pr__nfet_01v8 w=40   l=2    nf=1
+xc1     OUTN   GATEN  foldn  VSS  sky130_fd_pr__nfet_01v8 w=40   l=2    nf=1
 + ad=11.6 as=11.6 pd=80.58 ps=80.58
 * 5 uA branch, gate from booster
-xc2     OUTP   gatep  foldp  VSS  sky130_fd_pr__nfet_01v8 w=40   l=2    nf=1
+xc2     OUTP   GATEP  foldp  VSS  sky130_fd_pr__nfet_01v8 w=40   l=2    nf=1
 + ad=11.6 as=11.6 pd=80.58 ps=80.58
 xc3     OUTN   vbcp   ldn    VDD  sky130_fd_pr__pfet_01v8 w=10   l=1    nf=1
 + ad=2.9 as=2.9 pd=20.58 ps=20.58
@@ -107,10 +107,10 @@ xbres   boostsrc  VSS   sky130_fd_pr__res_generic_po w=1 l=522
 xbdiode boostbias boostbias VDD VDD sky130_fd_pr__pfet_01v8 w=100 l=1 nf=1
 + ad=29 as=29 pd=200.58 ps=200.58
 * Weak inversion, so the booster tails need only 0.1 V at ss_cold.
-xboostn VDD VSS foldn  fcrep  gaten  boostbias  gm_fc_booster
-xboostp VDD VSS foldp  fcrep  gatep  boostbias  gm_fc_booster
-xccn    gaten  VSS    sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xboostn VDD VSS foldn  fcrep  BOOSTN boostbias  gm_fc_booster
+xboostp VDD VSS foldp  fcrep  BOOSTP boostbias  gm_fc_booster
+xccn    GATEN  VSS    sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 * 1.8 pF, booster loop near 1 MHz
-xccp    gatep  VSS    sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xccp    GATEP  VSS    sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 .ends gm_fc

@@ -24,7 +24,7 @@ xsns3   VDD VSS VPS VPC TR XR SNS TS3_0 TS3_1 TS3_2 TS3_3 TS3_4 TS3_5 TS3_6 TS3_
 xpoly   TL XL TR XR VSS  poly_res  lrp1={lrp1} lrp2={lrp2}
 
 * ---- Modulator ----
-xcore   VDD VSS TL TR SNS REF IP IN VCM IBGM IBCM  core
+xcore   VDD VSS TL TR SNS REF IP IN VCM IBGM IBCM CMC CMC GATEN GATEN GATEP GATEP  core
 xcint   IP IN VSS  cint
 xcmp    VDD VSS IP IN CMPCLK BS  comparator
 

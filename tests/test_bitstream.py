@@ -86,3 +86,88 @@ def test_largest_swing_both_orders():
     assert bitstream.largest_swing([0.2], [0.1, -0.3]) == pytest.approx(0.3)
     with pytest.raises(bitstream.BitstreamError):
         bitstream.largest_swing([], [])
+
+
+# ---- Waveforms of a run ----
+
+def square(periods, level_of, step_counts=0.5, vdd=1.8):
+    """A waveform sampled every half count, at vdd where level_of(period, count) is true."""
+    times, values = [], []
+    total = int(periods * 1050 / step_counts) + 1
+    for index in range(total):
+        count = index * step_counts
+        times.append(count * 100e-9)
+        period = min(int(count // 1050), periods - 1)
+        values.append(vdd if level_of(period, count - period * 1050) else 0.0)
+    return times, values
+
+
+def test_level_at_interpolates():
+    assert bitstream.level_at([0.0, 1.0, 2.0], [0.0, 10.0, 30.0], 1.5) == pytest.approx(20.0)
+
+
+def test_level_at_outside_fails():
+    with pytest.raises(bitstream.BitstreamError):
+        bitstream.level_at([0.0, 1.0], [0.0, 1.0], 1.5)
+
+
+@pytest.mark.parametrize("pattern", [(0, 1, 1), (1, 0, 0)])
+def test_loop_bits_follow_ref1(pattern):
+    # REF is REF1 (low at count 392) in the periods whose bit is 1
+    def ref(period, count):
+        window = bitstream.REF1_HIGH if pattern[period] else bitstream.REF0_HIGH
+        return window[0] <= count <= window[1]
+    times, values = square(3, ref)
+    assert bitstream.loop_bits(times, values, 1.8, 3) == list(pattern)
+
+
+def test_late_change_is_counted():
+    pattern = (1, 0, 1)
+
+    def held(period, count):
+        return pattern[period] if count >= 131 or period == 0 else pattern[period - 1]
+    times, values = square(3, held)
+    assert bitstream.late_changes(times, values, 1.8, 2) == 0
+
+    def glitched(period, count):
+        return (1 - held(period, count)) if period == 1 and 141 <= count < 150 else held(period, count)
+    times, values = square(3, glitched)
+    assert bitstream.late_changes(times, values, 1.8, 2) == 1
+
+
+def test_inverted_periods():
+    def snsin(period, count):
+        return count % 70 < 35
+
+    def sns(period, count):
+        flip = period in (1, 2) and count >= 140
+        return snsin(period, count) != flip
+    times, clean = square(4, snsin)
+    _, flipped = square(4, sns)
+    assert bitstream.inverted_periods(times, flipped, clean, 1.8, 4) == 2
+    assert bitstream.inverted_periods(times, clean, clean, 1.8, 4) == 0
+
+
+def test_charge_balance_known_answer():
+    steps = [3e-3, -1e-3, 3e-3, -1e-3]
+    mean, charge0, charge1 = bitstream.charge_balance(steps, [0, 1, 0, 1])
+    assert mean == pytest.approx(0.75)
+    assert (charge0, charge1) == pytest.approx((3e-3, -1e-3))
+
+
+def test_charge_balance_swapped_bits_fail():
+    with pytest.raises(bitstream.BitstreamError):
+        bitstream.charge_balance([3e-3, -1e-3], [1, 0])
+
+
+@pytest.mark.parametrize("steps, bits", [([1e-3, 2e-3], [0, 0]), ([1e-3], [0, 1]), ([], [])])
+def test_charge_balance_bad_input_fails(steps, bits):
+    with pytest.raises(bitstream.BitstreamError):
+        bitstream.charge_balance(steps, bits)
+
+
+def test_integrator_steps():
+    times = [index * 1e-7 for index in range(3 * 1050)]
+    ramp = [time * 1e3 for time in times]
+    steps = bitstream.integrator_steps(times, ramp, 2)
+    assert steps == pytest.approx([1050e-7 * 1e3] * 2)

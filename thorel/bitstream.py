@@ -59,6 +59,96 @@ def mean_last(bits, total=BITS_TOTAL, kept=BITS_KEPT):
     return ones_count(bits, total, kept) / kept
 
 
+# ---- Waveforms of a run ----
+# Counts at which each period's figures are read. The decision is settled by
+# count 139.5, the logic selects REF at 140, and only REF0 is high between
+# counts 371 and 413, so the REF pin there says which reference the loop took.
+DECISION_COUNT = 139.5
+HELD_FROM      = 141
+HELD_TO        = 1050 + 129.5
+LOOP_BIT_COUNT = 392
+SENSE_COUNT    = 150
+CHARGE_COUNT   = 130
+
+
+def level_at(times, values, at):
+    """Linear interpolation of a waveform at one time."""
+    if len(times) != len(values) or len(times) < 2:
+        raise BitstreamError("waveform with fewer than two points or unequal lengths")
+    if not times[0] <= at <= times[-1]:
+        raise BitstreamError(f"time {at:.9g} s lies outside the run, {times[0]:.9g} to {times[-1]:.9g} s")
+    low, high = 0, len(times) - 1
+    while high - low > 1:
+        middle = (low + high) // 2
+        if times[middle] <= at:
+            low = middle
+        else:
+            high = middle
+    span = times[high] - times[low]
+    if span <= 0:
+        return values[high]
+    return values[low] + (values[high] - values[low]) * (at - times[low]) / span
+
+
+def count_time(period, count):
+    return (period * PERIOD_COUNTS + count) * COUNT_S
+
+
+def decisions(times, bs, vdd, periods):
+    """The comparator's decision of each period, BS just before CMPCLK falls."""
+    return bits_from_levels([level_at(times, bs, count_time(p, DECISION_COUNT)) for p in range(periods)], vdd)
+
+
+def loop_bits(times, ref, vdd, periods):
+    """The bit that the loop used in each period: 1 where REF followed REF1."""
+    return [1 - bit for bit in bits_from_levels([level_at(times, ref, count_time(p, LOOP_BIT_COUNT))
+                                                 for p in range(periods)], vdd)]
+
+
+def late_changes(times, bs, vdd, periods, first=0):
+    """Periods in which BS leaves the decision between CMPCLK's fall and its next rise."""
+    changed = 0
+    for period, bit in enumerate(decisions(times, bs, vdd, periods)):
+        if period < first:
+            continue
+        start, stop = count_time(period, HELD_FROM), min(count_time(period, HELD_TO), times[-1])
+        inside = [level for time, level in zip(times, bs) if start <= time <= stop]
+        held = [level > 0.5 * vdd for level in inside]
+        if not inside or any(level != bool(bit) for level in held):
+            changed += 1
+    return changed
+
+
+def inverted_periods(times, sns, snsin, vdd, periods):
+    """Periods whose sense clock runs inverted after the selection at count 140."""
+    return sum((level_at(times, sns, count_time(p, SENSE_COUNT)) > 0.5 * vdd)
+               != (level_at(times, snsin, count_time(p, SENSE_COUNT)) > 0.5 * vdd) for p in range(periods))
+
+
+def integrator_steps(times, difference, periods):
+    """Change of IP - IN from count 130 of each period to count 130 of the next."""
+    levels = [level_at(times, difference, count_time(p, CHARGE_COUNT)) for p in range(periods + 1)]
+    return [after - before for before, after in zip(levels, levels[1:])]
+
+
+def charge_balance(steps, bits):
+    """Bitstream mean that the integrator steps balance, Q0 / (Q0 - Q1).
+
+    Q0 is the mean step of the periods that used REF0 and Q1 that of REF1.
+    """
+    if len(steps) != len(bits) or not steps:
+        raise BitstreamError(f"{len(steps)} integrator steps for {len(bits)} bits")
+    zeros = [step for step, bit in zip(steps, bits) if bit == 0]
+    ones = [step for step, bit in zip(steps, bits) if bit == 1]
+    if not zeros or not ones:
+        raise BitstreamError("one reference was never used, so its charge is unknown")
+    charge0, charge1 = sum(zeros) / len(zeros), sum(ones) / len(ones)
+    if not charge0 > 0 > charge1:
+        raise BitstreamError(f"REF0 steps {charge0 * 1e3:+.3f} mV and REF1 steps {charge1 * 1e3:+.3f} mV "
+                             "do not pull the integrator in opposite ways")
+    return charge0 / (charge0 - charge1), charge0, charge1
+
+
 # ---- Following a tau step ----
 
 def follow(mean_low, mean_nominal, mean_high):

@@ -23,6 +23,10 @@ CODE_NAMES = ("tdl", "tdr", "ts1", "ts2", "ts3")
 OPTIONS = ".options rshunt=1e12 method=gear maxord=2 chgtol=1e-12 acct"
 
 
+# Analysis line of the whole-readout transients
+TRAN = ".tran 20n {stop:.9g} 0 200n"
+
+
 class DeckError(RuntimeError):
     """A deck that cannot be built or a simulation that did not finish."""
 
@@ -50,11 +54,11 @@ def supply(header_text):
 
 
 def netlist(path):
-    """The listed cells, then the levels above them and the bench transducer."""
+    """The listed cells, then the readout above them and the bench transducer."""
     path = pathlib.Path(path or "")
     if not path.is_file():
         raise DeckError(f"no cell netlist at '{path}'")
-    files = [path, ROOT / "blocks/core.spice", ROOT / "blocks/readout.spice", ROOT / "benches/transducer.spice"]
+    files = [path, ROOT / "blocks/readout.spice", ROOT / "benches/transducer.spice"]
     for file in files:
         if not file.is_file():
             raise DeckError(f"missing netlist {file}")
@@ -152,6 +156,10 @@ COUNT = 100e-9
 PERIOD = 1050 * COUNT
 EDGE = 2e-9
 
+# RST_N is held low across the first falling edge of CMPCLK (count 140), so
+# the logic is reset by a clock edge and never relies on one at time zero.
+RESET_RELEASE = 200 * COUNT
+
 
 def pulse(node, start, high_counts, period_counts=1050):
     """A clock through 1 kohm with 2 ns edges, high from count start for high_counts."""
@@ -198,13 +206,44 @@ def phase_select(vvp):
     """rtl/phase_select.sv in Icarus through d_cosim: REF and the period's SNS from BS and the clocks."""
     return "\n".join([
         "abridge_in [cmpclk bs ref0 ref1 snsin rst_n] [d_cmpclk d_bs d_ref0 d_ref1 d_snsin d_rst_n] adc_in",
-        ".model adc_in adc_bridge(in_low={0.3*vdd} in_high={0.7*vdd})",
+        ".model adc_in adc_bridge(in_low={0.5*vdd} in_high={0.5*vdd})",
         "acosim [d_cmpclk d_bs d_ref0 d_ref1 d_snsin d_rst_n] [d_ref d_sns] null phase_cosim",
         f'.model phase_cosim d_cosim simulation="ivlng" sim_args=["{vvp}"]',
         "abridge_out [d_ref d_sns] [ref_dig sns_dig] dac_out",
         ".model dac_out dac_bridge(out_low=0 out_high={vdd} t_rise=2n t_fall=2n)",
         "rref ref_dig REF 1k",
         "rsns sns_dig SNS 1k",
-        "vrst rst_src 0 pwl(0 0 4u 0 4.002u {vdd})",
+        f"vrst rst_src 0 pwl(0 0 {RESET_RELEASE:.9g} 0 {RESET_RELEASE + EDGE:.9g} {{vdd}})",
         "rrst rst_src rst_n 1k",
     ])
+
+
+# ---- Whole readout transient ----
+
+def readout_transient(title, header_text, netlist_text, codes, periods, vvp="phase_select.vvp",
+                      tau_scale=1.0, mismatch=0.0, heat=1, poly_mismatch=0.0):
+    """The readout with its transducers, clocks, phase_select and trim codes, from a supply ramp.
+
+    The caller adds what it saves and measures, and the analysis line.
+    """
+    return [title, header_text, netlist_text,
+            OPTIONS,
+            "vvdd VDD 0 pwl(0 0 2u {vdd})",
+            "ibias 0 IBIAS pwl(0 0 2u 10u)",
+            code_sources(codes, "VDD"),
+            clocks(),
+            phase_select(vvp),
+            decision_guide(periods),
+            f"xdut {pins()} readout {poly_lengths(poly_mismatch)}",
+            transducers(tau_scale=tau_scale, mismatch=mismatch, heat=heat),
+            "cbs BS 0 5f"]
+
+
+def run_statistics(text):
+    """Accepted time points and CPU seconds of the transient, from the acct listing."""
+    points = re.findall(r"(?m)^Accepted timepoints\s*=\s*(\d+)", text)
+    seconds = re.findall(r"(?m)^Total analysis time \(seconds\)\s*=\s*(\S+)", text)
+    if not points or not seconds:
+        raise DeckError("the run printed no transient statistics (acct)")
+    return int(points[-1]), float(seconds[-1])
+
