@@ -13,7 +13,7 @@ SIM        := signoff sim $(CONFIG)
 BENCHES := sources noise cmloop boost comparator phase baseline modulator mismatch front_noise drift
 
 .PHONY: all rtl layout plot test tools signoff $(BENCHES) power255 records results \
-        crossed seeds shares baseline_corners clean
+        crossed seeds tight shares baseline_corners clean
 
 all: rtl layout test
 
@@ -29,6 +29,8 @@ layout: build/gds/core.gds
 
 build/gds/core.gds: layout/core.py
 	mkdir -p build/gds
+	@$(KLAYOUT_PY) -c "import klayout.db" 2>/dev/null || \
+	  $(KLAYOUT_PY) -m pip install --quiet --disable-pip-version-check klayout
 	$(KLAYOUT_PY) layout/core.py $@
 
 plot: build/gds/core.gds
@@ -54,8 +56,8 @@ signoff: rtl layout
 # ---- Recorded runs ----
 power255: rtl layout
 	mkdir -p doc/records
-	{ echo "# $(SIM) power255 --corner tt (every trim code at 255, nominal tau, extracted core)"; \
-	  $(SIM) power255 --corner tt; } | tee doc/records/power255.txt
+	{ echo "# signoff sim $(RECORDS) power255 --corner tt (every trim code at 255, nominal tau, extracted core)"; \
+	  signoff sim $(RECORDS) power255 --corner tt --out build/records_power 2>&1; } | tee doc/records/power255.txt
 
 # Crossed corners of each block's shortest bench, outside CI
 crossed: rtl layout
@@ -72,6 +74,13 @@ seeds: rtl layout
 	  signoff sim $(RECORDS) nominal --corner tt --samples 4 --out build/records 2>&1; } \
 	  | tee doc/records/seeds.txt
 
+# Modulator at nominal tau and tight tolerances, the reference of the fast options
+tight: rtl layout
+	mkdir -p doc/records
+	{ echo "# signoff sim $(RECORDS) tight --corner tt (tight tolerances, extracted core)"; \
+	  signoff sim $(RECORDS) tight --corner tt --out build/records_tight 2>&1; } \
+	  | tee doc/records/tight.txt
+
 # Noise shares of each device group, schematic names
 shares: rtl
 	mkdir -p doc/records
@@ -82,8 +91,8 @@ shares: rtl
 # Residual of the mismatch signs that trim at the resistor corners
 baseline_corners: rtl layout
 	mkdir -p doc/records
-	{ echo "# signoff sim $(RECORDS) baseline_trimmed --corner ss_cold,ff_hot --samples 0"; \
-	  signoff sim $(RECORDS) baseline_trimmed --corner ss_cold,ff_hot --samples 0 --out build/records 2>&1; } \
+	{ echo "# signoff sim $(RECORDS) baseline_trimmed --corner ss_cold,ff_hot --at temp=27 --samples 0"; \
+	  signoff sim $(RECORDS) baseline_trimmed --corner ss_cold,ff_hot --at temp=27 --samples 0 --out build/records 2>&1; } \
 	  | tee doc/records/baseline_corners.txt
 
 # Value files for the README table, each headed by the run that made it
@@ -92,9 +101,16 @@ records: rtl layout
 	signoff run $(CONFIG) || true
 	{ echo "# signoff run $(CONFIG) (the whole configuration, extracted core)"; \
 	  cat build/signoff/thorel/spec/values.csv; } > doc/records/signoff_run.csv
-	{ echo "# signoff run $(CONFIG), modulator command logs"; \
-	  for corner in tt ss_cold ff_hot; do echo "# $$corner"; \
-	  cat build/signoff/thorel/spec/modulator/$$corner/command.log; done; } > doc/records/modulator.txt
+	{ echo "# signoff run $(CONFIG), modulator and mismatch command logs"; \
+	  for corner in tt ss_cold ff_hot; do echo "# modulator $$corner"; \
+	  cat build/signoff/thorel/spec/modulator/$$corner/command.log; done; \
+	  echo "# mismatch tt"; cat build/signoff/thorel/spec/mismatch/tt/command.log; } > doc/records/modulator.txt
+	signoff run signoff/core.toml || true
+	{ echo "# signoff run signoff/core.toml (extracted core)"; \
+	  cat build/signoff/core/spec/values.csv; } > doc/records/core_run.csv
+	$(SIM) noise cmloop --corner tt,ss_cold,ff_hot --schematic --out build/records_schematic
+	{ echo "# $(SIM) noise cmloop --corner tt,ss_cold,ff_hot --schematic (schematic core)"; \
+	  cat build/records_schematic/spec/values.csv; } > doc/records/schematic_core.csv
 	$(PYTHON) doc/tabulate.py doc/records/*.csv
 
 # README results table from the recorded value files

@@ -1,33 +1,28 @@
-* drift.sp  --  what adds about +0.4 mV a drive period to the integrator (F5)
+Thorel integrator drift of one drive period
 * ============================================================================
-* core, cint and comparator with bench sources, no loop. The sense nodes TL
-* and TR sit behind 220 ohm (poly plus transducer) and carry what the bridge
-* gives them: a common mode that steps with DRV (0.114 V off, 0.39 V on, as in
-* the modulator at tt) and a difference vin whose sign follows SNS, so that
-* the transconductor sees a DC of vin (0.87 mV, the mean heating). REF0
-* toggles every period. Each run changes one thing against the base run, and
-* its drift is the change of V(IP)-V(IN) a drive period, from count 100 of
-* period 1 to count 100 of period 4. An ideal current ipre presets the
-* integrator (3 to 8 us): for the vin runs it centres the triangle that vin
-* makes, for the leak runs (vin = 0) it sets about +49 mV.
-* With TL = TR and the integrator at 0 the circuit is left-right symmetric in
-* every clock state, so no kickback, injection or leak can move V(IP)-V(IN)
-* there (an earlier version of this bench printed 1e-11 V): each mechanism
-* needs a difference to act on, and the runs supply one.
+* drift.sp  --  integrator drift a drive period, by cause
+* ============================================================================
+* Core, cint and comparator with bench sources and no loop. TL and TR sit
+* behind 220 ohm and carry a common mode that steps with DRV (0.114 V off,
+* 0.39 V on, as in the modulator at tt) and a difference vin whose sign
+* follows SNS, so the transconductor sees a DC of vin (0.87 mV, the mean
+* heating). The drift is the change of V(IP) - V(IN) a period, from count 100
+* of period 1 to count 100 of period 4. Each run changes one thing against
+* the base run. An ideal current ipre presets the integrator from 3 to 8 us.
+* Note that with TL = TR and the integrator at zero the circuit is symmetric
+* in every clock state, so each mechanism needs a difference to act on.
 *
-* Figures, mV a drive period unless named otherwise:
-*   drift_mv         base: all clocks, REF0, drive common mode, vin = 0.87 mV
+* Figures, in mV a drive period unless named otherwise:
+*   drift_mv         base: all clocks, REF0, drive common mode, vin 0.87 mV
 *   drift_ref1_mv    base with REF1
-*   drift_double_mv  base with vin = 1.74 mV
+*   drift_double_mv  base with vin 1.74 mV
 *   cm_mv            base less the run with the common mode held at 0.252 V
 *   kick_mv          base less the run with CMPCLK held low
-*   chop_mv          base less the run with SNS held low (TL-TR held)
-*   artefact_mv      base (deck.py OPTIONS) less the run at method=trap,
-*                    chgtol=1e-14, reltol=1e-4
-*   leak_mv          vin = 0, common mode held, +49 mV, REF held low
+*   chop_mv          base less the run with SNS held low
+*   artefact_mv      base less the run at method=trap, chgtol=1e-14, reltol=1e-4
+*   leak_mv          vin 0, common mode held, +49 mV, REF held low
 *   inject_mv        the same with REF0 toggling, less leak_mv
-*   gm_drv_pct       Gm while DRV is high over Gm while DRV is low, less 1,
-*                    from the slopes of the base run, in percent
+*   gm_drv_pct       Gm with DRV high over Gm with DRV low, less 1, in percent
 
 .param vin=0.87m cmlo=0.114 cmhi=0.39 refon=1 refat=371 cmpon=1 snson=1
 .param ipre=0.3u

@@ -25,13 +25,13 @@ KEPT_FROM = PERIODS - bitstream.BITS_KEPT
 SAVED = ("v(bs)", "v(ref)", "v(sns)", "v(snsin)", "v(xdut.ip)", "v(xdut.in)")
 
 
-def transient(header_text, netlist_text, codes, tau_scale, mismatch=0.0, vvp="phase_select.vvp"):
+def transient(header_text, netlist_text, codes, tau_scale, mismatch=0.0, vvp="phase_select.vvp", tight=False):
     stop = PERIODS * deck.PERIOD
     start = KEPT_FROM * deck.PERIOD
     window = f"from={start:.9g} to={stop:.9g}"
     lines = deck.readout_transient(f"Thorel modulator at tau x{tau_scale}, right transducer {mismatch:+.2f}",
                                    header_text, netlist_text, codes, PERIODS, vvp,
-                                   tau_scale=tau_scale, mismatch=mismatch)
+                                   tau_scale=tau_scale, mismatch=mismatch, tight=tight)
     lines += [f".meas tran idd avg i(vvdd) {window}",
               f".meas tran ibias_v avg v(ibias) {window}",
               f".meas tran vcm avg v(xdut.vcm) {window}",
@@ -40,7 +40,7 @@ def transient(header_text, netlist_text, codes, tau_scale, mismatch=0.0, vvp="ph
               f".meas tran in_hi max v(xdut.in) {window}",
               f".meas tran in_lo min v(xdut.in) {window}",
               f".save {' '.join(SAVED)} i(vvdd) v(ibias) v(xdut.vcm)",
-              deck.TRAN.format(stop=stop),
+              (deck.TIGHT_TRAN if tight else deck.TRAN).format(stop=stop),
               ".control", "set filetype=ascii", ".endc",
               ".end"]
     return "\n".join(lines)
@@ -58,10 +58,11 @@ def measures(text, name):
     return found
 
 
-def one_run(header_text, netlist_text, codes, scale, folder, vdd, mismatch):
+def one_run(header_text, netlist_text, codes, scale, folder, vdd, mismatch, tight=False):
     name = f"tau{scale:.1f}_{'p' if mismatch > 0 else 'm' if mismatch < 0 else 'o'}".replace(".", "p")
     raw = pathlib.Path(folder) / f"{name}.raw"
-    text = deck.run(transient(header_text, netlist_text, codes, scale, mismatch), folder, name, raw=raw)
+    text = deck.run(transient(header_text, netlist_text, codes, scale, mismatch, tight=tight), folder, name,
+                    minutes=240 if tight else 60, raw=raw)
     waves = deck.read_raw(raw)
     try:
         times, bs, ref, sns, snsin, ip, inn = (waves[key] for key in ("time", *SAVED))
@@ -97,14 +98,14 @@ def prepare(folder):
     shutil.copyfile(vvp, folder / "phase_select.vvp")
 
 
-def run_all(header_path, netlist_path, folder, cases, codes_for):
+def run_all(header_path, netlist_path, folder, cases, codes_for, tight=False):
     """Each (scale, mismatch) case with the codes that codes_for(mismatch) gives, side by side."""
     header_text = deck.header(header_path)
     netlist_text = deck.netlist(netlist_path)
     vdd = deck.supply(header_text)
     with concurrent.futures.ThreadPoolExecutor(len(cases)) as pool:
         return list(pool.map(lambda case: one_run(header_text, netlist_text, codes_for(case[1]), case[0],
-                                                  folder, vdd, case[1]), cases))
+                                                  folder, vdd, case[1], tight), cases))
 
 
 def report(scale, run, suffix=""):
@@ -131,6 +132,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--codes", type=int, help="every trim code at this value, no trim, nominal tau only")
     parser.add_argument("--nominal", action="store_true", help="nominal tau only")
+    parser.add_argument("--tight", action="store_true", help="tight tolerances, the recorded reference run")
     args = parser.parse_args(argv)
     scales = (1.0,) if args.codes is not None or args.nominal else SCALES
 
@@ -145,7 +147,7 @@ def main(argv=None):
             codes = {name: args.codes for name in deck.CODE_NAMES}
             result = {"codes": codes, "margin": trim.margin(codes)}
         runs = run_all(header_path, netlist_path, folder, [(scale, 0.0) for scale in scales],
-                       lambda mismatch: result["codes"])
+                       lambda mismatch: result["codes"], args.tight)
     except (deck.DeckError, trim.TrimError, bitstream.BitstreamError) as error:
         print(f"modulator failed: {error}", file=sys.stderr)
         return 1

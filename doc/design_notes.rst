@@ -85,6 +85,24 @@ otherwise fell into triode with 0.09 V across it. The booster's NMOS mirror
 is 8/16 um, because at 4/2 um its flicker noise raised the input noise to
 22.2 nV/rtHz at ff_hot and 85 C.
 
+1.7 Transconductor offset set by poly matching
+----------------------------------------------
+
+The first gm_fc gave 0.11 to 2.48 mV of input offset over eight mismatch
+samples at tt (sigma 1.17 mV), against the 1 mV of the swing budget. Each
+device was moved by its own 1 sigma of the kit's mismatch model in turn, and
+two thirds of the variance came from the fold-sink resistors: res_generic_po
+matches to about 12 %um in this kit, and 174 um2 of poly moved each 30 uA sink
+by 0.9%. The pair and its degeneration gave the rest. Each sink resistor is
+now four parallel 1/696 um units at the width of the replica resistor, which
+also holds the sink-to-replica ratio at the resistor corners. The degeneration
+is 0.3 kohm in 8.5/53 um, and the pair is 2700/0.5 um in three rows. A single
+3 um wide sink resistor was tried first and moved the sink current by 3.5 uA,
+so Rout fell to 1 to 2 Mohm at ss_cold. The offset is now 0.05 to 0.46 mV on
+the schematic and 0.002 to 0.92 mV on the extracted core (offset bench, eight
+samples, tt), the input noise falls to 10.6 to 12.9 nV/rtHz, Gm rises to 186
+to 211 uS, and the core grows from 192 x 289 um to 211 x 403 um.
+
 2. Modulator
 ============
 
@@ -113,6 +131,37 @@ the case stays open.
 With the NAND latch loading the StrongARM outputs directly, the load depended
 on the stored state and 1 mV decisions followed the previous BS. Two
 inverters per side now isolate the latch.
+
+2.3 Gm follows the drive's common mode
+--------------------------------------
+
+The integrator gained about 0.4 mV a period that no input charge explained.
+The drift bench (benches/drift.sp, schematic, tt) puts the cause in the
+transconductor. The drive current moves the sense nodes between 0.11 and
+0.39 V, and the plain PMOS tail of the input pair loses that much Vsd, so Gm
+is 0.35% lower while DRV is high (0.68% at ss_cold, 0.13% at ff_hot). REF
+lags DRV, so the DC at the transconductor input (0.87 mV of mean heating,
+plus the pair offset) integrates to +0.20 mV a period with REF0 and +0.29 mV
+with REF1. Comparator kickback, the chopper and the relaxed simulator options
+add under 0.015 mV. There is no headroom for a tail cascode, and 4 um mirrors
+only halve the term, so it is left in the circuit and the model takes Gm per
+drive state from the drift bench (gm_drv_pct). It moves the bitstream mean by
+about 0.013.
+
+2.4 The logic saw two edges a clock edge
+----------------------------------------
+
+The whole-circuit decks fed phase_select through an adc_bridge with
+thresholds of 0.3 and 0.7 VDD. Every input edge then passed through an
+unknown state, and Verilog counts 1 to x and x to 0 as two negative edges, so
+the sense inversion toggled twice a period and undid itself. RST_N was also
+low from time zero, so the asynchronous reset never saw an edge. The decks now
+use one threshold at VDD/2 and hold RST_N low until count 200, across the
+first falling edge of CMPCLK. An Icarus test (tests/rtl/phase_select_reset.sv)
+starts every signal without an edge at time zero, fails on any unknown output
+and on a missing inversion, and shows the unknown outputs when RST_N is
+released before that edge. Icarus 13 returned true from $isunknown on a
+concatenation of known bits, so the test reduces the bits with XOR instead.
 
 3. Simulation
 =============

@@ -9,7 +9,7 @@ Floorplan: rows of devices stacked bottom to top, each row centred on the signal
    1 chopper NMOS      2 chopper PMOS        3 commutator NMOS   4 commutator PMOS
    5 fold sinks (l=8)  6 cascodes, booster mirrors               7 CMFB NMOS
    8 poly resistors    9 PMOS l=2 mirrors   10 PMOS l=1 (boosters, cascodes)
-  11 PMOS l=8 loads   12 input pair (own n-well at `tail`), ABBA common centroid, dummies
+  11 PMOS l=8 loads   12 to 14 input pair (own n-well at `tail`), ABBA, BAAB, ABBA, dummies
 Routing is written out per net: in each MOS row the source/drain columns run down on met1
 to the channel below the row and the gates run up on met1 to the channel above. Each channel
 holds one met2 track per net, in the order that CHANNELS lists. A net that lives in more
@@ -56,7 +56,7 @@ STRAP_W = 400
 STRAP_SPACE = 400
 RES_GAP = 500     # between segments of a serpentine (poly resistor to poly 0.48)
 RES_HEAD = 770    # poly below the resistor marker that holds the contacts
-RES_SEG = 40000   # target segment length
+RES_SEG = 80000   # target segment length
 
 
 def snap(v):
@@ -372,15 +372,20 @@ n_drv_cm = drivers_n("cm_", "REF")
 p_drv_cm = drivers_p("cm_", "REF")
 
 
-# ---- input pair: 2-finger islands (S D S), ABBA x 10, a dummy at each end ----
-def pair_row():
-    items = [Mos("dummyL", "p", "tail", "tail", "tail", 15000, 500, 1, dummy="left")]
-    for k, c in enumerate("ABBA" * 10):
+# ---- input pair: three rows of 2-finger islands (S D S), ABBA, BAAB, ABBA, dummies ----
+# Fingers of 22.5 um keep every p-diffusion within 15 um of the row's n-tap (LU.3),
+# so w = 2700 takes three rows of 40 fingers per side.
+PAIR_WF = 22500
+
+
+def pair_row(row, pattern):
+    items = [Mos("dummyL%d" % row, "p", "tail", "tail", "tail", PAIR_WF, 500, 1, dummy="left")]
+    for k, c in enumerate(pattern * 10, start=40 * row):
         if c == "A":
-            items.append(Mos("m1_%d" % k, "p", "foldn", "INP", "sp", 15000, 500, 2))
+            items.append(Mos("m1_%d" % k, "p", "foldn", "INP", "sp", PAIR_WF, 500, 2))
         else:
-            items.append(Mos("m2_%d" % k, "p", "foldp", "INN", "sn", 15000, 500, 2))
-    items.append(Mos("dummyR", "p", "tail", "tail", "tail", 15000, 500, 1, dummy="right"))
+            items.append(Mos("m2_%d" % k, "p", "foldp", "INN", "sn", PAIR_WF, 500, 2))
+    items.append(Mos("dummyR%d" % row, "p", "tail", "tail", "tail", PAIR_WF, 500, 1, dummy="right"))
     return items
 
 
@@ -425,14 +430,21 @@ ROWS = [
         R("xrda", "sa1", "sa2", 0.4, 1000),
         R("xrcn", "fcrep", "VSS", 0.5, 417),
         R("xrrep", "srep", "VSS", 1, 522),
-        R("xrs1", "rsn", "VSS", 1, 174),
-        R("xrdp", "tail", "sp", 2, 25, 1),
+        # sink units of both sides, centroids on the axis
+        R("xrs1a", "rsn", "VSS", 1, 696),
+        R("xrs2a", "rsp", "VSS", 1, 696),
+        R("xrs2b", "rsp", "VSS", 1, 696),
+        R("xrs1b", "rsn", "VSS", 1, 696),
+        R("xrdp", "tail", "sp", 8.5, 53, 1),
         R("xbres", "boostsrc", "VSS", 1, 522),
-        R("xrdn", "tail", "sn", 2, 25, 1),
-        R("xrs2", "rsp", "VSS", 1, 174),
+        R("xrdn", "tail", "sn", 8.5, 53, 1),
+        R("xrs1c", "rsn", "VSS", 1, 696),
+        R("xrs2c", "rsp", "VSS", 1, 696),
+        R("xrs2d", "rsp", "VSS", 1, 696),
+        R("xrs1d", "rsn", "VSS", 1, 696),
         R("xrnp", "sprep", "VSS", 1, 522),
         R("xrcp", "VDD", "lrep", 0.5, 365),
-        R("xrdb", "sb1", "sb2", 0.4, 1000)], 5),
+        R("xrdb", "sb1", "sb2", 0.4, 1000)], 8),
     Row("mirrors_p", "p", [
         M("cf_xpb", "p", "IBCM", "IBCM", "VDD", 24, 2, 2),
         M("cf_xpm", "p", "cf_vbn", "IBCM", "VDD", 24, 2, 2),
@@ -449,7 +461,9 @@ ROWS = [
         M("xl1", "p", "ldn", "CMC", "VDD", 24, 8, 2),
         M("xpo", "p", "CMFB", "CMFB", "VDD", 24, 8, 2),
         M("xl2", "p", "ldp", "CMC", "VDD", 24, 8, 2)], 2, "VDD"),
-    Row("pair", "p", pair_row(), 20, "tail"),
+    Row("pair_a", "p", pair_row(0, "ABBA"), 20, "tail"),
+    Row("pair_b", "p", pair_row(1, "BAAB"), 20, "tail"),
+    Row("pair_c", "p", pair_row(2, "ABBA"), 20, "tail"),
 ]
 
 # Track order in each channel (channel k lies below row k; the last one lies above the top
@@ -479,6 +493,10 @@ CHANNELS = [
     (['boostbias', 'foldn', 'fcrep', 'vbcp', 'foldp'],
      ['lrep', 'vbcp', 'VDD', 'ldn', 'CMFB', 'ldp']),
     (['vbcp', 'CMC', 'CMFB'],
+     ['tail', 'sp', 'foldn', 'sn', 'foldp']),
+    (['INP', 'INN'],
+     ['tail', 'sp', 'foldn', 'sn', 'foldp']),
+    (['INP', 'INN'],
      ['tail', 'sp', 'foldn', 'sn', 'foldp']),
     (['INP', 'INN'],
      []),

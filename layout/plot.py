@@ -1,14 +1,15 @@
-"""Render a GDS cell to a PNG with KLayout's LayoutView, headless.
+# ============================================================================
+# plot.py  --  PNG of a GDS cell for the documents
+# ============================================================================
+"""Renders a GDS cell with KLayout's LayoutView, headless.
 
-    $PYTHON_EXE layout/plot.py build/gds/core.gds doc/core_layout.png [cell] [width_px]
+    python layout/plot.py build/gds/core.gds doc/core_layout.png [cell] [width_px]
 
-Uses the kit's layer properties (sky130A.lyp) when $PDK_ROOT has them, so colours match
-KLayout's; only the drawing layers that make the picture readable are shown.
+The kit's layer properties give KLayout's colours where $PDK_ROOT has them.
 """
 import os
 import sys
 
-import klayout.db as db
 import klayout.lay as lay
 
 SHOWN = {(64, 20), (65, 20), (65, 44), (66, 20), (66, 13), (67, 20), (68, 20), (69, 20), (70, 20), (89, 44), (71, 20)}

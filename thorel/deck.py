@@ -16,15 +16,21 @@ CODE_NAMES = ("tdl", "tdr", "ts1", "ts2", "ts3")
 
 # ngspice loses the timestep at the end of the supply ramp without a shunt on
 # the nodes that sit between two off devices (unused DAC units). 1 Tohm is far
-# above every resistance that the design relies on. Gear and a 1 pC charge
-# tolerance take 2.3 times fewer steps than the defaults and move the
-# integrator outputs by under 0.3 mV over a drive period. The comparator's
-# decisions then need the time points of decision_guide().
-OPTIONS = ".options rshunt=1e12 method=gear maxord=2 chgtol=1e-12 acct"
+# above every resistance that the design relies on. Gear with a 10 pC charge
+# tolerance and a 2 us step limit takes about 970 time points a drive period
+# and gives the bits of a run at reltol 1e-4. The comparator's decisions and
+# resets then need the time points of decision_guide().
+OPTIONS = ".options rshunt=1e12 method=gear maxord=2 chgtol=1e-11 acct"
+
+# Tight reference for the recorded comparison: default charge tolerance,
+# reltol 1e-4, a 200 ns step limit and 20 ps points through both CMPCLK edges
+TIGHT_OPTIONS = ".options rshunt=1e12 method=gear maxord=2 reltol=1e-4 acct"
+TIGHT_TRAN = ".tran 20n {stop:.9g} 0 200n"
 
 
-# Analysis line of the whole-readout transients
-TRAN = ".tran 20n {stop:.9g} 0 200n"
+# Analysis line of the whole-readout transients. A step limit above 2 us saves
+# nothing, because every sense edge restarts the step from a fraction of a ns.
+TRAN = ".tran 20n {stop:.9g} 0 2u"
 
 
 class DeckError(RuntimeError):
@@ -179,23 +185,33 @@ def clocks():
     ])
 
 
-def decision_guide(periods, first_count=130):
-    """Time points through each comparator decision, as a source that loads nothing.
+def decision_guide(periods, first_count=130, high_counts=10, tight=False):
+    """Time points through each comparator decision and reset, as a source that loads nothing.
 
-    With the relaxed charge tolerance of OPTIONS the step control does not see
-    the comparator's small nodes, and one step can cross the whole regeneration,
-    so the decision comes out at random. Breakpoints every 20 ps from 0.5 to
-    2 ns, 100 ps to 10 ns and 1 ns to 80 ns after each CMPCLK rising edge
-    resolve +-0.3 mV at every corner and common modes of 0.7 to 1.2 V.
+    Gear with steps longer than a latch's regeneration time constant makes the
+    latch's metastable point attractive. The StrongARM then decides at random
+    after the rising edge of CMPCLK, and a step across the falling edge can
+    leave the SR latch at its metastable point or flip it. Breakpoints every
+    75 ps from 0.875 to 2 ns and every 400 ps to 4.4 ns after each rising edge
+    resolve 0.1 mV at tt, ss_cold and ff_hot and at common modes of 0.7 to
+    1.2 V. Breakpoints at 0.5, 1 and 1.5 ns after each falling edge hold every
+    step through that edge under 0.3 ns. The tight reference places 20 ps
+    points from 0.5 to 2 ns after both edges, then sparser ones to 80 ns.
     """
+    windows = ((first_count, 0.8e-9, ((2.0e-9, 75e-12), (4.4e-9, 400e-12))),
+               (first_count + high_counts, 0.0, ((1.7e-9, 500e-12),)))
+    if tight:
+        dense = ((2e-9, 20e-12), (10e-9, 100e-12), (80e-9, 1e-9))
+        windows = ((first_count, 0.5e-9, dense), (first_count + high_counts, 0.5e-9, dense))
     corners = []
     for period in range(periods):
-        start = (period * 1050 + first_count) * COUNT
-        time = start + 0.5e-9
-        for stop, step in ((2e-9, 20e-12), (10e-9, 100e-12), (80e-9, 1e-9)):
-            while time < start + stop - step / 2:
-                time += step
-                corners.append(time)
+        for count, offset, pieces in windows:
+            start = (period * 1050 + count) * COUNT
+            time = start + offset
+            for stop, step in pieces:
+                while time < start + stop - step / 2:
+                    time += step
+                    corners.append(time)
     lines = ["vguide guide 0 pwl(0 0"]
     lines += [f"+ {time:.12g} {(index % 2) * 1e-3:g}" for index, time in enumerate(corners)]
     lines += ["+ )", "rguide guide 0 1meg"]
@@ -221,19 +237,19 @@ def phase_select(vvp):
 # ---- Whole readout transient ----
 
 def readout_transient(title, header_text, netlist_text, codes, periods, vvp="phase_select.vvp",
-                      tau_scale=1.0, mismatch=0.0, heat=1, poly_mismatch=0.0):
+                      tau_scale=1.0, mismatch=0.0, heat=1, poly_mismatch=0.0, tight=False):
     """The readout with its transducers, clocks, phase_select and trim codes, from a supply ramp.
 
     The caller adds what it saves and measures, and the analysis line.
     """
     return [title, header_text, netlist_text,
-            OPTIONS,
+            TIGHT_OPTIONS if tight else OPTIONS,
             "vvdd VDD 0 pwl(0 0 2u {vdd})",
             "ibias 0 IBIAS pwl(0 0 2u 10u)",
             code_sources(codes, "VDD"),
             clocks(),
             phase_select(vvp),
-            decision_guide(periods),
+            decision_guide(periods, tight=tight),
             f"xdut {pins()} readout {poly_lengths(poly_mismatch)}",
             transducers(tau_scale=tau_scale, mismatch=mismatch, heat=heat),
             "cbs BS 0 5f"]
