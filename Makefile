@@ -74,11 +74,12 @@ seeds: rtl layout
 	  signoff sim $(RECORDS) nominal --corner tt --samples 4 --out build/records 2>&1; } \
 	  | tee doc/records/seeds.txt
 
-# Modulator at nominal tau and tight tolerances, the reference of the fast options
-tight: rtl layout
+# Modulator at nominal tau with the fast options and at tight tolerances, on
+# the schematic core, where the tight run takes about 1.5 h of CPU
+tight: rtl
 	mkdir -p doc/records
-	{ echo "# signoff sim $(RECORDS) tight --corner tt (tight tolerances, extracted core)"; \
-	  signoff sim $(RECORDS) tight --corner tt --out build/records_tight 2>&1; } \
+	{ echo "# signoff sim $(RECORDS) fast tight --corner tt --schematic (fast and tight options, schematic core)"; \
+	  signoff sim $(RECORDS) fast tight --corner tt --schematic --out build/records_tight 2>&1; } \
 	  | tee doc/records/tight.txt
 
 # Noise shares of each device group, schematic names

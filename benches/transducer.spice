@@ -11,10 +11,14 @@
 .param tau   = {17e-6*tau_scale}
 
 * ---- Wire resistance ----
-brw   P N  i = {v(P,N) / (r0*(1 + alpha*(temper - 27) + alpha*v(dt)))}
+* R/r0 is held at 0.5 or above. A Newton step can carry dt below -1/alpha
+* (-588 K), where the resistance turns negative and the wire locks into a
+* false state that drives XL to about 12 V. In operation R/r0 stays above
+* 0.9, so the floor never acts there.
+brw   P N  i = {v(P,N) / (r0*max(1 + alpha*(temper - 27) + alpha*v(dt), 0.5))}
 
 * ---- Thermal node ----
-bpw   0 dt i = {heat * v(P,N)*v(P,N) / (r0*(1 + alpha*(temper - 27) + alpha*v(dt)))}
+bpw   0 dt i = {heat * v(P,N)*v(P,N) / (r0*max(1 + alpha*(temper - 27) + alpha*v(dt), 0.5))}
 rth   dt 0 {rth}
 cth   dt 0 {tau/rth}
 .ends transducer

@@ -16,11 +16,12 @@ CODE_NAMES = ("tdl", "tdr", "ts1", "ts2", "ts3")
 
 # ngspice loses the timestep at the end of the supply ramp without a shunt on
 # the nodes that sit between two off devices (unused DAC units). 1 Tohm is far
-# above every resistance that the design relies on. Gear with a 10 pC charge
-# tolerance and a 2 us step limit takes about 970 time points a drive period
-# and gives the bits of a run at reltol 1e-4. The comparator's decisions and
-# resets then need the time points of decision_guide().
-OPTIONS = ".options rshunt=1e12 method=gear maxord=2 chgtol=1e-11 acct"
+# above every resistance that the design relies on. The XSPICE bridges make
+# ngspice lower trtol from 7 to 1 for the whole circuit, and xtrtol=7 restores
+# the default. Gear with a 10 pC charge tolerance then takes about 920 time
+# points a drive period on the extracted core. The comparator's decisions and
+# resets need the time points of decision_guide().
+OPTIONS = ".options rshunt=1e12 method=gear maxord=2 chgtol=1e-11 xtrtol=7 acct"
 
 # Tight reference for the recorded comparison: default charge tolerance,
 # reltol 1e-4, a 200 ns step limit and 20 ps points through both CMPCLK edges
