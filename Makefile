@@ -10,7 +10,7 @@ PYTHON     ?= python3
 KLAYOUT_PY ?= $(or $(PYTHON_EXE),$(PYTHON))
 SIM        := signoff sim $(CONFIG)
 
-BENCHES := sources noise cmloop boost comparator phase baseline modulator mismatch front_noise drift
+BENCHES := sources noise cmloop boost offset comparator phase baseline modulator mismatch front_noise drift
 
 .PHONY: all rtl layout plot test tools signoff $(BENCHES) power255 records results \
         crossed seeds tight shares baseline_corners clean

@@ -73,7 +73,11 @@ def one_run(header_text, netlist_text, codes, scale, folder, vdd, mismatch, tigh
     used = bitstream.loop_bits(times, ref, vdd, PERIODS)
     steps = bitstream.integrator_steps(times, [p - n for p, n in zip(ip, inn)], PERIODS - 1)
     kept = slice(KEPT_FROM - 1, PERIODS - 1)
-    charge_mean, _, _ = bitstream.charge_balance(steps[kept], used[kept])
+    try:
+        charge_mean, _, _ = bitstream.charge_balance(steps[kept], used[kept])
+    except bitstream.BitstreamError as error:
+        # A loop at full scale uses one reference only, so the balance has no answer
+        charge_mean = str(error)
 
     points, seconds = deck.run_statistics(text)
     power = vdd * -measures(text, "idd") + measures(text, "ibias_v") * 10e-6
@@ -112,7 +116,10 @@ def report(scale, run, suffix=""):
     tag = f"{scale:.1f}".replace(".", "p") + suffix
     print(f"bits_{tag}: {''.join(map(str, run['bits']))}")
     print(f"mean_{tag} = {run['mean']:.5f}")
-    print(f"charge_mean_{tag} = {run['charge_mean']:.5f}")
+    if isinstance(run["charge_mean"], str):
+        print(f"charge_mean_{tag}: none, {run['charge_mean']}")
+    else:
+        print(f"charge_mean_{tag} = {run['charge_mean']:.5f}")
     print(f"inverted_{tag} = {run['inverted']}")
     print(f"points_per_period_{tag} = {run['points_per_period']:.0f}")
     print(f"seconds_{tag} = {run['seconds']:.1f}")
@@ -123,7 +130,9 @@ def summary(runs):
     print(f"late_periods = {max(run['late'] for run in runs)}")
     print(f"loop_misses = {max(run['loop_misses'] for run in runs)}")
     print(f"inverted_min = {min(run['inverted'] for run in runs)}")
-    print(f"charge_error = {max(abs(run['mean'] - run['charge_mean']) for run in runs):.5f}")
+    balanced = [run for run in runs if not isinstance(run["charge_mean"], str)]
+    if balanced:
+        print(f"charge_error = {max(abs(run['mean'] - run['charge_mean']) for run in balanced):.5f}")
     print(f"points_per_period = {max(run['points_per_period'] for run in runs):.0f}")
     print(f"transient_seconds = {max(run['seconds'] for run in runs):.1f}")
 

@@ -207,3 +207,70 @@ runs made before this fix were discarded.
 An operating point of the whole readout with the open-loop integrator needs
 gmin stepping and took 1.5 s a state. The trim now steps through its states
 in one transient, 10 us a state.
+
+3.5 BS lost at the falling edge of CMPCLK
+-----------------------------------------
+
+With the guide points only through the rising edge of CMPCLK, the modulator
+at tt changed BS after CMPCLK fell in 2 to 4 of 32 periods, and the logic
+took that value. The time points after the falling edge sat at 0.2, 0.6 and
+1.4 ns, so one step ran from 0.6 to 1.4 ns while SETB rose and the StrongARM
+outputs overshot to 1.86 V. Gear with a step longer than the latch's
+regeneration makes its metastable point attractive, so the SR latch either
+flipped or sat at 0.8 V. The decks now place points at 0.5, 1 and 1.5 ns
+after each falling edge, which keeps every step through it under 0.3 ns.
+
+3.6 A false negative-resistance state of the bench transducer
+-------------------------------------------------------------
+
+On the extracted core the runs at tau x1.0 and x1.1 took 1,780 time points a
+period against 1,000 at x0.9. During the supply ramp one 20 ns step carried
+the thermal node of the left wire to -1,330 K, where the resistance
+r0 (1 + alpha dT) is negative, and nothing pulled it back: XL sat near 12 V
+and VDD sank current. The bench transducer now holds R at half of r0 or more,
+which never acts in operation (R stays above 0.9 r0 from -20 to 85 C), and
+the runs that had hit the state were discarded.
+
+3.7 trtol lowered by the XSPICE bridges
+---------------------------------------
+
+ngspice lowers trtol from 7 to 1 for the whole circuit when XSPICE devices
+are present, which cost about 80 time points a period. xtrtol=7 restores the
+default. With it, a chgtol of 10 pC, a 2 us step limit and 25 guide points a
+period, the modulator takes about 920 time points a period.
+
+4. Drawn core
+=============
+
+4.1 Loops opened on the extracted core
+--------------------------------------
+
+The CM loop and booster benches opened their loops inside the core's
+children with a choke and a copy of a booster, which cannot reach into an
+extracted netlist. The core now brings each loop out as a port pair that
+readout joins, and the benches take the loaded loop gain by Tian's double
+injection: a voltage source in series and a current source into the load
+side, one AC run each, T = (Tv Ti - 1) / (Tv + Ti + 2). On the schematic at
+tt it gives the margins of the old method within 0.1 degree for the CM loop
+and 0.8 degrees for the boosters, whose old bench replaced the booster under
+test by a copy. Under mismatch the
+core's offset railed the open integrator and one booster lost its gain, so
+the loop benches hold IP - IN at zero at DC with a 1 MH choke between them,
+in place of the modulator's own loop.
+
+4.2 Input pair against the latch-up rule
+----------------------------------------
+
+The resized pair first used 45 um fingers, which left p diffusion more than
+15 um from an n tap (Magic's LU.3). It is now drawn with 22.5 um fingers in
+three rows, ABBA, BAAB and ABBA, with tap rings around every MOS row. The
+dummies at the ends of each row are tied to tail, the pair's own well,
+because dummies tied to VDD would forward-bias their junctions into it.
+
+4.3 Output swing sweep on the extracted core
+--------------------------------------------
+
+The booster bench also swept the output of a second core over 2.4 V to find
+the swing at 100 Mohm. On the extracted core every point of that sweep needed
+gmin stepping, and the bench took more than 10 minutes a run. The sweep was
+removed, and the swing is read from the modulator's swing_v figure instead.

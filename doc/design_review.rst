@@ -151,3 +151,84 @@ outcome of each.
        nV/rtHz, so the front end is 15.7 to 18.9 nV/rtHz against 40.
      - front_noise at every corner and at -20, 27 and 85 C. The model's
        noise density waits for the model.
+
+4. Review of the first circuit
+==============================
+
+The first whole circuit was reviewed from its netlists and from the
+waveforms of the modulator bench at tt. The per-period charge was found by
+integrating INP - INN with the sign of REF. The table gives each finding and
+the test or run that now covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - BS changed 0.6 to 1.4 ns after CMPCLK fell in 2 to 4 of 32 periods,
+       and the logic took that value.
+     - serious
+     - One gear step of 0.8 ns across the falling edge flipped the SR latch
+       or left it at its metastable point, so the cause is numerical. The
+       decks place time points at 0.5, 1 and 1.5 ns after every falling
+       edge and a lighter set after every rising edge.
+     - late_decisions and loop_decisions (modulator bench, every corner),
+       and the tight-tolerance record (``make tight``).
+   * - F2
+     - The benches printed BS at count 139.5, not the reference that the
+       loop used, which put the means about 0.06 high.
+     - serious
+     - The bit of each period is read from REF at count 392, where only
+       REF0 is high. The charge balance of the integrator steps,
+       Q0 / (Q0 - Q1), is printed beside the mean.
+     - modulator and mismatch benches (bits, mean and charge_mean of every
+       run), tests/test_bitstream.py.
+   * - F3
+     - Two negative edges per falling CMPCLK undid the sense inversion,
+       and RST_N saw no edge.
+     - serious
+     - One adc_bridge threshold at VDD/2, and RST_N held low across the
+       first falling CMPCLK edge.
+     - tests/rtl/phase_select_reset.sv in ``make test``, the inverted
+       figures of the modulator bench, and the mismatch bench.
+   * - F4
+     - 2,690 accepted time points a drive period, against 1,000.
+     - moderate
+     - chgtol of 10 pC, xtrtol=7 (the XSPICE bridges lowered trtol to 1),
+       a 2 us step limit and 25 guide points a period. The bench
+       transducer's resistance is held above half its nominal value, which
+       removed a false state that doubled the count at tau x1.0 and x1.1.
+     - transient_points (modulator bench, every corner) and the
+       tight-tolerance record.
+   * - F5
+     - The integrator gained about 0.4 mV a period that no input charge
+       explained.
+     - moderate
+     - The drive's common-mode step lowers Gm by 0.35% at tt through the
+       plain tail of the input pair, and the DC at the input then
+       integrates. Kickback and injection are under 0.015 mV. No headroom
+       is left for a tail cascode, so the term is a model parameter.
+     - drift bench (``make drift``), gm_drv_pct for the model.
+   * - F6
+     - At the resistor corners some mismatch signs need more than the
+       +-12% of the sense DACs.
+     - moderate
+     - None within the specified range. With all three sense DACs moved,
+       one of the four signs fails at each of ss_cold and ff_hot, and the
+       other three trim to under 0.024 mV of DC.
+     - ``make baseline_corners`` (doc/records/baseline_corners.txt) and
+       the project key residual_resistor_corners in signoff/pending.
+   * - P2
+     - Once the core is a drawn leaf cell, the CM loop and booster benches
+       cannot reach into its children.
+     - serious
+     - The core brings each loop out as a port pair (CMFB and CMC, BOOSTN
+       and GATEN, BOOSTP and GATEP) that readout joins, and cmloop.sp and
+       boost.sp take the loaded loop gain by Tian's double injection.
+     - cm_phase_margin and boost_phase_margin on the extracted core at
+       every corner and at -20, 27 and 85 C, and their mismatch rows.

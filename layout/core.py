@@ -1,25 +1,29 @@
-"""Layout of the cell `core` (chopper, gm_fc with boosters, commutator, cmfb) in SKY130.
+# ============================================================================
+# core.py  --  layout of the core in SKY130
+# ============================================================================
+"""Draws the cell core with klayout.db shapes and writes its GDS.
 
-Run:  $PYTHON_EXE layout/core.py build/gds/core.gds
-
-One flat cell `core`, drawn with klayout.db shapes only (the kit's PCell library is missing).
-All coordinates are integers in nm (dbu = 1 nm) on the 5 nm grid.
-
-Floorplan: rows of devices stacked bottom to top, each row centred on the signal axis X0:
-   1 chopper NMOS      2 chopper PMOS        3 commutator NMOS   4 commutator PMOS
-   5 fold sinks (l=8)  6 cascodes, booster mirrors               7 CMFB NMOS
-   8 poly resistors    9 PMOS l=2 mirrors   10 PMOS l=1 (boosters, cascodes)
-  11 PMOS l=8 loads   12 to 14 input pair (own n-well at `tail`), ABBA, BAAB, ABBA, dummies
-Routing is written out per net: in each MOS row the source/drain columns run down on met1
-to the channel below the row and the gates run up on met1 to the channel above. Each channel
-holds one met2 track per net, in the order that CHANNELS lists. A net that lives in more
-than one channel has a met3 strap in the spine on the left (STRAPS lists their order); its
-tracks run to the strap and meet it with a via2. The chopper's and the commutator's local
-nets have their straps beside their own rows. The two MIM caps sit between the spine and the
-chopper, below the analog rows (met4 jumpers to the GATEN, GATEP and VSS straps).
+    python layout/core.py build/gds/core.gds
 """
 import sys
 import klayout.db as db
+
+# ----------------------------------------------------------------------------
+# Floorplan
+# ----------------------------------------------------------------------------
+# Rows of devices stack bottom to top, each centred on the signal axis X0:
+#    1 chopper NMOS      2 chopper PMOS        3 commutator NMOS   4 commutator PMOS
+#    5 fold sinks (l=8)  6 cascodes, booster mirrors               7 CMFB NMOS
+#    8 poly resistors    9 PMOS l=2 mirrors   10 PMOS l=1 (boosters, cascodes)
+#   11 PMOS l=8 loads   12 to 14 input pair (own n-well at tail), ABBA, BAAB, ABBA
+# In each MOS row the source and drain columns run down on met1 to the channel
+# below and the gates run up to the channel above. Each channel holds one met2
+# track per net, in the order that CHANNELS lists. A net in more than one
+# channel has a met3 strap in the spine on the left (STRAPS). The chopper's
+# and the commutator's local nets have straps beside their rows. The MIM caps
+# sit between the spine and the chopper, with met4 jumpers to their straps.
+# Coordinates are integers in nm on the 5 nm grid. The kit's PCell library is
+# missing here, so every device is drawn from shapes.
 
 # ----------------------------------------------------------------------------
 # Layers (sky130: GDS layer, datatype)

@@ -23,9 +23,10 @@ CODE_NAMES = ("tdl", "tdr", "ts1", "ts2", "ts3")
 # resets need the time points of decision_guide().
 OPTIONS = ".options rshunt=1e12 method=gear maxord=2 chgtol=1e-11 xtrtol=7 acct"
 
-# Tight reference for the recorded comparison: default charge tolerance,
-# reltol 1e-4, a 200 ns step limit and 20 ps points through both CMPCLK edges
-TIGHT_OPTIONS = ".options rshunt=1e12 method=gear maxord=2 reltol=1e-4 acct"
+# Tight reference for the recorded comparison: ngspice's own tolerances
+# (chgtol 1e-14, reltol 1e-3, trtol 1 under XSPICE), a 200 ns step limit and
+# 20 ps points through both CMPCLK edges, about 4 times the fast run's points
+TIGHT_OPTIONS = ".options rshunt=1e12 method=gear maxord=2 acct"
 TIGHT_TRAN = ".tran 20n {stop:.9g} 0 200n"
 
 

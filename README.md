@@ -93,33 +93,53 @@ sees, are listed in `signoff/pending`, which CI prints.
 
 The whole modulator at typical, trimmed at 27 C and run for 40 drive periods
 at tau x0.9, 1.0 and 1.1, prints the three bitstream means (`mean_0p9`,
-`mean_1p0`, `mean_1p1`):
+`mean_1p0`, `mean_1p1`) and the checks of each run:
 
 ```
 make modulator
 ```
 
-The tests of the measurement and trim code:
+The tests of the measurement, trim and reset code:
 
 ```
 make test
 ```
 
+`make test` installs pytest when the Python at hand lacks it. `make
+modulator` builds the logic and the core's GDS first (`make rtl layout`); the
+layout script needs Python's klayout module, which `make layout` installs
+from PyPI where `$PYTHON_EXE` does not already provide it.
+
 Each bench runs alone at one corner with `make BENCH CORNER=tt` (sources,
-noise, front_noise, cmloop, comparator, phase, baseline, modulator).
-`make power255` runs the supply power with every trim code at 255 and records
-it in `doc/records/power255.txt`.
+noise, front_noise, cmloop, boost, offset, comparator, phase, baseline,
+modulator, mismatch, drift). The recorded runs below are make targets, each
+writing its file in `doc/records/` headed by the command that made it.
+
+| Target | Run |
+|---|---|
+| `make records` | the whole sign-off, the drawn core and the schematic core's noise and CM loop, then the results table |
+| `make crossed` | each block's shortest bench at the crossed corners |
+| `make baseline_corners` | the residual of the mismatch signs that trim at ss_cold and ff_hot |
+| `make seeds` | the modulator at nominal tau over four mismatch seeds |
+| `make tight` | the modulator at nominal tau with the fast and the tight options, schematic core |
+| `make power255` | the supply power with every trim code at 255 |
+| `make shares` | the noise share of each device group, schematic core |
+| `make plot` | `doc/core_layout.png` from the GDS |
 
 ## 3. Sign-off
 
 The project needs `signoff`, its sign-off tool, installed on the machine
-together with ngspice, Icarus Verilog and the SKY130 PDK under `$PDK_ROOT`.
-`signoff run signoff/thorel.toml` runs every bench at every corner and holds
-each figure to the specification's limits in `signoff/thorel.limits.toml`.
-Its last line is the verdict, and only SIGNOFF PASS is signed off.
-SIGNOFF OPEN means that everything that failed is on the pending list.
-`.ci/run` installs pytest, runs `make test` and `signoff run` on every
-configuration in `signoff/`, and prints `signoff/pending`.
+together with ngspice, Icarus Verilog, Magic, Netgen, KLayout's Python module
+and the SKY130 PDK under `$PDK_ROOT`. `signoff run signoff/thorel.toml` runs
+every bench at every corner on the extracted core and holds each figure to
+the specification's limits in `signoff/thorel.limits.toml`.
+`signoff run signoff/core.toml` checks the drawn core: DRC in KLayout and
+Magic, LVS, the capacitance extraction, a row on the core alone and the
+planted layout fault. The last line of each run is the verdict, and only
+SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is
+on the pending list. `.ci/run` installs what it needs, builds the logic and
+the layout, runs `make test` and `signoff run` on every configuration in
+`signoff/`, and prints `signoff/pending`.
 
 ## 4. Pins
 
@@ -136,14 +156,37 @@ The readout's pins are listed below.
 | TDL0..7, TDR0..7 | input | drive trims, code 128 nominal |
 | TS1_0..7, TS2_0..7, TS3_0..7 | input | sense trims, code 128 nominal |
 
-## 5. Files
+## 5. Layout
+
+The core (chopper, transconductor with its boosters and compensation
+capacitors, commutator and CM feedback) is drawn by `layout/core.py` as one
+cell of 211 x 403 um. Its rows are listed below.
+
+| Rows | Devices |
+|---|---|
+| 1 to 4 | chopper and commutator switches and drivers, each symmetric about the signal axis |
+| 5 to 7 | fold sinks, cascodes, booster mirrors and the CMFB pairs, in mirrored pairs |
+| 8 | poly resistors: fold-sink units interleaved about the axis, degeneration, replicas |
+| 9 to 11 | PMOS mirrors, booster pairs and loads, in mirrored pairs |
+| 12 to 14 | input pair, 2 x 2700/0.5 um in 22.5 um fingers, ABBA, BAAB and ABBA with dummies |
+
+Every port is labelled on metal in the top cell, and the loops that the
+benches open leave the cell as port pairs (CMFB and CMC, BOOSTN and GATEN,
+BOOSTP and GATEP) that readout joins. The figure below is drawn from the GDS
+by `layout/plot.py`.
+
+![Core layout](doc/core_layout.png)
+
+## 6. Files
 
 | Path | Contents |
 |---|---|
 | `blocks/` | one SPICE subcircuit a block; `core.spice` and `readout.spice` are the levels above |
+| `layout/` | the core's layout script and the PNG renderer |
 | `benches/` | ngspice decks and the bench scripts of the whole readout |
 | `rtl/phase_select.sv` | reference selection and sense polarity, run in ngspice through d_cosim |
-| `thorel/` | bitstream, residual and trim code |
-| `tests/` | pytest tests, planted faults in `tests/faults/` |
+| `thorel/` | bitstream, waveform, residual and trim code |
+| `tests/` | pytest tests, the Icarus reset test in `tests/rtl/`, planted faults in `tests/faults/` |
 | `doc/` | design review, design notes and recorded runs |
-| `signoff/` | sign-off configuration, locked limits and the pending list |
+| `signoff/` | sign-off configurations, locked limits and the pending list |
+| `runs/` | the configuration of the recorded runs, outside CI |
