@@ -22,40 +22,22 @@ from thorel import bitstream, deck, trim  # noqa: E402
 SCALES = (0.9, 1.0, 1.1)
 PERIODS = bitstream.BITS_TOTAL
 KEPT_FROM = PERIODS - bitstream.BITS_KEPT
-SAVED = ("v(bs)", "v(ref)", "v(sns)", "v(snsin)", "v(xdut.ip)", "v(xdut.in)")
+SAVED = ("v(bs)", "v(ref)", "v(sns)", "v(snsin)", "v(xdut.ip)", "v(xdut.in)", "i(vvdd)", "v(ibias)",
+         "v(xdut.vcm)")
 
 
 def transient(header_text, netlist_text, codes, tau_scale, mismatch=0.0, vvp="phase_select.vvp", tight=False):
     stop = PERIODS * deck.PERIOD
-    start = KEPT_FROM * deck.PERIOD
-    window = f"from={start:.9g} to={stop:.9g}"
     lines = deck.readout_transient(f"Thorel modulator at tau x{tau_scale}, right transducer {mismatch:+.2f}",
                                    header_text, netlist_text, codes, PERIODS, vvp,
                                    tau_scale=tau_scale, mismatch=mismatch, tight=tight)
-    lines += [f".meas tran idd avg i(vvdd) {window}",
-              f".meas tran ibias_v avg v(ibias) {window}",
-              f".meas tran vcm avg v(xdut.vcm) {window}",
-              f".meas tran ip_hi max v(xdut.ip) {window}",
-              f".meas tran ip_lo min v(xdut.ip) {window}",
-              f".meas tran in_hi max v(xdut.in) {window}",
-              f".meas tran in_lo min v(xdut.in) {window}",
-              f".save {' '.join(SAVED)} i(vvdd) v(ibias) v(xdut.vcm)",
+    # ngspice measures nothing in batch mode with a raw file, so every figure
+    # is read from the saved waveforms
+    lines += [f".save {' '.join(SAVED)}",
               (deck.TIGHT_TRAN if tight else deck.TRAN).format(stop=stop),
               ".control", "set filetype=ascii", ".endc",
               ".end"]
     return "\n".join(lines)
-
-
-def measures(text, name):
-    """The last value that the run printed under this name."""
-    found = None
-    for line in text.splitlines():
-        parts = line.split("=")
-        if len(parts) >= 2 and parts[0].strip() == name:
-            found = float(parts[1].split()[0])
-    if found is None:
-        raise deck.DeckError(f"the run printed no {name}")
-    return found
 
 
 def one_run(header_text, netlist_text, codes, scale, folder, vdd, mismatch, tight=False):
@@ -65,7 +47,7 @@ def one_run(header_text, netlist_text, codes, scale, folder, vdd, mismatch, tigh
                     minutes=240 if tight else 60, raw=raw)
     waves = deck.read_raw(raw)
     try:
-        times, bs, ref, sns, snsin, ip, inn = (waves[key] for key in ("time", *SAVED))
+        times, bs, ref, sns, snsin, ip, inn, idd, ibias, vcm = (waves[key] for key in ("time", *SAVED))
     except KeyError as error:
         raise deck.DeckError(f"the modulator run saved no {error}") from None
 
@@ -80,10 +62,12 @@ def one_run(header_text, netlist_text, codes, scale, folder, vdd, mismatch, tigh
         charge_mean = str(error)
 
     points, seconds = deck.run_statistics(text)
-    power = vdd * -measures(text, "idd") + measures(text, "ibias_v") * 10e-6
-    vcm = measures(text, "vcm")
-    swing = bitstream.largest_swing([measures(text, "ip_hi") - vcm, measures(text, "ip_lo") - vcm],
-                                    [measures(text, "in_hi") - vcm, measures(text, "in_lo") - vcm])
+    window = (KEPT_FROM * deck.PERIOD, PERIODS * deck.PERIOD)
+    power = (vdd * -bitstream.window_average(times, idd, *window)
+             + bitstream.window_average(times, ibias, *window) * 10e-6)
+    common = bitstream.window_average(times, vcm, *window)
+    swing = bitstream.largest_swing([level - common for level in bitstream.window_extremes(times, ip, *window)],
+                                    [level - common for level in bitstream.window_extremes(times, inn, *window)])
     return {"bits": used, "mean": bitstream.mean_last(used), "charge_mean": charge_mean,
             "loop_misses": sum(a != b for a, b in zip(decided[1:], used[1:])),
             "late": bitstream.late_changes(times, bs, vdd, PERIODS - 1, first=1),

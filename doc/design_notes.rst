@@ -145,8 +145,10 @@ plus the pair offset) integrates to +0.20 mV a period with REF0 and +0.29 mV
 with REF1. Comparator kickback, the chopper and the relaxed simulator options
 add under 0.015 mV. There is no headroom for a tail cascode, and 4 um mirrors
 only halve the term, so it is left in the circuit and the model takes Gm per
-drive state from the drift bench (gm_drv_pct). It moves the bitstream mean by
-about 0.013.
+drive state from the drift bench (gm_drv_pct). With the resized pair of 1.7
+the drift bench gives 0.16% and +0.16 mV a period at tt, 0.48% and +0.36 mV
+at ss_cold, and 0.01% and +0.05 mV at ff_hot (schematic, REF0,
+doc/records/drift.txt), which moves the bitstream mean by 0.01 or less.
 
 2.4 The logic saw two edges a clock edge
 ----------------------------------------

@@ -171,3 +171,29 @@ def test_integrator_steps():
     ramp = [time * 1e3 for time in times]
     steps = bitstream.integrator_steps(times, ramp, 2)
     assert steps == pytest.approx([1050e-7 * 1e3] * 2)
+
+
+# ---- Window figures ----
+
+def test_window_average_of_a_ramp():
+    times = [0.0, 1.0, 2.0, 3.0]
+    ramp = [0.0, 1.0, 2.0, 3.0]
+    assert bitstream.window_average(times, ramp, 0.5, 2.5) == pytest.approx(1.5)
+
+
+def test_window_average_weights_by_time():
+    # 1 for a third of the window, 4 for two thirds: 3, not the point mean 2.5
+    times = [0.0, 1.0, 1.0 + 1e-9, 3.0]
+    level = [1.0, 1.0, 4.0, 4.0]
+    assert bitstream.window_average(times, level, 0.0, 3.0) == pytest.approx(3.0, abs=1e-6)
+
+
+def test_window_average_empty_fails():
+    with pytest.raises(bitstream.BitstreamError):
+        bitstream.window_average([0.0, 1.0], [0.0, 1.0], 0.6, 0.6)
+
+
+def test_window_extremes_in_both_orders():
+    times = [0.0, 1.0, 2.0, 3.0, 4.0]
+    assert bitstream.window_extremes(times, [0.0, 5.0, -2.0, 1.0, 9.0], 0.5, 3.5) == (-2.0, 5.0)
+    assert bitstream.window_extremes(times, [0.0, -2.0, 5.0, 1.0, 9.0], 0.5, 3.5) == (-2.0, 5.0)

@@ -90,6 +90,23 @@ def level_at(times, values, at):
     return values[low] + (values[high] - values[low]) * (at - times[low]) / span
 
 
+def window_average(times, values, start, stop):
+    """Time average of a waveform from start to stop, trapezoidal between its points."""
+    if not stop > start:
+        raise BitstreamError(f"empty window {start:.9g} to {stop:.9g} s")
+    inside = [(time, value) for time, value in zip(times, values) if start < time < stop]
+    points = [(start, level_at(times, values, start)), *inside, (stop, level_at(times, values, stop))]
+    area = sum((t1 - t0) * (v0 + v1) / 2 for (t0, v0), (t1, v1) in zip(points, points[1:]))
+    return area / (stop - start)
+
+
+def window_extremes(times, values, start, stop):
+    """Lowest and highest level of a waveform from start to stop."""
+    levels = [level_at(times, values, start), level_at(times, values, stop)]
+    levels += [value for time, value in zip(times, values) if start < time < stop]
+    return min(levels), max(levels)
+
+
 def count_time(period, count):
     return (period * PERIOD_COUNTS + count) * COUNT_S
 
