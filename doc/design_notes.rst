@@ -120,10 +120,12 @@ mismatch. phase_select now inverts SNS on every second use of each
 reference. The wanted signal is modulated at the bridge and demodulated at
 the chopper by the same SNS, so it is unchanged, while the residual changes
 sign and cancels in pairs. The same model then gave 0.50, 0.71 and 0.91 for
-either sign of mismatch. On transistors the fix is not enough: the modulator
-at tt with the right transducer 10% high gave 0.75, 0.56 and 1.00
-(mismatch_plus, doc/records/mismatch.txt). The cause is not found yet, and
-the case stays open.
+either sign of mismatch. The first transistor run still failed (0.75, 0.56
+and 1.00 with the right transducer 10% high), because the logic counted two
+edges a clock edge and the inversion undid itself (2.4). With that repaired,
+the mismatch bench at tt gives means of 0.438 and 0.906 at tau x0.9 and x1.1
+with the right transducer 10% high and 0.500 and 0.906 with it 10% low
+(extracted core, doc/records/modulator.txt).
 
 2.2 Comparator decisions followed the old state
 -----------------------------------------------

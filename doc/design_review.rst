@@ -129,10 +129,10 @@ outcome of each.
        unchanged, while the residual changes sign and cancels in pairs. A
        behavioural loop model gave means of 0.94 and 1.00 at nominal and
        +10% tau without the fix, and 0.71 and 0.91 with it.
-     - benches/phase.sp (phase_select_cosim). The modulator at tt with the
-       right transducer 10% high (``make mismatch``) still failed to follow
-       tau (means 0.75, 0.56 and 1.00), so the case stays open on
-       transistors.
+     - benches/phase.sp (phase_select_cosim), and mismatch_span_plus and
+       mismatch_span_minus (mismatch bench, tt, extracted core): spans of
+       0.469 and 0.406 against 0.25 once the logic counted one edge a clock
+       edge (F3).
    * - S2
      - The trim read TL and TR, which were internal nodes, and the
        controller cannot hold the static trim states.
