@@ -11,7 +11,6 @@ between the chopper outputs over the last whole drive period, from count 140
 import argparse
 import concurrent.futures
 import itertools
-import math
 import os
 import pathlib
 import shutil
