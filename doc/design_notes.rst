@@ -243,6 +243,21 @@ are present, which cost about 80 time points a period. xtrtol=7 restores the
 default. With it, a chgtol of 10 pC, a 2 us step limit and 25 guide points a
 period, the modulator takes about 920 time points a period.
 
+3.8 Runs killed for memory
+--------------------------
+
+A clean-clone CI run beside the four-seed modulator runs lost three of those
+runs to the kernel's out-of-memory killer, and the bench reported only
+"ngspice failed ... exit status". Each readout run holds about 0.7 GB, most of
+it the kit's model library, and the sign-off runs the eight residual samples
+at once, each with its four mismatch signs in parallel: 32 runs, 22 GB of the
+machine's 24 GB. Every run started by thorel/deck.py now first takes one of a
+fixed number of slots, shared by all runs on the machine through lock files
+in the system's temporary folder, so that together they use at most 80% of
+the memory (26 runs here). A run that is killed is reported with its signal.
+The total CPU time is unchanged, since the runs beyond eight only shared the
+cores.
+
 4. Drawn core
 =============
 

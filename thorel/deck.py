@@ -3,10 +3,14 @@
 # ============================================================================
 """Pieces of the decks that trim, baseline and modulator runs share."""
 
+import contextlib
+import fcntl
 import os
 import pathlib
 import re
 import subprocess
+import tempfile
+import time
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 
@@ -37,6 +41,59 @@ TRAN = ".tran 20n {stop:.9g} 0 2u"
 
 class DeckError(RuntimeError):
     """A deck that cannot be built or a simulation that did not finish."""
+
+
+# ---- Memory slots ----
+# One readout run holds about 0.7 GB, most of it the kit's model library. The
+# sign-off runs eight residual samples at once and each tries its four mismatch
+# signs in parallel: 32 runs would take 22 GB. Every run started here first
+# takes one of a fixed number of slots, shared by all runs on the machine
+# through lock files, so that together they stay within 80% of the memory.
+RUN_GB = 0.75
+SLOT_SHARE = 0.8
+SLOT_FOLDER = pathlib.Path(tempfile.gettempdir()) / "thorel-ngspice-slots"
+
+
+def memory_gb(meminfo="/proc/meminfo"):
+    """Total memory in GB, from MemTotal."""
+    try:
+        text = pathlib.Path(meminfo).read_text()
+    except OSError as error:
+        raise DeckError(f"cannot read {meminfo}: {error}") from None
+    found = re.search(r"(?m)^MemTotal:\s+(\d+)\s+kB", text)
+    if not found:
+        raise DeckError(f"{meminfo} has no MemTotal line")
+    return int(found.group(1)) / 1e6
+
+
+def slot_count(total_gb):
+    """Runs that fit in the memory share; never fewer than one."""
+    if total_gb <= 0:
+        raise DeckError(f"total memory of {total_gb} GB")
+    return max(1, int(SLOT_SHARE * total_gb / RUN_GB))
+
+
+@contextlib.contextmanager
+def memory_slot(count=None, folder=SLOT_FOLDER, poll=1.0):
+    """Hold one of count slots while the body runs; wait while all are taken."""
+    count = slot_count(memory_gb()) if count is None else count
+    folder = pathlib.Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    while True:
+        for index in range(count):
+            handle = open(folder / f"slot{index}", "w")
+            try:
+                fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+            except BlockingIOError:
+                handle.close()
+                continue
+            try:
+                yield index
+            finally:
+                fcntl.flock(handle, fcntl.LOCK_UN)
+                handle.close()
+            return
+        time.sleep(poll)
 
 
 # ---- Files ----
@@ -122,13 +179,16 @@ def run(text, folder, name, minutes=60, raw=None):
     environment = dict(os.environ, OMP_NUM_THREADS="1")
     try:
         command = ["ngspice", "-b", *(["-r", str(raw)] if raw else []), str(deck)]
-        done = subprocess.run(command, cwd=folder, capture_output=True, text=True,
-                              timeout=minutes * 60, env=environment)
+        with memory_slot():
+            done = subprocess.run(command, cwd=folder, capture_output=True, text=True,
+                                  timeout=minutes * 60, env=environment)
     except subprocess.TimeoutExpired:
         raise DeckError(f"{deck} ran past {minutes} minutes") from None
     except FileNotFoundError:
         raise DeckError("ngspice is not installed") from None
     log.write_text(done.stdout + done.stderr)
+    if done.returncode < 0:
+        raise DeckError(f"ngspice on {deck} was killed by signal {-done.returncode}")
     if done.returncode != 0 or re.search(r"(?m)^(Error|.*fatal)", done.stdout + done.stderr, re.I):
         first = next((line for line in (done.stdout + done.stderr).splitlines() if re.search("error|fatal", line, re.I)), "exit status")
         raise DeckError(f"ngspice failed on {deck}: {first.strip()}")
