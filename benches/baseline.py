@@ -23,6 +23,8 @@ from thorel import deck, residual, trim  # noqa: E402
 MISMATCH = 0.10
 WINDOW_START = 2 * deck.PERIOD + 140 * deck.COUNT
 STEP = 10e-9
+# Step limit: 14 points a cycle of f_sense, the 15th harmonic of f_drive
+STEP_LIMIT = "500n"
 
 
 def transient(header_text, netlist_text, codes, mismatch, poly_mismatch):
@@ -32,7 +34,7 @@ def transient(header_text, netlist_text, codes, mismatch, poly_mismatch):
                                    mismatch=mismatch, heat=0, poly_mismatch=poly_mismatch)
     return "\n".join(lines + [
         ".save v(xdut.xcore.inp) v(xdut.xcore.inn)",
-        f".tran {STEP} {stop:.9g} 0 100n",
+        f".tran {STEP} {stop:.9g} 0 {STEP_LIMIT}",
         ".control", "set filetype=ascii", ".endc", ".end"])
 
 

@@ -258,6 +258,19 @@ the memory (26 runs here). A run that is killed is reported with its signal.
 The total CPU time is unchanged, since the runs beyond eight only shared the
 cores.
 
+3.9 Step limit of the residual transient
+----------------------------------------
+
+The residual bench's three-period transient had a 100 ns step limit, 5,650
+time points and about 820 s a run in CI, and its 32 runs (eight samples,
+four signs) were the largest share of CI. A trial with a 2 us limit at tt on
+samples 1 and 2 (``signoff sim signoff/thorel.toml baseline --corner tt
+--samples 2``, extracted core) took 3,006 points and gave DC and f_drive
+residuals within 0.0001 mV of the CI run's in all eight cases, but the
+f_sense amplitude, which no row holds, read 7 to 10% low: the trapezoid
+weights of its 7 us cycle need more than the 3.5 points that a 2 us step
+gives. The limit is now 500 ns, 14 points a cycle of f_sense.
+
 4. Drawn core
 =============
 

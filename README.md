@@ -42,10 +42,10 @@ noise_in and cm_phase_margin have a second line with the schematic core.
 | noise_in | <= 20 | nV/rtHz | 10.59 / 11.5 / 12.5 | 10.59 / 11.5 / 12.5 | 10.66 / 11.69 / 12.88 | noise | schematic |
 | cm_phase_margin | >= 55 | deg | 70.18 / 70.07 / 69.99 | 72.73 / 73.86 / 73.98 | 66.03 / 65.83 / 65.74 | cmloop | extracted core |
 | cm_phase_margin | >= 55 | deg | 70.03 / 69.77 / 69.65 | 73.33 / 73.76 / 73.85 | 65.31 / 64.98 / 64.8 | cmloop | schematic |
-| residual_dc | <= 0.2 | mV | not run | not run | not run | baseline | no record |
-| residual_fdrive | <= 0.2 | mV | not run | not run | not run | baseline | no record |
+| residual_dc | <= 0.2 | mV | 0.0179 to 0.0252 (8 samples) | not asked | not asked | baseline | extracted core |
+| residual_fdrive | <= 0.2 | mV | 0.0033 to 0.0043 (8 samples) | not asked | not asked | baseline | extracted core |
 | follow_typ | >= 0.0625 |  | 0.2188 | not asked | not asked | modulator | extracted core |
-| follow_all | >= 0.25 |  | 0.4375 | not run | not run | modulator | extracted core |
+| follow_all | >= 0.25 |  | 0.4375 | 0.4062 | 0.4062 | modulator | extracted core |
 | supply_power | <= 14.5 | mW | 12.02 | not asked | not asked | modulator | extracted core |
 | tau_resolution | <= 100 | ppm | not run | not run | not run | model | not built |
 | model_agreement | <= 0.07 |  | not run | not run | not run | agreement | not built |
@@ -68,47 +68,55 @@ noise_in and cm_phase_margin have a second line with the schematic core.
 | output_resistance | >= 100 | Mohm | 712.3 / 713.1 / 668.4 | 325.4 / 383 / 412.6 | 787.4 / 698.6 / 606 | noise | extracted core |
 | output_resistance | >= 100 | Mohm | 726.7 / 726.8 / 680.6 | 336.3 / 396 / 427.6 | 804.1 / 712.3 / 616.1 | noise | schematic |
 | boost_phase_margin | >= 60 | deg | 65.37 / 65.73 / 65.09 | 67.73 / 68.16 / 67.53 | 63.21 / 63.79 / 63.53 | boost | extracted core |
-| late_decisions | <= 0 |  | 0 | not run | not run | modulator | extracted core |
-| loop_decisions | <= 0 |  | 0 | not run | not run | modulator | extracted core |
-| transient_points | <= 1000 |  | 922 | not run | not run | modulator | extracted core |
+| late_decisions | <= 0 |  | 0 | 0 | 0 | modulator | extracted core |
+| loop_decisions | <= 0 |  | 0 | 0 | 0 | modulator | extracted core |
+| transient_points | <= 1000 |  | 922 | 924 | 921 | modulator | extracted core |
 | mismatch_span_plus | >= 0.25 |  | 0.4688 | not asked | not asked | mismatch | extracted core |
 | mismatch_span_minus | >= 0.25 |  | 0.4062 | not asked | not asked | mismatch | extracted core |
-| input_offset | <= 1 | mV | 0.001885 to 0.9222 (8 samples) | 0.001609 to 0.9235 (8 samples) | 0.009034 to 0.9018 (8 samples) | offset | extracted core |
-| cm_phase_margin_mismatch | >= 55 | deg | 69.42 to 70.48 (8 samples) | 73.51 to 74.08 (8 samples) | 64.99 to 66.37 (8 samples) | cmloop | extracted core |
-| cm_phase_margin_mismatch | >= 55 | deg | 69.27 to 70.91 (8 samples) | 73.47 to 74.6 (8 samples) | 64.34 to 66.38 (8 samples) | cmloop | schematic |
-| boost_phase_margin_mismatch | >= 60 | deg | 65.51 to 66.09 (8 samples) | 67.96 to 68.49 (8 samples) | 63.51 to 64.55 (8 samples) | boost | extracted core |
+| input_offset | <= 1 | mV | 0.001885 to 0.9222 (8 samples) | not asked | not asked | offset | extracted core |
+| cm_phase_margin_mismatch | >= 55 | deg | 69.42 to 70.48 (8 samples) | not asked | not asked | cmloop | extracted core |
+| cm_phase_margin_mismatch | >= 55 | deg | 69.27 to 70.91 (8 samples) | not asked | not asked | cmloop | schematic |
+| boost_phase_margin_mismatch | >= 60 | deg | 65.51 to 66.09 (8 samples) | not asked | not asked | boost | extracted core |
 | core_output_resistance | >= 100 | Mohm | 712.9 | 325.3 | 605.8 | core_ac | extracted core |
 
 <!-- end of results -->
 
-The bitstream means of the whole modulator at tt, trimmed at 27 C and run for
-40 drive periods, are listed below (`signoff sim signoff/thorel.toml
-modulator mismatch --corner tt`, extracted core, `doc/records/modulator.txt`).
-Each bit is the reference that REF followed in its period, and the
-charge-balance mean Q0 / (Q0 - Q1) of the integrator steps over the same
-periods stands beside it.
+The bitstream means of the whole modulator, trimmed at 27 C and run for 40
+drive periods at each corner's own temperature, are listed below (the
+modulator and mismatch benches of the clean-clone CI run of commit 42b21a2,
+extracted core, `doc/records/modulator.txt`). Each bit is the reference that
+REF followed in its period, and the charge-balance mean Q0 / (Q0 - Q1) of the
+integrator steps over the same periods stands beside it.
 
-| Transducers | tau x0.9 | tau x1.0 | tau x1.1 | Span | Charge balance |
+| Corner, transducers | tau x0.9 | tau x1.0 | tau x1.1 | Span | Charge balance |
 |---|---|---|---|---|---|
-| matched | 0.469 | 0.688 | 0.906 | 0.438 | 0.474, 0.692, 0.892 |
-| right 10% high | 0.438 | | 0.906 | 0.469 | 0.465, 0.885 |
-| right 10% low | 0.500 | | 0.906 | 0.406 | 0.481, 0.902 |
+| tt, matched | 0.469 | 0.688 | 0.906 | 0.438 | 0.474, 0.692, 0.892 |
+| tt, right 10% high | 0.438 | | 0.906 | 0.469 | 0.465, 0.885 |
+| tt, right 10% low | 0.500 | | 0.906 | 0.406 | 0.481, 0.902 |
+| ss_cold, matched | 0.375 | 0.563 | 0.781 | 0.406 | 0.379, 0.592, 0.772 |
+| ff_hot, matched | 0.500 | 0.688 | 0.906 | 0.406 | 0.485, 0.700, 0.896 |
 
 The ideal square-wave loop with linear heating gives 0.50, 0.71 and 0.91. In
 every run BS held the comparator's decision from the fall of CMPCLK to its
 next rise, REF followed that decision, and SNS ran inverted in 20 of 40
-periods. The runs took 921 to 922 accepted time points a drive period and 1,465 to 1,519 s of
-CPU each with seven runs sharing eight cores; about 1,250 s alone on a core.
-The supply power at tt was 12.02 mW, and the largest integrator swing
-0.132 V. With every trim code at 255 the supply power was 13.42 mW
-(`make power255`, a run on the schematic before the input pair was resized;
-no branch current changed).
+periods. The bitstream and charge-balance means agree to within 0.029, one
+bit in 32. The runs took 920 to 924 accepted time points a drive period. One
+transient takes about 1,250 s of CPU alone on a core (`make modulator` at tt
+with three runs on eight cores); in the CI run, with up to thirteen
+transients, the baseline samples and two recorded runs sharing eight cores,
+each took 2,600 to 3,500 s of elapsed time. The supply power was 12.02 mW at
+tt, 11.24 mW at ss_cold and 12.80 mW at ff_hot, and the largest integrator
+swing 0.132, 0.129 and 0.296 V. With every trim code at 255 the supply power
+was 13.42 mW (`make power255`, a run on the schematic before the input pair
+was resized; no branch current changed).
 
-The whole-readout benches at ss_cold and ff_hot and the residual rows with
-their eight samples run in `signoff run`. The clean-clone CI runs made here
-were stopped for time before those benches finished, so their rows show no
-value. Short runs at ss_cold and ff_hot (6 periods, extracted core) took 908
-to 932 time points a period with no late decision.
+The residual rows sample tt only, as the specification asks: 0.018 to 0.025
+mV of DC and 0.003 to 0.004 mV at f_drive over the eight samples. The whole
+clean-clone CI run (`.ci/run`, empty HOME) exited 0 with SIGNOFF PASS for the
+core and SIGNOFF OPEN for the readout, whose only failures are the pending
+rows of the model, the controller and its flow. It took 103 minutes with the
+recorded runs below on the same cores, and the landed run of the previous
+commit 94 minutes.
 
 Each block's shortest bench also ran once at four crossings of the ranges
 (`make crossed`, `doc/records/crossed.txt`): ss at 1.7 V and -20 C with
