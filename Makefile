@@ -71,16 +71,19 @@ crossed: rtl layout
 seeds: rtl layout
 	mkdir -p doc/records
 	{ echo "# signoff sim $(RECORDS) nominal --corner tt --samples 4 (extracted core)"; \
-	  signoff sim $(RECORDS) nominal --corner tt --samples 4 --out build/records 2>&1; } \
+	  signoff sim $(RECORDS) nominal --corner tt --samples 4 --out build/records 2>&1; \
+	  for sample in 1 2 3 4; do echo "# sample $$sample"; \
+	    cat build/records/spec/nominal/tt_sample_$$sample/command.log; done; } \
 	  | tee doc/records/seeds.txt
 
 # Modulator at nominal tau with the fast options and at tight tolerances, on
-# the schematic core, where the tight run takes about 1.5 h of CPU
+# the schematic core, where the tight run takes about 1.1 h of CPU
 tight: rtl
 	mkdir -p doc/records
-	{ echo "# signoff sim $(RECORDS) fast tight --corner tt --schematic (fast and tight options, schematic core)"; \
-	  signoff sim $(RECORDS) fast tight --corner tt --schematic --out build/records_tight 2>&1; } \
-	  | tee doc/records/tight.txt
+	signoff sim $(RECORDS) fast tight --corner tt --schematic --out build/records_tight
+	{ for bench in tight fast; do \
+	    echo "# signoff sim $(RECORDS) $$bench --corner tt --schematic (schematic core, nominal tau, 40 periods)"; \
+	    cat build/records_tight/spec/$$bench/tt/command.log; done; } > doc/records/tight.txt
 
 # Noise shares of each device group, schematic names
 shares: rtl

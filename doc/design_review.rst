@@ -204,7 +204,8 @@ the test or run that now covers it.
        transducer's resistance is held above half its nominal value, which
        removed a false state that doubled the count at tau x1.0 and x1.1.
      - transient_points (modulator bench, every corner) and the
-       tight-tolerance record.
+       tight-tolerance record (``make tight``: both means 0.6875 at tt and
+       nominal tau, schematic core).
    * - F5
      - The integrator gained about 0.4 mV a period that no input charge
        explained.

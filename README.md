@@ -42,8 +42,8 @@ noise_in and cm_phase_margin have a second line with the schematic core.
 | noise_in | <= 20 | nV/rtHz | 10.59 / 11.5 / 12.5 | 10.59 / 11.5 / 12.5 | 10.66 / 11.69 / 12.88 | noise | schematic |
 | cm_phase_margin | >= 55 | deg | 70.18 / 70.07 / 69.99 | 72.73 / 73.86 / 73.98 | 66.03 / 65.83 / 65.74 | cmloop | extracted core |
 | cm_phase_margin | >= 55 | deg | 70.03 / 69.77 / 69.65 | 73.33 / 73.76 / 73.85 | 65.31 / 64.98 / 64.8 | cmloop | schematic |
-| residual_dc | <= 0.2 | mV | 0.0179 to 0.0252 (8 samples) | not asked | not asked | baseline | extracted core |
-| residual_fdrive | <= 0.2 | mV | 0.0033 to 0.0043 (8 samples) | not asked | not asked | baseline | extracted core |
+| residual_dc | <= 0.2 | mV | 0.0179 to 0.0252 (8 samples) | not run | not run | baseline | extracted core |
+| residual_fdrive | <= 0.2 | mV | 0.0033 to 0.0043 (8 samples) | not run | not run | baseline | extracted core |
 | follow_typ | >= 0.0625 |  | 0.2188 | not asked | not asked | modulator | extracted core |
 | follow_all | >= 0.25 |  | 0.4375 | 0.4062 | 0.4062 | modulator | extracted core |
 | supply_power | <= 14.5 | mW | 12.02 | not asked | not asked | modulator | extracted core |
@@ -73,10 +73,10 @@ noise_in and cm_phase_margin have a second line with the schematic core.
 | transient_points | <= 1000 |  | 922 | 924 | 921 | modulator | extracted core |
 | mismatch_span_plus | >= 0.25 |  | 0.4688 | not asked | not asked | mismatch | extracted core |
 | mismatch_span_minus | >= 0.25 |  | 0.4062 | not asked | not asked | mismatch | extracted core |
-| input_offset | <= 1 | mV | 0.001885 to 0.9222 (8 samples) | not asked | not asked | offset | extracted core |
-| cm_phase_margin_mismatch | >= 55 | deg | 69.42 to 70.48 (8 samples) | not asked | not asked | cmloop | extracted core |
-| cm_phase_margin_mismatch | >= 55 | deg | 69.27 to 70.91 (8 samples) | not asked | not asked | cmloop | schematic |
-| boost_phase_margin_mismatch | >= 60 | deg | 65.51 to 66.09 (8 samples) | not asked | not asked | boost | extracted core |
+| input_offset | <= 1 | mV | 0.001885 to 0.9222 (8 samples) | 0.001609 to 0.9235 (8 samples) | 0.009034 to 0.9018 (8 samples) | offset | extracted core |
+| cm_phase_margin_mismatch | >= 55 | deg | 69.42 to 70.48 (8 samples) | 73.51 to 74.08 (8 samples) | 64.99 to 66.37 (8 samples) | cmloop | extracted core |
+| cm_phase_margin_mismatch | >= 55 | deg | 69.27 to 70.91 (8 samples) | 73.47 to 74.6 (8 samples) | 64.34 to 66.38 (8 samples) | cmloop | schematic |
+| boost_phase_margin_mismatch | >= 60 | deg | 65.51 to 66.09 (8 samples) | 67.96 to 68.49 (8 samples) | 63.51 to 64.55 (8 samples) | boost | extracted core |
 | core_output_resistance | >= 100 | Mohm | 712.9 | 325.3 | 605.8 | core_ac | extracted core |
 
 <!-- end of results -->
@@ -100,11 +100,11 @@ The ideal square-wave loop with linear heating gives 0.50, 0.71 and 0.91. In
 every run BS held the comparator's decision from the fall of CMPCLK to its
 next rise, REF followed that decision, and SNS ran inverted in 20 of 40
 periods. The bitstream and charge-balance means agree to within 0.029, one
-bit in 32. The runs took 920 to 924 accepted time points a drive period. One
-transient takes about 1,250 s of CPU alone on a core (`make modulator` at tt
-with three runs on eight cores); in the CI run, with up to thirteen
-transients, the baseline samples and two recorded runs sharing eight cores,
-each took 2,600 to 3,500 s of elapsed time. The supply power was 12.02 mW at
+bit in 32. The runs took 920 to 924 accepted time points a drive period. In the CI
+run, with up to thirteen transients, the residual samples and two recorded
+runs sharing eight cores, each took 2,600 to 3,500 s of elapsed time, and a
+transient of the four-seed run below about 1,850 s of CPU (50 ms a time
+point). The supply power was 12.02 mW at
 tt, 11.24 mW at ss_cold and 12.80 mW at ff_hot, and the largest integrator
 swing 0.132, 0.129 and 0.296 V. With every trim code at 255 the supply power
 was 13.42 mW (`make power255`, a run on the schematic before the input pair
@@ -128,12 +128,20 @@ degrees and a CM phase margin of 64.2 degrees, both at the ss corner.
 At the resistor corners (27 C) one of the four mismatch signs needs a sense
 DAC beyond +-12%, and the other three trim to 0.024 mV of DC or less
 (`make baseline_corners`). The fast transient options were compared with
-ngspice's own tolerances on the schematic core (`make tight`,
-`doc/records/tight.txt`). The tight run finished 13 of 40 periods, and its
-bits equal those of the fast run in 12 of them. In period 12 it decided at
-+1.6 mV where the fast run, about 2 mV apart by then, decided the other way.
-The fast run's mean is 0.6875 and its charge balance 0.681. The four-seed
-modulator run (`make seeds`) was not run.
+ngspice's own tolerances on the schematic core at tt and nominal tau (`make
+tight`, `doc/records/tight.txt`). The tight run took 5,959 time points a
+period against the fast run's 920. Both means are 0.6875, with charge
+balances of 0.695 and 0.681. Their bits are equal up to period 12, where the
+tight run decided at +1.6 mV and the fast run, about 2 mV apart by then, the
+other way; the two sequences then hold the same count of ones.
+
+The modulator at tt and nominal tau over four fixed mismatch seeds (`make
+seeds`, extracted core, `doc/records/seeds.txt`) gave means of 0.6875,
+0.71875, 0.6875 and 0.6875, with charge balances of 0.689 to 0.701, against
+0.6875 without mismatch: at most 0.031 apart, within the 0.07 asked. Every
+sample had no late decision and no loop miss, and 921 to 922 time points a
+period. These four transients took about 1,850 s of CPU each while the
+CI's runs shared the eight cores.
 
 The drawn core is 211 x 403 um (85,224 um2) with 6.0 pF of extracted wiring
 capacitance. It has no DRC error in KLayout's deck or in Magic's rules, LVS
