@@ -43,8 +43,9 @@ def transient(header_text, netlist_text, codes, tau_scale, mismatch=0.0, vvp="ph
 def one_run(header_text, netlist_text, codes, scale, folder, vdd, mismatch, tight=False):
     name = f"tau{scale:.1f}_{'p' if mismatch > 0 else 'm' if mismatch < 0 else 'o'}".replace(".", "p")
     raw = pathlib.Path(folder) / f"{name}.raw"
+    # inside the bench's own 90 minutes, which also hold the trim
     text = deck.run(transient(header_text, netlist_text, codes, scale, mismatch, tight=tight), folder, name,
-                    minutes=240 if tight else 60, raw=raw)
+                    minutes=240 if tight else 85, raw=raw)
     waves = deck.read_raw(raw)
     try:
         times, bs, ref, sns, snsin, ip, inn, idd, ibias, vcm = (waves[key] for key in ("time", *SAVED))

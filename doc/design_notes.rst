@@ -269,7 +269,21 @@ samples 1 and 2 (``signoff sim signoff/thorel.toml baseline --corner tt
 residuals within 0.0001 mV of the CI run's in all eight cases, but the
 f_sense amplitude, which no row holds, read 7 to 10% low: the trapezoid
 weights of its 7 us cycle need more than the 3.5 points that a 2 us step
-gives. The limit is now 500 ns, 14 points a cycle of f_sense.
+gives. The limit is now 500 ns, 14 points a cycle of f_sense. The CI run at
+500 ns took 3,256 to 3,286 points a run; six of the eight samples gave the
+same DC and f_drive as at 100 ns, and two moved by up to 0.0034 mV of DC
+(sample 8, 0.0241 to 0.0207 mV) and 0.0023 mV of f_drive (sample 8, 0.0035
+to 0.0058 mV), far inside the 0.2 mV of the rows.
+
+3.10 A transient stopped by its own time-out
+--------------------------------------------
+
+The modulator script stopped each 40-period transient after 60 minutes,
+inside the bench's 90. A clean-clone CI run of the 500 ns residual commit,
+with the tight and four-seed records sharing the eight cores, lost the tt
+run at tau x1.1 to that limit; the run before it had taken up to 3,523 s,
+just under it. The inner limit is now 85 minutes, so that only the bench's
+own 90 minutes, which also hold the trim, governs.
 
 4. Drawn core
 =============
