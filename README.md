@@ -111,12 +111,18 @@ was 13.42 mW (`make power255`, a run on the schematic before the input pair
 was resized; no branch current changed).
 
 The residual rows sample tt only, as the specification asks: 0.018 to 0.025
-mV of DC and 0.003 to 0.004 mV at f_drive over the eight samples. The whole
-clean-clone CI run (`.ci/run`, empty HOME) exited 0 with SIGNOFF PASS for the
-core and SIGNOFF OPEN for the readout, whose only failures are the pending
-rows of the model, the controller and its flow. It took 103 minutes with the
-recorded runs below on the same cores, and the landed run of the previous
-commit 94 minutes.
+mV of DC and 0.003 to 0.004 mV at f_drive over the eight samples, with the
+residual transient's former 100 ns step limit (the CI run of commit
+42b21a2, in the table). At the present 500 ns limit the next CI run gave
+0.018 to 0.025 mV and 0.003 to 0.006 mV (design note 3.9). The clean-clone
+CI run of commit 42b21a2 (`.ci/run`, empty HOME) exited 0 with SIGNOFF PASS
+for the core and SIGNOFF OPEN for the readout, whose only failures are the
+pending rows of the model, the controller and its flow. It took 103 minutes
+with the recorded runs below on the same cores; the landed run of the
+commit before it took 94 minutes. The next clean-clone run, of the 500 ns
+commit, failed after 107 minutes: one tt transient ran past the script's
+own 60-minute limit while the tight and seed records shared the cores. That
+limit is now 85 minutes, inside the bench's 90 (design note 3.10).
 
 Each block's shortest bench also ran once at four crossings of the ranges
 (`make crossed`, `doc/records/crossed.txt`): ss at 1.7 V and -20 C with
