@@ -10,19 +10,23 @@ PYTHON     ?= python3
 KLAYOUT_PY ?= $(or $(PYTHON_EXE),$(PYTHON))
 SIM        := signoff sim $(CONFIG)
 
-BENCHES := sources noise cmloop boost offset comparator phase baseline modulator mismatch front_noise drift
+BENCHES := sources noise cmloop boost offset comparator phase baseline modulator mismatch front_noise drift ctrl flow model agreement
 
 .PHONY: all rtl layout plot test tools signoff $(BENCHES) power255 records results \
-        crossed seeds tight shares baseline_corners clean
+        crossed seeds tight clocks shares baseline_corners spectra figures clean
 
 all: rtl layout test
 
 # ---- Logic ----
-rtl: build/phase_select.vvp
+rtl: build/phase_select.vvp build/thorel_ctrl.vvp
 
 build/phase_select.vvp: rtl/phase_select.sv
 	mkdir -p build
 	iverilog -g2012 -s phase_select_cosim -o $@ $<
+
+build/thorel_ctrl.vvp: rtl/thorel_ctrl.sv
+	mkdir -p build
+	iverilog -g2012 -s thorel_ctrl_cosim -o $@ $<
 
 # ---- Layout ----
 layout: build/gds/core.gds
@@ -85,6 +89,15 @@ tight: rtl
 	    echo "# signoff sim $(RECORDS) $$bench --corner tt --schematic (schematic core, nominal tau, 40 periods)"; \
 	    cat build/records_tight/spec/$$bench/tt/command.log; done; } > doc/records/tight.txt
 
+# Controller from its digital clock and from an analog 10 MHz clock with real
+# edges, nominal tau, schematic core
+clocks: rtl
+	mkdir -p doc/records
+	signoff sim $(RECORDS) fast analog_clock --corner tt --schematic --out build/records_clocks
+	{ for bench in fast analog_clock; do \
+	    echo "# signoff sim $(RECORDS) $$bench --corner tt --schematic (schematic core, nominal tau, 40 periods)"; \
+	    cat build/records_clocks/spec/$$bench/tt/command.log; done; } > doc/records/clocks.txt
+
 # Noise shares of each device group, schematic names
 shares: rtl
 	mkdir -p doc/records
@@ -120,6 +133,26 @@ records: rtl layout
 # README results table from the recorded value files
 results:
 	$(PYTHON) doc/tabulate.py doc/records/*.csv
+
+# ---- Datasheet ----
+# Noise spectrum and CM loop gain at tt on the extracted core
+spectra: rtl layout
+	mkdir -p doc/records/spectra
+	$(SIM) noise cmloop --corner tt --out build/records_spectra
+	{ echo "# $(SIM) noise cmloop --corner tt, noise bench at tt and 27 C, extracted core, tree of commit $(shell git rev-parse --short HEAD); input-referred density from the deck's wrdata line (printed: $$(grep -E '^(gm_us|rout_mohm|vn_avg_nv) =' build/records_spectra/spec/noise/tt_temp_27/run.log | paste -sd, - | sed 's/,/, /g'))"; \
+	  echo "frequency_hz,density_nv_rthz"; \
+	  awk '{ printf "%.6g,%.5f\n", $$1, $$2 * 1e9 }' build/records_spectra/spec/noise/tt_temp_27/noise_spectrum.txt; } \
+	  > doc/records/spectra/noise_in_tt.csv
+	{ echo "# $(SIM) noise cmloop --corner tt, cmloop bench at tt and 27 C, extracted core, tree of commit $(shell git rev-parse --short HEAD); loop gain by double injection from the deck's wrdata line (printed: $$(grep -E '^(ugf_mhz|pm_deg) =' build/records_spectra/spec/cmloop/tt_temp_27/run.log | paste -sd, - | sed 's/,/, /g'))"; \
+	  echo "frequency_hz,gain_db,phase_deg"; \
+	  awk '{ printf "%.6g,%.4f,%.4f\n", $$1, $$2, $$4 }' build/records_spectra/spec/cmloop/tt_temp_27/loop_gain.txt; } \
+	  > doc/records/spectra/cm_loop_tt.csv
+
+# Datasheet figures from the recorded values
+figures:
+	@$(PYTHON) -c "import matplotlib" 2>/dev/null || \
+	  $(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
+	$(PYTHON) doc/plots.py
 
 clean:
 	rm -rf build

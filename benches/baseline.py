@@ -21,17 +21,19 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 from thorel import deck, residual, trim  # noqa: E402
 
 MISMATCH = 0.10
-WINDOW_START = 2 * deck.PERIOD + 140 * deck.COUNT
+WINDOW_START = deck.ORIGIN + 2 * deck.PERIOD + 140 * deck.COUNT
 STEP = 10e-9
 # Step limit: 14 points a cycle of f_sense, the 15th harmonic of f_drive
 STEP_LIMIT = "500n"
 
 
 def transient(header_text, netlist_text, codes, mismatch, poly_mismatch):
-    stop = WINDOW_START + deck.PERIOD
+    # half a count past the window, where no controller edge sets a
+    # breakpoint on the final time point
+    stop = WINDOW_START + deck.PERIOD + deck.COUNT / 2
     lines = deck.readout_transient(f"Thorel baseline, transducer {mismatch:+.2f}, poly {poly_mismatch:+.2f}",
-                                   header_text, netlist_text, codes, 4,
-                                   mismatch=mismatch, heat=0, poly_mismatch=poly_mismatch)
+                                   header_text, netlist_text, codes, 4, "thorel_ctrl.vvp",
+                                   mismatch=mismatch, heat=0, poly_mismatch=poly_mismatch, logic="controller")
     return "\n".join(lines + [
         ".save v(xdut.xcore.inp) v(xdut.xcore.inn)",
         f".tran {STEP} {stop:.9g} 0 {STEP_LIMIT}",
@@ -42,7 +44,7 @@ def one_case(header_path, netlist_path, folder, mismatch, poly_mismatch):
     name = f"t{'p' if mismatch > 0 else 'm'}_p{'p' if poly_mismatch > 0 else 'm'}"
     place = pathlib.Path(folder) / name
     place.mkdir(parents=True, exist_ok=True)
-    shutil.copyfile(deck.ROOT / "build/phase_select.vvp", place / "phase_select.vvp")
+    shutil.copyfile(deck.ROOT / "build/thorel_ctrl.vvp", place / "thorel_ctrl.vvp")
     result = trim.trim(header_path, netlist_path, place, mismatch, poly_mismatch)
     text = transient(deck.header(header_path), deck.netlist(netlist_path), result["codes"], mismatch, poly_mismatch)
     deck.run(text, place, "baseline", raw=place / "baseline.raw")
@@ -64,8 +66,8 @@ def main(argv=None):
     header_path = os.environ.get("SIGNOFF_HEADER", "")
     netlist_path = os.environ.get("SIGNOFF_NETLIST", "")
     folder = os.environ.get("SIGNOFF_DIR", "build/baseline")
-    if not (deck.ROOT / "build/phase_select.vvp").is_file():
-        print("baseline failed: no build/phase_select.vvp; run 'make rtl' first", file=sys.stderr)
+    if not (deck.ROOT / "build/thorel_ctrl.vvp").is_file():
+        print("baseline failed: no build/thorel_ctrl.vvp; run 'make rtl' first", file=sys.stderr)
         return 1
     signs = list(itertools.product((MISMATCH, -MISMATCH), repeat=2))
 

@@ -72,5 +72,6 @@ let pm_deg     = 180 + phase_unit
 echo dc_gain_db = $&dc_gain_db
 echo ugf_mhz = $&ugf_mhz
 echo pm_deg = $&pm_deg
+wrdata loop_gain.txt ldb lph
 .endc
 .end

@@ -22,15 +22,27 @@ from thorel import bitstream, deck, trim  # noqa: E402
 SCALES = (0.9, 1.0, 1.1)
 PERIODS = bitstream.BITS_TOTAL
 KEPT_FROM = PERIODS - bitstream.BITS_KEPT
-SAVED = ("v(bs)", "v(ref)", "v(sns)", "v(snsin)", "v(xdut.ip)", "v(xdut.in)", "i(vvdd)", "v(ibias)",
-         "v(xdut.vcm)")
+SAVED = ("v(bs)", "v(ref)", "v(sns)", "v(cmpclk)", "v(drv)", "v(xdut.ip)", "v(xdut.in)", "i(vvdd)",
+         "v(ibias)", "v(xdut.vcm)")
+# CMPCLK's first rising edge crosses mid-supply this long after its count
+# starts, within CLOCK_TOLERANCE
+CLOCK_CROSSING = bitstream.EDGE_CROSSING_S
+CLOCK_TOLERANCE = bitstream.EDGE_TOLERANCE_S
+ANALOG_CLOCK_TOLERANCE = 1.5e-9
+# Counts at which each controller output may change
+EDGE_COUNTS = {"drv": (0, 525), "sns": tuple(range(0, 1050, 35)), "ref": (371, 414, 896, 939),
+               "cmpclk": (130, 140)}
 
 
-def transient(header_text, netlist_text, codes, tau_scale, mismatch=0.0, vvp="phase_select.vvp", tight=False):
-    stop = PERIODS * deck.PERIOD
+def transient(header_text, netlist_text, codes, tau_scale, mismatch=0.0, vvp="thorel_ctrl.vvp", tight=False,
+              analog_clock=False):
+    # half a count past the last period, where no controller edge sets a
+    # breakpoint on the final time point
+    stop = deck.ORIGIN + PERIODS * deck.PERIOD + deck.COUNT / 2
     lines = deck.readout_transient(f"Thorel modulator at tau x{tau_scale}, right transducer {mismatch:+.2f}",
                                    header_text, netlist_text, codes, PERIODS, vvp,
-                                   tau_scale=tau_scale, mismatch=mismatch, tight=tight)
+                                   tau_scale=tau_scale, mismatch=mismatch, tight=tight,
+                                   logic="controller_analog_clock" if analog_clock else "controller")
     # ngspice measures nothing in batch mode with a raw file, so every figure
     # is read from the saved waveforms
     lines += [f".save {' '.join(SAVED)}",
@@ -40,18 +52,29 @@ def transient(header_text, netlist_text, codes, tau_scale, mismatch=0.0, vvp="ph
     return "\n".join(lines)
 
 
-def one_run(header_text, netlist_text, codes, scale, folder, vdd, mismatch, tight=False):
+def one_run(header_text, netlist_text, codes, scale, folder, vdd, mismatch, tight=False, analog_clock=False):
     name = f"tau{scale:.1f}_{'p' if mismatch > 0 else 'm' if mismatch < 0 else 'o'}".replace(".", "p")
     raw = pathlib.Path(folder) / f"{name}.raw"
-    # inside the bench's own 90 minutes, which also hold the trim
-    text = deck.run(transient(header_text, netlist_text, codes, scale, mismatch, tight=tight), folder, name,
-                    minutes=240 if tight else 85, raw=raw)
+    # inside the bench's own 120 minutes, which also hold the trim
+    text = deck.run(transient(header_text, netlist_text, codes, scale, mismatch, tight=tight,
+                              analog_clock=analog_clock), folder, name,
+                    minutes=240 if tight else 115, raw=raw)
     waves = deck.read_raw(raw)
     try:
-        times, bs, ref, sns, snsin, ip, inn, idd, ibias, vcm = (waves[key] for key in ("time", *SAVED))
+        times, bs, ref, sns, cmpclk, drv, ip, inn, idd, ibias, vcm = (waves[key] for key in ("time", *SAVED))
     except KeyError as error:
         raise deck.DeckError(f"the modulator run saved no {error}") from None
 
+    # Period 0 starts at the controller's origin
+    times = [time - deck.ORIGIN for time in times]
+    tolerance = ANALOG_CLOCK_TOLERANCE if analog_clock else CLOCK_TOLERANCE
+    check_origin(times, cmpclk, vdd, tolerance)
+    levels = {"drv": drv, "sns": sns, "ref": ref, "cmpclk": cmpclk}
+    edges_off = sum(bitstream.off_grid_edges(times, levels[name], vdd, counts, PERIODS, tolerance)
+                    for name, counts in EDGE_COUNTS.items())
+
+    # The plain sense clock is high at count 150 of every period
+    plain = [vdd] * len(times)
     decided = bitstream.decisions(times, bs, vdd, PERIODS)
     used = bitstream.loop_bits(times, ref, vdd, PERIODS)
     steps = bitstream.integrator_steps(times, [p - n for p, n in zip(ip, inn)], PERIODS - 1)
@@ -71,30 +94,46 @@ def one_run(header_text, netlist_text, codes, scale, folder, vdd, mismatch, tigh
                                     [level - common for level in bitstream.window_extremes(times, inn, *window)])
     return {"bits": used, "mean": bitstream.mean_last(used), "charge_mean": charge_mean,
             "loop_misses": sum(a != b for a, b in zip(decided[1:], used[1:])),
-            "late": bitstream.late_changes(times, bs, vdd, PERIODS - 1, first=1),
-            "inverted": bitstream.inverted_periods(times, sns, snsin, vdd, PERIODS),
+            "late": bitstream.late_changes(times, bs, vdd, PERIODS - 1, first=1), "edges_off": edges_off,
+            "inverted": bitstream.inverted_periods(times, sns, plain, vdd, PERIODS),
             "power_mw": power * 1e3, "swing_v": swing,
             "points_per_period": points / PERIODS, "seconds": seconds}
 
 
+def check_origin(times, cmpclk, vdd, tolerance=CLOCK_TOLERANCE):
+    """Stop if CMPCLK's first edge is not where the decision time points were placed."""
+    start = bitstream.count_time(0, bitstream.CHARGE_COUNT)
+    middle = 0.5 * vdd
+    crossing = None
+    for index in range(1, len(times)):
+        if times[index] >= start and cmpclk[index - 1] <= middle < cmpclk[index]:
+            share = (middle - cmpclk[index - 1]) / (cmpclk[index] - cmpclk[index - 1])
+            crossing = times[index - 1] + share * (times[index] - times[index - 1])
+            break
+    if crossing is None or abs(crossing - start - CLOCK_CROSSING) > tolerance:
+        found = "none" if crossing is None else f"{(crossing - start) * 1e9:.3f} ns"
+        raise deck.DeckError(f"CMPCLK's first edge crossed mid-supply at {found} after count 130 of period 0, "
+                             f"not at {CLOCK_CROSSING * 1e9:.2f} ns")
+
+
 def prepare(folder):
-    """The run folder with phase_select's program in it."""
-    vvp = deck.ROOT / "build/phase_select.vvp"
+    """The run folder with the controller's program in it."""
+    vvp = deck.ROOT / "build/thorel_ctrl.vvp"
     if not vvp.is_file():
         raise deck.DeckError(f"no {vvp}; run 'make rtl' first")
     folder.mkdir(parents=True, exist_ok=True)
     # ngspice lowers the case of sim_args, so the file is copied in under a plain name
-    shutil.copyfile(vvp, folder / "phase_select.vvp")
+    shutil.copyfile(vvp, folder / "thorel_ctrl.vvp")
 
 
-def run_all(header_path, netlist_path, folder, cases, codes_for, tight=False):
+def run_all(header_path, netlist_path, folder, cases, codes_for, tight=False, analog_clock=False):
     """Each (scale, mismatch) case with the codes that codes_for(mismatch) gives, side by side."""
     header_text = deck.header(header_path)
     netlist_text = deck.netlist(netlist_path)
     vdd = deck.supply(header_text)
     with concurrent.futures.ThreadPoolExecutor(len(cases)) as pool:
         return list(pool.map(lambda case: one_run(header_text, netlist_text, codes_for(case[1]), case[0],
-                                                  folder, vdd, case[1], tight), cases))
+                                                  folder, vdd, case[1], tight, analog_clock), cases))
 
 
 def report(scale, run, suffix=""):
@@ -106,6 +145,7 @@ def report(scale, run, suffix=""):
     else:
         print(f"charge_mean_{tag} = {run['charge_mean']:.5f}")
     print(f"inverted_{tag} = {run['inverted']}")
+    print(f"edges_off_{tag} = {run['edges_off']}")
     print(f"points_per_period_{tag} = {run['points_per_period']:.0f}")
     print(f"seconds_{tag} = {run['seconds']:.1f}")
 
@@ -115,6 +155,7 @@ def summary(runs):
     print(f"late_periods = {max(run['late'] for run in runs)}")
     print(f"loop_misses = {max(run['loop_misses'] for run in runs)}")
     print(f"inverted_min = {min(run['inverted'] for run in runs)}")
+    print(f"edges_off = {max(run['edges_off'] for run in runs)}")
     balanced = [run for run in runs if not isinstance(run["charge_mean"], str)]
     if balanced:
         print(f"charge_error = {max(abs(run['mean'] - run['charge_mean']) for run in balanced):.5f}")
@@ -127,8 +168,10 @@ def main(argv=None):
     parser.add_argument("--codes", type=int, help="every trim code at this value, no trim, nominal tau only")
     parser.add_argument("--nominal", action="store_true", help="nominal tau only")
     parser.add_argument("--tight", action="store_true", help="tight tolerances, the recorded reference run")
+    parser.add_argument("--analog-clock", action="store_true",
+                        help="controller clocked by an analog 10 MHz source, the recorded comparison run")
     args = parser.parse_args(argv)
-    scales = (1.0,) if args.codes is not None or args.nominal else SCALES
+    scales = (1.0,) if args.codes is not None or args.nominal or args.analog_clock else SCALES
 
     header_path = os.environ.get("SIGNOFF_HEADER", "")
     netlist_path = os.environ.get("SIGNOFF_NETLIST", "")
@@ -141,7 +184,7 @@ def main(argv=None):
             codes = {name: args.codes for name in deck.CODE_NAMES}
             result = {"codes": codes, "margin": trim.margin(codes)}
         runs = run_all(header_path, netlist_path, folder, [(scale, 0.0) for scale in scales],
-                       lambda mismatch: result["codes"], args.tight)
+                       lambda mismatch: result["codes"], args.tight, args.analog_clock)
     except (deck.DeckError, trim.TrimError, bitstream.BitstreamError) as error:
         print(f"modulator failed: {error}", file=sys.stderr)
         return 1

@@ -64,6 +64,7 @@ setplot noise1
 let gain2     = (onoise_spectrum / inoise_spectrum)^2
 let vn_avg_nv = sqrt(mean(inoise_spectrum^2)) * 1e9
 echo vn_avg_nv = $&vn_avg_nv
+wrdata noise_spectrum.txt inoise_spectrum
 
 .endc
 .end

@@ -81,8 +81,14 @@ echo degeneration_nv = $&degeneration_nv
 let fold_sinks_psd = 0
 let fold_sinks_psd = fold_sinks_psd + onoise.m.xcore.xgm.xs1.msky130_fd_pr__nfet_01v8^2
 let fold_sinks_psd = fold_sinks_psd + onoise.m.xcore.xgm.xs2.msky130_fd_pr__nfet_01v8^2
-let fold_sinks_psd = fold_sinks_psd + onoise_r.xcore.xgm.xrs1.rsky130_fd_pr__res_generic_po^2
-let fold_sinks_psd = fold_sinks_psd + onoise_r.xcore.xgm.xrs2.rsky130_fd_pr__res_generic_po^2
+let fold_sinks_psd = fold_sinks_psd + onoise_r.xcore.xgm.xrs1a.rsky130_fd_pr__res_generic_po^2
+let fold_sinks_psd = fold_sinks_psd + onoise_r.xcore.xgm.xrs1b.rsky130_fd_pr__res_generic_po^2
+let fold_sinks_psd = fold_sinks_psd + onoise_r.xcore.xgm.xrs1c.rsky130_fd_pr__res_generic_po^2
+let fold_sinks_psd = fold_sinks_psd + onoise_r.xcore.xgm.xrs1d.rsky130_fd_pr__res_generic_po^2
+let fold_sinks_psd = fold_sinks_psd + onoise_r.xcore.xgm.xrs2a.rsky130_fd_pr__res_generic_po^2
+let fold_sinks_psd = fold_sinks_psd + onoise_r.xcore.xgm.xrs2b.rsky130_fd_pr__res_generic_po^2
+let fold_sinks_psd = fold_sinks_psd + onoise_r.xcore.xgm.xrs2c.rsky130_fd_pr__res_generic_po^2
+let fold_sinks_psd = fold_sinks_psd + onoise_r.xcore.xgm.xrs2d.rsky130_fd_pr__res_generic_po^2
 let fold_sinks_nv = sqrt(mean(fold_sinks_psd / gain2)) * 1e9
 echo fold_sinks_nv = $&fold_sinks_nv
 

@@ -282,8 +282,9 @@ The modulator script stopped each 40-period transient after 60 minutes,
 inside the bench's 90. A clean-clone CI run of the 500 ns residual commit,
 with the tight and four-seed records sharing the eight cores, lost the tt
 run at tau x1.1 to that limit; the run before it had taken up to 3,523 s,
-just under it. The inner limit is now 85 minutes, so that only the bench's
-own 90 minutes, which also hold the trim, governs.
+just under it. The inner limit is now 115 minutes inside the bench's own
+120, which also hold the trim. The benches were at 90 minutes until the
+agreement bench added three more 40-period transients to CI.
 
 4. Drawn core
 =============
@@ -320,3 +321,74 @@ The booster bench also swept the output of a second core over 2.4 V to find
 the swing at 100 Mohm. On the extracted core every point of that sweep needed
 gmin stepping, and the bench took more than 10 minutes a run. The sweep was
 removed, and the swing is read from the modulator's swing_v figure instead.
+
+5. Model and controller
+=======================
+
+5.1 REF weighting of the model's steps
+--------------------------------------
+
+The model steps once per sense half-period, and the REF edges fall inside
+its steps. Weighting a step's input by the plain share of it during which
+REF is high gave a mean of 0.638 at tt and nominal tau, 0.062 under the
+transistors' 0.695 of the review trial, because sense heating makes a
+sawtooth inside the step that the plain share averages wrongly. The model
+now counts the REF-high cycles of a step and where they fall, and integrates
+the thermal exponential over that part alone. Its mean is then 0.676 at tt
+(``signoff sim signoff/thorel.toml model --corner tt``), within 0.002 of a
+fine-grid computation of the same loop. The plan expected one count of REF0
+to move the mean by about 0.027. One count is 1/43 of the 43 counts between
+REF0 and REF1, so the mean moves by about (1 - mu)/43, 0.0067 at mu = 0.71,
+and the model gives -0.0067 with linear heating and -0.0088 with
+everything on. tests/test_model.py holds the model to that value.
+
+5.2 Controller clock in the whole-circuit decks
+-----------------------------------------------
+
+The modulator, mismatch and agreement benches run rtl/thorel_ctrl.sv in
+d_cosim. Its 10 MHz clock is a digital NAND gate fed back through 50 ns
+delays, which sets no analog time point: a trial deck of the controller
+alone took 2,178 time points over two periods, where an analog clock
+through an adc_bridge sets at least four a count. The clock starts at 1 us
+and RST_N is released at 20 us, so the first count starts at 20.1017 us,
+and the decision time points are placed from there. The bench stops if
+CMPCLK's first edge does not cross mid-supply 1.05 ns after that count,
+within 0.3 ns. A 3.2-period trial on the extracted core took 128 s, against
+134 s for the same span with bench-made clocks and phase_select. The run
+with an analog 10 MHz clock is recorded by ``make clocks``.
+
+5.3 Sense edges up to two counts late with bench-made clocks
+-----------------------------------------------------------
+
+Reading SNS in the clean-clone CI run of commit 0f36c41 (modulator at tt,
+tau x1.0, extracted core, bench-made clocks and phase_select) showed
+edges at counts 72.04, 212.04, 420.48, 561.89, 702.04 and 911.35 of period
+5, where they belong at 70, 210, 420, 560, 700 and 910, and REF1 rising at
+414.64. The bench's own SNSIN source had been stepped over: the solver
+took one 200 ns step across its 2 ns edge, and the adc_bridge saw the new
+level only at the next time point. With the controller, every output edge
+comes from a digital event, and every edge of the 40 periods now lies
+within 0.3 ns of its count (controller_edges). The residual at f_drive
+fell from 0.0033 to 0.0043 mV to 0.0005 to 0.0006 mV (``signoff sim
+signoff/thorel.toml baseline --corner tt --samples 2``), and the means at
+tt came back within one bit of the earlier run (0.469, 0.6875 and 0.875,
+``signoff sim signoff/thorel.toml modulator --corner tt``).
+
+5.4 Controller edges without time points ahead of them
+------------------------------------------------------
+
+The first decks with the controller had no time point between a clock edge
+and the output it moves. On the schematic core, once a period at count 35,
+a step crossed the clock edge, ngspice backed up after Icarus had moved on
+("time reversal in Icarus Shim VPI", 449 messages in 40 periods), and SNS
+fell at count 37. A trial placing the time points exactly at the output
+edges ran without those messages, but started 58 sense edges of two periods
+late, by up to two counts. The edge guide now places a time point 0.35 ns
+ahead of every output edge, between the clock edge and the dac_bridge
+event, and the same two periods then ran with every edge on its count. On
+the extracted core at tt the run without the guide had every edge on its
+count as well, but its integrator steps were 2.5 mV lower for REF0 (25.8
+against 28.3 mV) and 3 mV lower for REF1 (-15.8 against -12.8 mV), and its
+mean 0.625 against 0.6875 with the guide. The cause of that shift was not
+found. The guided deck agrees with the analog-clock run of ``make clocks``,
+whose clock sets four time points a count (section 5.2).

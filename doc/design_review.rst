@@ -157,8 +157,9 @@ outcome of each.
 
 The first whole circuit was reviewed from its netlists and from the
 waveforms of the modulator bench at tt. The per-period charge was found by
-integrating INP - INN with the sign of REF. The table gives each finding and
-the test or run that now covers it.
+integrating INP - INN with the sign of REF. Rows P1 to P5 come from a later
+reading of the plan for the drawn core, the model and the controller. The
+table gives each finding and the test or run that now covers it.
 
 .. list-table::
    :header-rows: 1
@@ -224,6 +225,19 @@ the test or run that now covers it.
        other three trim to under 0.024 mV of DC.
      - ``make baseline_corners`` (doc/records/baseline_corners.txt) and
        the project key residual_resistor_corners in signoff/pending.
+   * - P1
+     - The whole-circuit benches kept bench-made clocks and phase_select,
+       so the controller never met the comparator, and a 10 MHz analog
+       clock through an adc_bridge sets about 4,200 time points a period.
+     - serious
+     - The modulator, mismatch and agreement benches run rtl/thorel_ctrl.sv
+       in d_cosim from a digital 10 MHz clock (a NAND gate fed back with
+       50 ns delays), which sets no analog time point. Only the
+       controller's DRV, SNS, REF and CMPCLK reach the readout, through
+       dac_bridges with 2 ns edges and 1 kohm.
+     - modulator, mismatch and agreement benches at every corner, and the
+       recorded comparison with an analog clock (``make clocks``,
+       doc/records/clocks.txt).
    * - P2
      - Once the core is a drawn leaf cell, the CM loop and booster benches
        cannot reach into its children.
@@ -233,3 +247,34 @@ the test or run that now covers it.
        boost.sp take the loaded loop gain by Tian's double injection.
      - cm_phase_margin and boost_phase_margin on the extracted core at
        every corner and at -20, 27 and 85 C, and their mismatch rows.
+   * - P3
+     - phase_select's selection and inversion are clocked by CMPCLK's
+       falling edge, a second clock that one create_clock leaves untimed,
+       and SNS = SNSIN ^ flip pulses for about a nanosecond when the
+       inversion changes.
+     - moderate
+     - In the controller the selection and the inversion update on the
+       10 MHz clock with an enable at count 140, and REF and SNS are
+       registers computed from the next state.
+     - ctrl_bench (every count of 2,000 periods against Table 2),
+       ctrl_reset, and the flow's slack rows with one clock.
+   * - P4
+     - Degeneration at a tenth of its length raises Gm and lowers the
+       noise, so that fault improves every model row.
+     - moderate
+     - The model bench prints the block figures that it hands to the model
+       (Gm, noise density, Rout, comparator delay, integrator drift) with
+       project rows on their budgets. The planted slip draws the bias
+       mirror's transconductor sink at half its width, which moves Gm to
+       about 112 uS, below the 150 uS of model_gm, while noise and tau
+       resolution still pass.
+     - model_gm and the other block rows of the model bench, and the
+       planted fault bias_gm_half_sink.
+   * - P5
+     - The ideal means 0.50, 0.71 and 0.91 assume linear heating, while the
+       model heats each wire with I^2 R(T).
+     - moderate
+     - The known-answer test runs the model with linear heating. With the
+       electrothermal feedback on, the transistors are compared with the
+       model, never with the linear values.
+     - tests/test_model.py and model_agreement.

@@ -197,3 +197,50 @@ def test_window_extremes_in_both_orders():
     times = [0.0, 1.0, 2.0, 3.0, 4.0]
     assert bitstream.window_extremes(times, [0.0, 5.0, -2.0, 1.0, 9.0], 0.5, 3.5) == (-2.0, 5.0)
     assert bitstream.window_extremes(times, [0.0, -2.0, 5.0, 1.0, 9.0], 0.5, 3.5) == (-2.0, 5.0)
+
+
+# ---- Clock edges ----
+
+def ramp_edges(counts, delay=bitstream.EDGE_CROSSING_S):
+    """A clock with a 2 ns ramp at each count, high and low in turn, crossing mid-supply delay after it."""
+    times, levels, level = [0.0], [0.0], 0.0
+    for count in counts:
+        start = count * bitstream.COUNT_S + delay - 1e-9
+        times += [start, start + 2e-9]
+        levels += [level, 1.8 - level]
+        level = 1.8 - level
+    times.append(times[-1] + 1e-6)
+    levels.append(level)
+    return times, levels
+
+
+def test_crossings_known_answer():
+    times, levels = ramp_edges([100, 300])
+    assert bitstream.crossings(times, levels, 0.9) == pytest.approx(
+        [100e-7 + bitstream.EDGE_CROSSING_S, 300e-7 + bitstream.EDGE_CROSSING_S], abs=1e-15)
+
+
+def test_edges_on_their_counts():
+    times, levels = ramp_edges([0, 35, 70, 1050 + 35])
+    assert bitstream.off_grid_edges(times, levels, 1.8, range(0, 1050, 35), 2) == 0
+
+
+@pytest.mark.parametrize("late", [2, 0.5])
+def test_late_edge_counted(late):
+    times, levels = ramp_edges([0, 35 + late, 70])
+    assert bitstream.off_grid_edges(times, levels, 1.8, range(0, 1050, 35), 1) == 1
+
+
+def test_edge_early_by_a_nanosecond_counted():
+    times, levels = ramp_edges([371], delay=bitstream.EDGE_CROSSING_S - 1e-9)
+    assert bitstream.off_grid_edges(times, levels, 1.8, (371, 414), 1) == 1
+
+
+def test_edges_after_the_run_ignored():
+    times, levels = ramp_edges([0, 1050 + 17])
+    assert bitstream.off_grid_edges(times, levels, 1.8, (0,), 1) == 0
+
+
+def test_no_edge_counts_fails():
+    with pytest.raises(bitstream.BitstreamError):
+        bitstream.off_grid_edges([0.0, 1.0], [0.0, 1.8], 1.8, (), 1)

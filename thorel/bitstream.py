@@ -166,6 +166,40 @@ def charge_balance(steps, bits):
     return charge0 / (charge0 - charge1), charge0, charge1
 
 
+# ---- Clock edges of a run ----
+# An edge that starts at its count crosses mid-supply this much later (half
+# of the 2 ns ramp and the 1 kohm load)
+EDGE_CROSSING_S = 1.05e-9
+EDGE_TOLERANCE_S = 0.3e-9
+
+
+def crossings(times, levels, level):
+    """Times at which a waveform passes level, either way, linearly interpolated."""
+    if len(times) != len(levels):
+        raise BitstreamError("waveform with unequal lengths")
+    found = []
+    for index in range(1, len(times)):
+        before, after = levels[index - 1] - level, levels[index] - level
+        if before * after < 0 or (before < 0 and after == 0) or (before > 0 and after == 0):
+            found.append(times[index - 1] + before / (before - after) * (times[index] - times[index - 1]))
+    return found
+
+
+def off_grid_edges(times, levels, vdd, counts, periods, tolerance=EDGE_TOLERANCE_S):
+    """Mid-supply crossings in the first periods that lie off every count of counts in the period."""
+    if not counts:
+        raise BitstreamError("no edge counts given")
+    missed = 0
+    for time in crossings(times, levels, 0.5 * vdd):
+        if not 0 <= time < count_time(periods, 0):
+            continue
+        place = (time - EDGE_CROSSING_S) / COUNT_S % PERIOD_COUNTS
+        distance = min(min(abs(place - count), PERIOD_COUNTS - abs(place - count)) for count in counts)
+        if distance * COUNT_S > tolerance:
+            missed += 1
+    return missed
+
+
 # ---- Following a tau step ----
 
 def follow(mean_low, mean_nominal, mean_high):

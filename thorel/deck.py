@@ -247,7 +247,7 @@ def clocks():
     ])
 
 
-def decision_guide(periods, first_count=130, high_counts=10, tight=False):
+def decision_guide(periods, first_count=130, high_counts=10, tight=False, origin=0.0):
     """Time points through each comparator decision and reset, as a source that loads nothing.
 
     Gear with steps longer than a latch's regeneration time constant makes the
@@ -258,7 +258,8 @@ def decision_guide(periods, first_count=130, high_counts=10, tight=False):
     resolve 0.1 mV at tt, ss_cold and ff_hot and at common modes of 0.7 to
     1.2 V. Breakpoints at 0.5, 1 and 1.5 ns after each falling edge hold every
     step through that edge under 0.3 ns. The tight reference places 20 ps
-    points from 0.5 to 2 ns after both edges, then sparser ones to 80 ns.
+    points from 0.5 to 2 ns after both edges, then sparser ones to 80 ns. origin is
+    the start of count 0 of the first period.
     """
     windows = ((first_count, 0.8e-9, ((2.0e-9, 75e-12), (4.4e-9, 400e-12))),
                (first_count + high_counts, 0.0, ((1.7e-9, 500e-12),)))
@@ -268,7 +269,7 @@ def decision_guide(periods, first_count=130, high_counts=10, tight=False):
     corners = []
     for period in range(periods):
         for count, offset, pieces in windows:
-            start = (period * 1050 + count) * COUNT
+            start = origin + (period * 1050 + count) * COUNT
             time = start + offset
             for stop, step in pieces:
                 while time < start + stop - step / 2:
@@ -296,22 +297,93 @@ def phase_select(vvp):
     ])
 
 
+# ---- Conversion controller ----
+# The controller runs in Icarus from a digital 10 MHz clock, a NAND gate that
+# feeds itself back with 50 ns delays. A digital clock sets no analog time
+# points, where a 10 MHz pulse through an adc_bridge would set four a count.
+# Only the controller's output edges reach the analog side. The clock starts
+# when ENABLE rises, and the first rising clock edge after RST_N's release
+# starts count 0, whose output edges leave the dac_bridges at ORIGIN.
+# The recorded comparison clocks it instead from an analog 10 MHz source with
+# 2 ns edges through 1 kohm, whose rising edges cross mid-supply 1 ns after
+# the digital clock's, within a time step.
+ENABLE = 1e-6
+ORIGIN = 20.1017e-6
+
+
+# Counts of a period at which a controller output can change
+CONTROLLER_EDGES = tuple(sorted(set(range(0, 1050, 35)) | {130, 371, 414, 896, 939}))
+# Each output leaves the dac_bridge 0.7 ns after its clock edge. A time point
+# between the two lets XSPICE schedule the output before the next step,
+# which then lands on it. Without it, a step that crosses the clock edge
+# starts the dac ramp up to two counts late, or backs up after Icarus has
+# moved on, which the shim reports as a time reversal.
+EDGE_LEAD = 0.35e-9
+
+
+def edge_guide(periods, origin=ORIGIN):
+    """Time points just ahead of every controller output edge, as a source that loads nothing."""
+    times = [origin - EDGE_LEAD + (period * 1050 + count) * COUNT
+             for period in range(periods + 1) for count in CONTROLLER_EDGES]
+    lines = ["vedges edges 0 pwl(0 0"]
+    lines += [f"+ {time:.12g} {(index % 2) * 1e-3:g}" for index, time in enumerate(times)]
+    lines += ["+ )", "redges edges 0 1meg"]
+    return "\n".join(lines)
+
+
+def controller(vvp, analog_clock=False):
+    """rtl/thorel_ctrl.sv in Icarus through d_cosim: DRV, SNS, REF and CMPCLK from BS."""
+    if analog_clock:
+        clock = [f"vclock clock_src 0 pulse(0 {{vdd}} {ENABLE + 0.099e-6:.9g} {EDGE} {EDGE} {50e-9 - EDGE:.9g} 100n)",
+                 "rclock clock_src clock 1k",
+                 "cclock clock 0 20f",
+                 "abridge_clock [clock] [d_clk] adc_in"]
+    else:
+        clock = ["aclock [d_enable d_clk] d_clk clock_gate",
+                 ".model clock_gate d_nand(rise_delay=50n fall_delay=50n)"]
+    return "\n".join([
+        f"ven enable_src 0 pwl(0 0 {ENABLE - 1e-9:.9g} 0 {ENABLE:.9g} {{vdd}})",
+        f"vrst rst_src 0 pwl(0 0 {RESET_RELEASE:.9g} 0 {RESET_RELEASE + EDGE:.9g} {{vdd}})",
+        "rrst rst_src rst_n 1k",
+        "abridge_in [enable_src bs rst_n] [d_enable d_bs d_rst_n] adc_in",
+        ".model adc_in adc_bridge(in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=1n fall_delay=1n)",
+        *clock,
+        "acosim [d_clk d_bs d_rst_n] [d_drv d_sns d_ref d_cmpclk] null ctrl_cosim",
+        f'.model ctrl_cosim d_cosim simulation="ivlng" sim_args=["{vvp}"]',
+        "abridge_out [d_drv d_sns d_ref d_cmpclk] [drv_dig sns_dig ref_dig cmpclk_dig] dac_out",
+        ".model dac_out dac_bridge(out_low=0 out_high={vdd} t_rise=2n t_fall=2n)",
+        "rdrv drv_dig DRV 1k",
+        "rsns sns_dig SNS 1k",
+        "rref ref_dig REF 1k",
+        "rcmpclk cmpclk_dig CMPCLK 1k",
+    ])
+
+
 # ---- Whole readout transient ----
 
 def readout_transient(title, header_text, netlist_text, codes, periods, vvp="phase_select.vvp",
-                      tau_scale=1.0, mismatch=0.0, heat=1, poly_mismatch=0.0, tight=False):
-    """The readout with its transducers, clocks, phase_select and trim codes, from a supply ramp.
+                      tau_scale=1.0, mismatch=0.0, heat=1, poly_mismatch=0.0, tight=False, logic="phase_select"):
+    """The readout with its transducers, clocks and logic and its trim codes, from a supply ramp.
 
-    The caller adds what it saves and measures, and the analysis line.
+    logic "phase_select" is the clock generator's sources with phase_select,
+    whose count 0 is at time zero; "controller" is the conversion controller
+    from its digital clock, whose count 0 is at ORIGIN, and
+    "controller_analog_clock" the same from an analog clock. The caller adds
+    what it saves and measures, and the analysis line.
     """
+    if logic == "phase_select":
+        parts, origin = [clocks(), phase_select(vvp)], 0.0
+    elif logic in ("controller", "controller_analog_clock"):
+        parts, origin = [controller(vvp, logic == "controller_analog_clock"), edge_guide(periods)], ORIGIN
+    else:
+        raise DeckError(f"unknown logic '{logic}'")
     return [title, header_text, netlist_text,
             TIGHT_OPTIONS if tight else OPTIONS,
             "vvdd VDD 0 pwl(0 0 2u {vdd})",
             "ibias 0 IBIAS pwl(0 0 2u 10u)",
             code_sources(codes, "VDD"),
-            clocks(),
-            phase_select(vvp),
-            decision_guide(periods, tight=tight),
+            *parts,
+            decision_guide(periods, tight=tight, origin=origin),
             f"xdut {pins()} readout {poly_lengths(poly_mismatch)}",
             transducers(tau_scale=tau_scale, mismatch=mismatch, heat=heat),
             "cbs BS 0 5f"]

@@ -1,0 +1,395 @@
+# ============================================================================
+# model.py  --  block figures, then 20 model conversions in Verilator
+# ============================================================================
+"""Block figures at the corner, then 20 conversions of the real-number model and their tau spread.
+
+Run by signoff as a command bench with the cells bias, core, cint and
+comparator. The front end and the comparator are simulated on the listed
+cells. The F5 term is taken on the schematic core over two drive periods,
+because the extracted core needs about 15 minutes for four.
+"""
+
+import concurrent.futures
+import math
+import os
+import pathlib
+import re
+import statistics
+import sys
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
+
+from thorel import bitstream, deck, model  # noqa: E402
+
+CORE_PARTS = ("chopper", "gm_fc", "commutator", "cmfb")
+PERIODS = 17143
+TRACED_PERIODS = 2000
+CODE = 128
+
+
+class BenchError(RuntimeError):
+    """A block figure that could not be measured."""
+
+
+def printed(text, names, source):
+    """Values of 'name = value' lines that a run echoed; each must appear once and be finite."""
+    values = {}
+    for name in names:
+        found = re.findall(rf"(?m)^{re.escape(name)}\s*=\s*(\S+)\s*$", text)
+        if len(found) != 1:
+            raise BenchError(f"{source} printed {len(found)} lines of {name}")
+        try:
+            values[name] = float(found[0])
+        except ValueError:
+            raise BenchError(f"{source} printed {name} = {found[0]}") from None
+        if not math.isfinite(values[name]):
+            raise BenchError(f"{source} printed {name} = {found[0]}")
+    return values
+
+
+# ----------------------------------------------------------------------------
+# Front end: effective Gm, output resistance, noise
+# ----------------------------------------------------------------------------
+# The core is biased by the bias block from a 10 uA IBIAS, as in the readout,
+# and loaded by cint and the estimated wire loads. ac runs from 0.01 Hz on 10
+# points a decade, so index 0 is 0.01 Hz and index 60 is 10 kHz.
+FRONT_END = """\
+vdd     VDD    0      {vdd}
+ibias   0      IBIAS  10u
+xbias   VDD 0 IBIAS VCM VPS VPC IBGM IBCM bias
+
+vsns    sns0   0      {vdd}
+rsns    sns0   SNS    1k
+vref    ref0   0      {vdd}
+rref    ref0   REF    1k
+
+vtl     TL     0      dc 0.3 ac 1
+vtr     TR     0      dc 0.3
+
+xcore   VDD 0 TL TR SNS REF IP IN VCM IBGM IBCM CMC CMC GATEN GATEN GATEP GATEP core
+xcint   IP IN 0 cint
+cwtl    TL     0      50f
+cwtr    TR     0      50f
+cwip    IP     0      30f
+cwin    IN     0      30f
+
+xcref   CP     CN     0      cint
+iref    CN     CP     dc 0 ac 1
+rcp     CP     0      1e12
+rcn     CN     0      1e12
+
+.control
+set num_threads=1
+option noopiter
+op
+echo ip_v = $&v(IP)
+echo in_v = $&v(IN)
+echo vcm_v = $&v(VCM)
+ac dec 10 0.01 100k
+let hmag     = mag(v(IP) - v(IN))
+let zmag     = mag(v(CP) - v(CN))
+let f_low    = real(frequency[0])
+let f_mid    = real(frequency[60])
+let gain_low = hmag[0]
+let gain_mid = hmag[60]
+let zcap_mid = zmag[60]
+echo f_low = $&f_low
+echo f_mid = $&f_mid
+echo gain_low = $&gain_low
+echo gain_mid = $&gain_mid
+echo zcap_mid = $&zcap_mid
+noise v(IP,IN) vtl lin 101 5k 15k 1
+setplot noise1
+let vn_avg_nv = sqrt(mean(inoise_spectrum^2)) * 1e9
+echo vn_avg_nv = $&vn_avg_nv
+.endc
+.end
+"""
+
+
+def front_end(header_text, netlist_text, folder):
+    text = deck.run("\n".join(["Thorel model bench: front-end Gm, Rout and noise", header_text, netlist_text,
+                               FRONT_END]), folder, "front_end", minutes=10)
+    values = printed(text, ("ip_v", "in_v", "vcm_v", "f_low", "f_mid", "gain_low", "gain_mid", "zcap_mid",
+                            "vn_avg_nv"), "the front-end run")
+    if not (math.isclose(values["f_low"], 0.01, rel_tol=1e-3) and math.isclose(values["f_mid"], 1e4, rel_tol=1e-3)):
+        raise BenchError(f"ac points at {values['f_low']} and {values['f_mid']} Hz, expected 0.01 and 10k")
+    if values["zcap_mid"] <= 0 or values["gain_mid"] <= 0:
+        raise BenchError("the front-end run has no gain at 10 kHz")
+    gm = values["gain_mid"] / values["zcap_mid"]
+    return {"gm_us": gm * 1e6,
+            "rout_mohm": values["gain_low"] / gm / 2 / 1e6,
+            "noise_nv": values["vn_avg_nv"],
+            "cint_pf": 1 / (2 * math.pi * values["f_mid"] * values["zcap_mid"]) * 1e12,
+            "output_v": (values["ip_v"], values["in_v"], values["vcm_v"])}
+
+
+# ----------------------------------------------------------------------------
+# Comparator delay
+# ----------------------------------------------------------------------------
+# +-1 mV, alternating, one decision every 2 us from 4 us: a preset decision and
+# four at a 0.55 V common mode, then four each at 0.9 V and 1.25 V, as in the
+# comparator bench. Inputs step 0.9 us before each rising edge. The delay is
+# read on every decision after the preset one.
+COMMON_MODES = (0.55,) * 5 + (0.9,) * 4 + (1.25,) * 4
+DECISIONS = len(COMMON_MODES)
+
+
+def comparator_deck(header_text, netlist_text):
+    def sign(index):
+        return 1 if index % 2 else -1
+
+    points_p, points_n = [], []
+    for index, common in enumerate(COMMON_MODES):
+        step = 3.1e-6 + 2e-6 * index
+        level_p = f"{common + sign(index) * 0.5e-3:.6f}"
+        level_n = f"{common - sign(index) * 0.5e-3:.6f}"
+        if index == 0:
+            points_p.append(f"0 {level_p}")
+            points_n.append(f"0 {level_n}")
+            continue
+        points_p += [f"{step:.9g} {points_p[-1].split()[1]}", f"{step + 20e-9:.9g} {level_p}"]
+        points_n += [f"{step:.9g} {points_n[-1].split()[1]}", f"{step + 20e-9:.9g} {level_n}"]
+    stop = 4e-6 + 2e-6 * DECISIONS
+    return "\n".join([
+        "Thorel model bench: comparator delay", header_text, netlist_text,
+        "vdd     vdd    0    pwl(0 0 2u {vdd})",
+        "vclk    clksrc 0    pulse(0 {vdd} 4u 2n 2n 0.998u 2u)",
+        "rclk    clksrc clk  1k",
+        "cclk    clk    0    20f",
+        f"vip     ipsrc  0    pwl({' '.join(points_p)})",
+        f"vin     insrc  0    pwl({' '.join(points_n)})",
+        "rip     ipsrc  ip   1k",
+        "rin     insrc  in   1k",
+        "cint    ip     in   50p",
+        "cip     ip     0    1p",
+        "cin     in     0    1p",
+        "xdut    vdd 0 ip in clk bs  comparator",
+        "cbs     bs     0    25f",
+        # reltol as in the comparator bench, where 1e-3 flips 1 mV decisions
+        ".option reltol=1e-5",
+        ".save v(clk) v(bs)",
+        f".tran 1n {stop:.9g} 0 0.5n",
+        ".control", "set num_threads=1", "set filetype=ascii", ".endc",
+        ".end"])
+
+
+def crossing(times, values, level, start, rising):
+    """First time after start at which the waveform crosses level in the given direction."""
+    for index in range(1, len(times)):
+        if times[index] <= start:
+            continue
+        before, after = values[index - 1], values[index]
+        if (rising and before < level <= after) or (not rising and before > level >= after):
+            return times[index - 1] + (level - before) / (after - before) * (times[index] - times[index - 1])
+    return None
+
+
+def comparator_delay(header_text, netlist_text, folder, vdd):
+    raw = pathlib.Path(folder) / "comparator.raw"
+    deck.run(comparator_deck(header_text, netlist_text), folder, "comparator", minutes=10, raw=raw)
+    waves = deck.read_raw(raw)
+    try:
+        times, clock, decision = waves["time"], waves["v(clk)"], waves["v(bs)"]
+    except KeyError as error:
+        raise BenchError(f"the comparator run saved no {error}") from None
+    delays = []
+    for index in range(1, DECISIONS):
+        start = 4e-6 + 2e-6 * index
+        high = index % 2 == 1
+        edge = crossing(times, clock, 0.5 * vdd, start - 10e-9, True)
+        settled = crossing(times, decision, (0.9 if high else 0.1) * vdd, start - 10e-9, high)
+        held = bitstream.level_at(times, decision, start + 0.9e-6)
+        if edge is None or settled is None or (held > 0.5 * vdd) != high:
+            raise BenchError(f"the comparator missed decision {index} (+-1 mV at {COMMON_MODES[index]} V)")
+        delays.append(settled - edge)
+    return max(delays) * 1e9
+
+
+# ----------------------------------------------------------------------------
+# F5 term
+# ----------------------------------------------------------------------------
+# The drift bench's base case over two periods: TL and TR behind 220 ohm with
+# the drive common mode, 0.87 mV of difference that follows SNS, REF0, every
+# clock. The integrator's change from count 100 of period 1 to count 100 of
+# period 3, less the charge that the commutated input explains.
+DRIFT_FROM = 1050 + 100
+DRIFT_TO = 3 * 1050 + 100
+
+DRIFT = """\
+.param vin=0.87m cmlo=0.114 cmhi=0.39
+
+vdd     VDD    0      pwl(0 0 2u {{vdd}})
+vcm     VCM    0      pwl(0 0 2u 0.9)
+ibgm    IBGM   0      pwl(0 0 2u 10u)
+ibcm    IBCM   0      pwl(0 0 2u 10u)
+
+vdrvcm  CMD    0      pulse({{cmlo}} {{cmhi}} 0 2n 2n 52.498u 105u)
+vtl     TLS    CMD    pulse({{-vin/2}} {{vin/2}} 0 2n 2n 3.498u 7u)
+vtr     TRS    CMD    pulse({{vin/2}} {{-vin/2}} 0 2n 2n 3.498u 7u)
+rtl     TLS    TL     220
+rtr     TRS    TR     220
+
+vsns    sns_s  0      pulse(0 {{vdd}} 0 2n 2n 3.498u 7u)
+rsns    sns_s  SNS    1k
+vref    ref_s  0      pulse(0 {{vdd}} 37.1u 2n 2n 52.498u 105u)
+rref    ref_s  REF    1k
+vcmp    cmp_s  0      pulse(0 {{vdd}} 13u 2n 2n 0.998u 105u)
+rcmp    cmp_s  CMPCLK 1k
+
+ipre    IN     IP     pwl(0 0 3u 0 3.01u 0.3u 8u 0.3u 8.01u 0)
+
+xcore   VDD 0 TL TR SNS REF IP IN VCM IBGM IBCM CMC CMC GATEN GATEN GATEP GATEP core_schematic
+xcint   IP IN 0 cint
+xcmp    VDD 0 IP IN CMPCLK BS comparator
+cwtl    TL     0      50f
+cwtr    TR     0      50f
+cwip    IP     0      30f
+cwin    IN     0      30f
+cwsns   SNS    0      100f
+cwref   REF    0      50f
+cbs     BS     0      25f
+
+.options rshunt=1e12 method=gear maxord=2 chgtol=1e-12 reltol=1e-3
+.save v(IP) v(IN) v(xcore.inp) v(xcore.inn) v(REF)
+.tran 20n {stop:.9g} 0 200n
+.control
+set num_threads=1
+set filetype=ascii
+.endc
+.end
+"""
+
+
+def schematic_core(folder):
+    """The core's schematic under its own name, so that it can sit beside the extracted core."""
+    parts = [deck.ROOT / f"blocks/{name}.spice" for name in CORE_PARTS]
+    source = deck.ROOT / "blocks/core.spice"
+    for path in (*parts, source):
+        if not path.is_file():
+            raise BenchError(f"missing {path}")
+    text, found = re.subn(r"(?mi)^\.subckt\s+core\s", ".subckt core_schematic ", source.read_text())
+    if found != 1:
+        raise BenchError(f"{source} has {found} .subckt core lines, expected one")
+    copy = pathlib.Path(folder) / "core_schematic.spice"
+    copy.parent.mkdir(parents=True, exist_ok=True)
+    copy.write_text(text)
+    return "\n".join(f".include {path}" for path in (*parts, copy))
+
+
+def drift(header_text, netlist_text, folder, vdd, gm_per_farad):
+    raw = pathlib.Path(folder) / "drift.raw"
+    stop = DRIFT_TO * deck.COUNT + 1e-6
+    deck.run("\n".join(["Thorel model bench: integrator drift, schematic core", header_text, netlist_text,
+                        schematic_core(folder), DRIFT.format(stop=stop)]),
+             folder, "drift", minutes=10, raw=raw)
+    waves = deck.read_raw(raw)
+    try:
+        times = waves["time"]
+        output = [p - n for p, n in zip(waves["v(ip)"], waves["v(in)"])]
+        source = [p - n for p, n in zip(waves["v(xcore.inp)"], waves["v(xcore.inn)"])]
+        reference = waves["v(ref)"]
+    except KeyError as error:
+        raise BenchError(f"the drift run saved no {error}") from None
+    start, end = DRIFT_FROM * deck.COUNT, DRIFT_TO * deck.COUNT
+    periods = (DRIFT_TO - DRIFT_FROM) / 1050
+    step = (bitstream.level_at(times, output, end) - bitstream.level_at(times, output, start)) / periods
+    commutated = [value if level > 0.5 * vdd else -value for value, level in zip(source, reference)]
+    charge = bitstream.window_average(times, commutated, start, end) * (end - start) / periods
+    return (step - gm_per_farad * charge) * 1e3, step * 1e3
+
+
+# ----------------------------------------------------------------------------
+# Model conversions
+# ----------------------------------------------------------------------------
+
+def parameters(blocks, temp_c, **changes):
+    values = {"gm_s": blocks["gm_us"] * 1e-6, "rout_ohm": blocks["rout_mohm"] * 1e6,
+              "cint_f": blocks["cint_pf"] * 1e-12, "noise_v_rthz": blocks["noise_nv"] * 1e-9,
+              "cmp_delay_s": blocks["cmp_delay_ns"] * 1e-9, "drift_v_period": blocks["drift_mv"] * 1e-3,
+              "tau_scale": 1.0, "temp_c": temp_c, **model.bridge(temp_c),
+              "tdl": CODE, "tdr": CODE, "ts1": CODE, "ts2": CODE, "ts3": CODE,
+              "heat": 1, "linear": 0, "sense_heat": 1, "seed": 0}
+    values.update(changes)
+    return values
+
+
+def conversions(blocks, temp_c, folder):
+    binary = model.build(folder / "verilator", jobs=2)
+    jobs = {}
+    for name in model.SEED_NAMES:
+        jobs[name] = model.write_parameters(folder / f"params_{name}.txt",
+                                            parameters(blocks, temp_c, seed=model.seed_of(name)))
+    for name, scale in (("tau_low", 1 - model.TAU_STEP), ("tau_high", 1 + model.TAU_STEP)):
+        jobs[name] = model.write_parameters(folder / f"params_{name}.txt",
+                                            parameters(blocks, temp_c, tau_scale=scale, noise_v_rthz=0.0))
+    runs = model.run_many(binary, jobs, 1, PERIODS, workers=2)
+    traced_file = model.write_parameters(folder / "params_traced.txt", parameters(blocks, temp_c, noise_v_rthz=0.0))
+    traced = model.run(binary, traced_file, 1, TRACED_PERIODS, trace=True)
+    return runs, traced
+
+
+# ----------------------------------------------------------------------------
+# Main
+# ----------------------------------------------------------------------------
+
+def main():
+    folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", "build/model")).resolve()
+    try:
+        temp_c = float(os.environ.get("SIGNOFF_TEMP", ""))
+    except ValueError:
+        print("model failed: SIGNOFF_TEMP is not set", file=sys.stderr)
+        return 1
+
+    try:
+        header_text = deck.header(os.environ.get("SIGNOFF_HEADER", ""))
+        netlist_text = deck.netlist(os.environ.get("SIGNOFF_NETLIST", ""))
+        vdd = deck.supply(header_text)
+        folder.mkdir(parents=True, exist_ok=True)
+
+        # block simulations, two at a time
+        with concurrent.futures.ThreadPoolExecutor(2) as pool:
+            front = pool.submit(front_end, header_text, netlist_text, folder)
+            delay = pool.submit(comparator_delay, header_text, netlist_text, folder, vdd)
+            blocks = front.result()
+            blocks["cmp_delay_ns"] = delay.result()
+        blocks["drift_mv"], step_mv = drift(header_text, netlist_text, folder, vdd,
+                                            blocks["gm_us"] * 1e-6 / (blocks["cint_pf"] * 1e-12))
+
+        runs, traced = conversions(blocks, temp_c, folder)
+        ones = [runs[name]["ones"][0] for name in model.SEED_NAMES]
+        mean_low = runs["tau_low"]["ones"][0] / PERIODS
+        mean_high = runs["tau_high"]["ones"][0] / PERIODS
+        slope = model.slope(mean_low, mean_high)
+        sigma_ppm = model.tau_sigma_ppm(ones, PERIODS, mean_low, mean_high)
+        balance = model.charge_mean(traced["samples"][100:], traced["bits"][100:])
+    except (deck.DeckError, model.ModelError, bitstream.BitstreamError, BenchError) as error:
+        print(f"model failed: {error}", file=sys.stderr)
+        return 1
+
+    ip_v, in_v, vcm_v = blocks["output_v"]
+    print(f"ip_v = {ip_v:.4f}")
+    print(f"in_v = {in_v:.4f}")
+    print(f"vcm_v = {vcm_v:.4f}")
+    print(f"gm_us = {blocks['gm_us']:.2f}")
+    print(f"rout_mohm = {blocks['rout_mohm']:.1f}")
+    print(f"noise_nv = {blocks['noise_nv']:.3f}")
+    print(f"cint_pf = {blocks['cint_pf']:.3f}")
+    print(f"cmp_delay_ns = {blocks['cmp_delay_ns']:.2f}")
+    print(f"drift_step_mv = {step_mv:.4f}")
+    print(f"drift_mv = {blocks['drift_mv']:.4f}")
+    for name, count in zip(model.SEED_NAMES, ones):
+        print(f"ones_{name} = {count}")
+    print(f"mean = {statistics.mean(ones) / PERIODS:.5f}")
+    print(f"sigma_ones = {statistics.stdev(ones):.3f}")
+    print(f"mean_low = {mean_low:.5f}")
+    print(f"mean_high = {mean_high:.5f}")
+    print(f"slope = {slope:.4f}")
+    print(f"traced_mean = {sum(traced['bits'][100:]) / (TRACED_PERIODS - 100):.5f}")
+    print(f"charge_mean = {balance:.5f}")
+    print(f"tau_sigma_ppm = {sigma_ppm:.2f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
