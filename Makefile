@@ -122,6 +122,9 @@ records: rtl layout
 	  for corner in tt ss_cold ff_hot; do echo "# modulator $$corner"; \
 	  cat build/signoff/thorel/spec/modulator/$$corner/command.log; done; \
 	  echo "# mismatch tt"; cat build/signoff/thorel/spec/mismatch/tt/command.log; } > doc/records/modulator.txt
+	{ echo "# signoff run $(CONFIG), model and agreement command logs"; \
+	  for bench in model agreement; do for corner in tt ss_cold ff_hot; do echo "# $$bench $$corner"; \
+	  cat build/signoff/thorel/spec/$$bench/$$corner/command.log; done; done; } > doc/records/model.txt
 	signoff run signoff/core.toml || true
 	{ echo "# signoff run signoff/core.toml (extracted core)"; \
 	  cat build/signoff/core/spec/values.csv; } > doc/records/core_run.csv

@@ -28,7 +28,9 @@ SAVED = ("v(bs)", "v(ref)", "v(sns)", "v(cmpclk)", "v(drv)", "v(xdut.ip)", "v(xd
 # starts, within CLOCK_TOLERANCE
 CLOCK_CROSSING = bitstream.EDGE_CROSSING_S
 CLOCK_TOLERANCE = bitstream.EDGE_TOLERANCE_S
-ANALOG_CLOCK_TOLERANCE = 1.5e-9
+# The adc_bridge sees an analog clock edge at the first time point past it,
+# so with the analog clock each output edge comes 0.7 to 3.5 ns late
+ANALOG_CLOCK_TOLERANCE = 4e-9
 # Counts at which each controller output may change
 EDGE_COUNTS = {"drv": (0, 525), "sns": tuple(range(0, 1050, 35)), "ref": (371, 414, 896, 939),
                "cmpclk": (130, 140)}
@@ -58,7 +60,7 @@ def one_run(header_text, netlist_text, codes, scale, folder, vdd, mismatch, tigh
     # inside the bench's own 120 minutes, which also hold the trim
     text = deck.run(transient(header_text, netlist_text, codes, scale, mismatch, tight=tight,
                               analog_clock=analog_clock), folder, name,
-                    minutes=240 if tight else 115, raw=raw)
+                    minutes=240 if tight or analog_clock else 115, raw=raw)
     waves = deck.read_raw(raw)
     try:
         times, bs, ref, sns, cmpclk, drv, ip, inn, idd, ibias, vcm = (waves[key] for key in ("time", *SAVED))

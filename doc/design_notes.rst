@@ -350,12 +350,13 @@ d_cosim. Its 10 MHz clock is a digital NAND gate fed back through 50 ns
 delays, which sets no analog time point: a trial deck of the controller
 alone took 2,178 time points over two periods, where an analog clock
 through an adc_bridge sets at least four a count. The clock starts at 1 us
-and RST_N is released at 20 us, so the first count starts at 20.1017 us,
-and the decision time points are placed from there. The bench stops if
+and RST_N is released at 3 us, so the first count starts at 3.1017 us, and
+the decision time points are placed from there. The bench stops if
 CMPCLK's first edge does not cross mid-supply 1.05 ns after that count,
 within 0.3 ns. A 3.2-period trial on the extracted core took 128 s, against
 134 s for the same span with bench-made clocks and phase_select. The run
-with an analog 10 MHz clock is recorded by ``make clocks``.
+with an analog 10 MHz clock is recorded by ``make clocks``, with a
+240-minute limit since the first attempt stopped at 85 minutes.
 
 5.3 Sense edges up to two counts late with bench-made clocks
 -----------------------------------------------------------
@@ -390,5 +391,26 @@ the extracted core at tt the run without the guide had every edge on its
 count as well, but its integrator steps were 2.5 mV lower for REF0 (25.8
 against 28.3 mV) and 3 mV lower for REF1 (-15.8 against -12.8 mV), and its
 mean 0.625 against 0.6875 with the guide. The cause of that shift was not
-found. The guided deck agrees with the analog-clock run of ``make clocks``,
-whose clock sets four time points a count (section 5.2).
+found. On the schematic core the guided deck gave the same bits as the run
+with an analog 10 MHz clock, which sets about 26,000 time points a period,
+in periods 0 to 19, and the two swapped one bit in periods 20 and 21, with
+the same count of ones (``doc/records/clocks.txt``). The analog run stopped
+at its 85-minute limit after 22 of its 40 periods, so the whole comparison
+stays open.
+
+5.5 Integrator preset by a long reset
+-------------------------------------
+
+The first CI run with the controller held RST_N low for 20 us, as the decks
+with phase_select had. At ss_cold the integrator then stood at +149 mV at
+count 130 of period 0 and came down by 4 to 5 mV a period, so at tau x1.1
+the first 34 bits were ones, and the mean of the last 32 bits (0.969) and
+the charge balance (0.872) were 0.097 apart. While RST_N is low, SNS stays
+put, and the residual that the 27 C codes leave at -20 C is no longer
+chopped: about 2 mV into Gm/C of 3.9e6 /s for 20 us. RST_N is now released
+at 3 us, 1 us after the supply ramp ends. A four-period trial at ss_cold
+and tau x1.1 on the extracted core then stood at 32 mV in period 0 and 50
+mV in period 1, falling by 4.3 mV a period after that: the first drive
+period heats the wires from cold and adds about 17 mV, and near full scale
+each REF1 period takes back only 4.3 mV, so the loop needs about 12 periods
+to settle there, against the 8 that the last-32-of-40 mean leaves out.

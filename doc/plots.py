@@ -132,7 +132,7 @@ def plot_means(pyplot, run, means):
     axes.set_ylabel("mean of the last 32 of 40 bits")
     axes.set_xlim(0.85, 1.15)
     axes.set_ylim(0.3, 1.02)
-    axes.set_title("Bitstream mean against tau, extracted core, bench-made clocks and phase_select")
+    axes.set_title("Bitstream mean against tau, extracted core, controller in d_cosim")
     axes.legend(loc="upper left")
     save(pyplot, figure, "bitstream_mean.png",
          f"Source: doc/records/modulator.txt, modulator bench of the clean-clone CI run of commit {run}")

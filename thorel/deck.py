@@ -303,12 +303,16 @@ def phase_select(vvp):
 # points, where a 10 MHz pulse through an adc_bridge would set four a count.
 # Only the controller's output edges reach the analog side. The clock starts
 # when ENABLE rises, and the first rising clock edge after RST_N's release
-# starts count 0, whose output edges leave the dac_bridges at ORIGIN.
+# starts count 0, whose output edges leave the dac_bridges at ORIGIN. RST_N
+# is released 1 us after the supply ramp: while it is low SNS stays put, and
+# the residual of the corner's temperature, no longer chopped, integrates
+# (about 150 mV in 20 us at ss_cold).
 # The recorded comparison clocks it instead from an analog 10 MHz source with
 # 2 ns edges through 1 kohm, whose rising edges cross mid-supply 1 ns after
 # the digital clock's, within a time step.
 ENABLE = 1e-6
-ORIGIN = 20.1017e-6
+CONTROLLER_RELEASE = 3e-6
+ORIGIN = 3.1017e-6
 
 
 # Counts of a period at which a controller output can change
@@ -343,7 +347,7 @@ def controller(vvp, analog_clock=False):
                  ".model clock_gate d_nand(rise_delay=50n fall_delay=50n)"]
     return "\n".join([
         f"ven enable_src 0 pwl(0 0 {ENABLE - 1e-9:.9g} 0 {ENABLE:.9g} {{vdd}})",
-        f"vrst rst_src 0 pwl(0 0 {RESET_RELEASE:.9g} 0 {RESET_RELEASE + EDGE:.9g} {{vdd}})",
+        f"vrst rst_src 0 pwl(0 0 {CONTROLLER_RELEASE:.9g} 0 {CONTROLLER_RELEASE + EDGE:.9g} {{vdd}})",
         "rrst rst_src rst_n 1k",
         "abridge_in [enable_src bs rst_n] [d_enable d_bs d_rst_n] adc_in",
         ".model adc_in adc_bridge(in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=1n fall_delay=1n)",

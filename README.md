@@ -18,8 +18,16 @@ air and so its CO2 content. The target is 100 ppm of tau in a 1.8 s conversion.
    chopper (SNS) -> gm_fc -> commutator (REF) -> IP/IN -> comparator (CMPCLK) -> BS
                     ^ cmfb <-----------------------+  cint: 2 x 25 pF MIM, antiparallel
                                                                      |
-   clock generator: DRV, SNSIN, REF0, REF1, CMPCLK    phase_select <-+ (REF, SNS)
+   10 MHz -> thorel_ctrl (sky130_fd_sc_hd): DRV, SNS, REF, CMPCLK <-+  ones count
 ```
+
+The conversion controller `rtl/thorel_ctrl.sv` divides the 10 MHz clock
+into the drive, sense, reference and comparator clocks, selects the
+reference from each bit, inverts the sense clock on every second use of
+each reference, and counts the ones of a conversion of 17,143 drive periods
+(1.8 s). A real-number model of the transducers and the modulator
+(`model/thorel_model.sv`) runs around it in Verilator for the conversions
+that a transistor run cannot reach.
 
 ## 1. Results
 
@@ -179,7 +187,7 @@ from PyPI where `$PYTHON_EXE` does not already provide it.
 
 Each bench runs alone at one corner with `make BENCH CORNER=tt` (sources,
 noise, front_noise, cmloop, boost, offset, comparator, phase, baseline,
-modulator, mismatch, drift). The recorded runs below are make targets, each
+modulator, mismatch, drift, model, agreement, ctrl, flow). The recorded runs below are make targets, each
 writing its file in `doc/records/` headed by the command that made it.
 
 | Target | Run |
@@ -191,6 +199,9 @@ writing its file in `doc/records/` headed by the command that made it.
 | `make tight` | the modulator at nominal tau with the fast and the tight options, schematic core |
 | `make power255` | the supply power with every trim code at 255 |
 | `make shares` | the noise share of each device group, schematic core |
+| `make clocks` | the modulator at nominal tau with the controller from its digital clock and from an analog 10 MHz clock, schematic core |
+| `make spectra` | the input noise spectrum and the CM loop gain at tt, extracted core |
+| `make figures` | the datasheet's plots from the recorded values |
 | `make plot` | `doc/core_layout.png` from the GDS |
 
 ## 3. Sign-off
@@ -251,9 +262,12 @@ by `layout/plot.py`.
 | `blocks/` | one SPICE subcircuit a block; `core.spice` and `readout.spice` are the levels above |
 | `layout/` | the core's layout script and the PNG renderer |
 | `benches/` | ngspice decks and the bench scripts of the whole readout |
-| `rtl/phase_select.sv` | reference selection and sense polarity, run in ngspice through d_cosim |
-| `thorel/` | bitstream, waveform, residual and trim code |
+| `rtl/thorel_ctrl.sv` | the conversion controller, run in ngspice through d_cosim |
+| `rtl/phase_select.sv` | the first circuit's reference selection, kept with its block bench |
+| `model/` | the real-number model and its Verilator top |
+| `flow/` | the OpenROAD flow configuration and constraints of the controller |
+| `thorel/` | bitstream, waveform, residual, trim and model code |
 | `tests/` | pytest tests, the Icarus reset test in `tests/rtl/`, planted faults in `tests/faults/` |
-| `doc/` | design review, design notes and recorded runs |
+| `doc/` | datasheet, porting note, design review, design notes, plots and recorded runs |
 | `signoff/` | sign-off configurations, locked limits and the pending list |
 | `runs/` | the configuration of the recorded runs, outside CI |
