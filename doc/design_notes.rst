@@ -408,9 +408,10 @@ the first 34 bits were ones, and the mean of the last 32 bits (0.969) and
 the charge balance (0.872) were 0.097 apart. While RST_N is low, SNS stays
 put, and the residual that the 27 C codes leave at -20 C is no longer
 chopped: about 2 mV into Gm/C of 3.9e6 /s for 20 us. RST_N is now released
-at 3 us, 1 us after the supply ramp ends. A four-period trial at ss_cold
-and tau x1.1 on the extracted core then stood at 32 mV in period 0 and 50
-mV in period 1, falling by 4.3 mV a period after that: the first drive
-period heats the wires from cold and adds about 17 mV, and near full scale
-each REF1 period takes back only 4.3 mV, so the loop needs about 12 periods
-to settle there, against the 8 that the last-32-of-40 mean leaves out.
+at 3 us, 1 us after the supply ramp ends. In the next clean-clone CI run
+(commit 221bd6c) the integrator at ss_cold and tau x1.1 stood at 32 mV in
+period 0 and 50 mV in period 1, since the first drive period heats the
+wires from cold, and fell by about 4 mV a period until period 13. From
+there one bit in eight was a zero. The mean of the last 32 bits was 0.875
+and the charge balance 0.880, and the largest gap between the two over the
+three corners was 0.018.

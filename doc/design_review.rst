@@ -89,7 +89,7 @@ that covers it.
      - serious
      - The drive DAC nulls the change of the phase sum between DRV = 1 and
        DRV = 0, which holds no heating term.
-     - fsense_mv of the baseline bench, and model_agreement (not built).
+     - fsense_mv of the baseline bench, and model_agreement.
    * - R8
      - The plan's mean and span used a sine approximation.
      - moderate
@@ -100,8 +100,11 @@ that covers it.
      - REF edges fall inside the model's 35-count steps, and rounding them
        gives a mean of 0.42 or above 1.
      - moderate
-     - The model weights each step by the share during which REF is high.
-     - model unit test and model_agreement (the model is not built yet).
+     - The model counts the REF-high cycles of each step and where they
+       fall, and integrates the thermal transient over that part (design
+       notes, section 5.1). One count of REF0 moves the mean by about
+       0.007, not the 0.027 first expected.
+     - tests/test_model.py (REF0_RISE = 372) and model_agreement.
 
 3. Second reading
 =================

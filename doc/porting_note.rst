@@ -26,7 +26,7 @@ are:
   schematics,
 * PDK model: a parameter read from the SKY130 model files, not a simulation.
 
-The clean-clone CI run of commit 42b21a2 is written as "CI 42b21a2"
+The clean-clone CI run of commit 221bd6c is written as "CI 221bd6c"
 below. A value of the reference design is given only where its paper gives
 the number, and the tables say "not given" elsewhere.
 
@@ -86,11 +86,11 @@ stays small against the trim range. The resistor corners move the sheet
 resistance by much more than the 10% of mismatch in the specification, and
 the trim DACs must absorb both. The drive and sense trims reach -12.03% and
 +11.94% at tt, -12.02% and +11.93% at ss_cold, and -12.03% and +11.94% at
-ff_hot (sources bench, schematic, CI 42b21a2, ``doc/records/signoff_run.csv``).
+ff_hot (sources bench, schematic, CI 221bd6c, ``doc/records/signoff_run.csv``).
 After trim at tt over eight mismatch samples, the residual at the
-transconductor input is 0.0179 to 0.0252 mV at DC and 0.0033 to 0.0043 mV
+transconductor input is 0.0129 to 0.0245 mV at DC and 0.0005 to 0.0007 mV
 at f_drive (baseline bench, schematic blocks with the extracted core,
-CI 42b21a2). The reference design gives about 0.2 mV of ripple for its
+CI 221bd6c). The reference design gives about 0.2 mV of ripple for its
 0.4% sense LSB (Section III-B), while the sense LSB here is 0.094%.
 
 At the resistor corners (27 C, sheet +15.4% and -12.7%) one of the four
@@ -104,7 +104,7 @@ bottom-plate parasitics load IP and IN equally. They float between IP and
 IN, so they set only the differential integrator. The two 1.8 pF capacitors
 to VSS set the dominant pole of the CM loop, whose phase margin is 65.7 to
 74.0 degrees over the three corners at -20, 27 and 85 C (cmloop bench,
-extracted core, CI 42b21a2). The integrator is not part of the drawn core
+extracted core, CI 221bd6c). The integrator is not part of the drawn core
 and stays a schematic.
 
 2.2 Temperature coefficient and trim temperature
@@ -123,8 +123,8 @@ as a tester would do it. Every bench at -20 C and 85 C keeps the 27 C codes,
 and the drift appears as DC that the reference commutator turns into ripple
 on the integrator. With 27 C codes the modulator still follows tau, with a
 span of 0.406 at ss_cold and at ff_hot, and the largest integrator swing is
-0.129 V at ss_cold and 0.296 V at ff_hot (modulator bench, extracted core,
-CI 42b21a2, ``doc/records/modulator.txt``). The reference design also trims
+0.128 V at ss_cold and 0.296 V at ff_hot (modulator bench, extracted core,
+CI 221bd6c, ``doc/records/modulator.txt``). The reference design also trims
 once at room temperature and expects the residual of unequal temperature
 coefficients to stay small over its indoor range (Section III-B). The range
 here is -20 to 85 C, so the drift is carried by the integrator swing budget.
@@ -175,7 +175,7 @@ opposite. Cross-coupled NAND gates let a gate fall only after the other has
 risen, so both switches overlap and the cascode never loses its current.
 A steered sense current settles to 0.1% in 143.6 ns at tt, 164.5 ns at
 ss_cold and 139.3 ns at ff_hot, against 300 ns (sources bench, schematic,
-CI 42b21a2). The reference design places every switch either in series with
+CI 221bd6c). The reference design places every switch either in series with
 a current source or in a sensing path without current (Section III-A), and
 Thorel keeps that rule. It gives no switch sizes.
 
@@ -240,7 +240,7 @@ nV/rtHz, with the plan's budget of 17.0 nV/rtHz at 27 C and 18.2 nV/rtHz at
      - 10.61, 11.51, 12.51
      - 10.59, 11.52, 12.52
      - 10.71, 11.71, 12.87
-     - extracted core, CI 42b21a2
+     - extracted core, CI 221bd6c
    * - noise_in, chopper and transconductor
      - 10.59, 11.50, 12.50
      - 10.59, 11.50, 12.50
@@ -250,7 +250,7 @@ nV/rtHz, with the plan's budget of 17.0 nV/rtHz at 27 C and 18.2 nV/rtHz at
      - 11.34, 12.26, 13.31
      - 11.43, 12.41, 13.54
      - 11.52, 12.49, 13.64
-     - extracted core, CI 42b21a2
+     - extracted core, CI 221bd6c
 
 The limit of noise_in is 20 nV/rtHz. The recorded spectrum at tt and 27 C
 falls from 12.93 nV/rtHz at 5 kHz to 11.43 nV/rtHz at 9.5 kHz and
@@ -258,10 +258,12 @@ falls from 12.93 nV/rtHz at 5 kHz to 11.43 nV/rtHz at 9.5 kHz and
 slope is the flicker that remains near f_drive. The noise of the sources
 that is shared through their common bias cancels in the bridge, because the
 gains of Is1, Is2 and Is3 add to zero, so front_noise lies only 0.73 to
-1.02 nV/rtHz above noise_in. A per-device share of the noise was not
-recorded, because ``benches/noise_shares.sp`` still names the fold-sink
-resistors xrs1 and xrs2, which are now four units each, and stops with an
-error.
+1.02 nV/rtHz above noise_in. The share of each device group at tt and
+27 C on the schematic core (``make shares``,
+``doc/records/noise_shares.txt``) is 8.21 nV/rtHz for the input pair, 5.61
+for the fold-sink resistors, 4.06 for the degeneration, 3.21 for the top
+loads, 2.09 for the chopper and 1.52 for the cascode boosters, out of 11.50
+nV/rtHz in all. At ff_hot and 85 C the boosters rise to 3.98 nV/rtHz.
 
 5. Clock division
 =================
@@ -300,7 +302,9 @@ The whole-circuit benches run the controller in d_cosim from a digital
 10 MHz source, so only its output edges reach the analog blocks, through
 dac_bridges with 2 ns edges and 1 kohm. A 10 MHz clock through an
 adc_bridge would set four breakpoints a clock period and break the budget
-of 1,000 time points a drive period. The bitstream means in
-``doc/records/modulator.txt`` come from the earlier runs of CI 42b21a2, in
-which the bench made the clocks and ``rtl/phase_select.sv`` chose REF and
-SNS.
+of 1,000 time points a drive period. A time point 0.35 ns ahead of every
+output edge keeps each edge on its count (design notes, sections 5.2 to
+5.4). With the controller the modulator at tt took 622 time points a drive
+period and 937 to 962 s of CPU a transient, against 922 points with the
+bench-made clocks, which also set breakpoints at the edges of the unused
+reference and of the plain sense clock.

@@ -25,6 +25,7 @@ CORE_BENCHES = {"noise", "cmloop", "boost", "front_noise", "offset", "drift", "b
 EXTRACTED = "extracted core"
 # Rows whose figure comes from something other than the netlist of the run
 ROW_SOURCES = {"tau_resolution": "model, block figures of the extracted core",
+               "tau_resolution_stretch": "model, block figures of the extracted core",
                "model_agreement": "model and extracted core",
                "model_cmp_delay": "schematic",
                "model_drift": "schematic core",

@@ -33,8 +33,11 @@ that a transistor run cannot reach.
 
 The core (chopper, transconductor, commutator and CM feedback) is drawn and
 extracted with capacitance only, and every bench that simulates it uses the
-extracted netlist. The other blocks are schematics with estimated wire loads,
-and the rows of the model, the controller and its flow are not built yet.
+extracted netlist. The other blocks are schematics with estimated wire loads.
+The whole-circuit benches run the conversion controller in d_cosim. The tau
+resolution comes from the model with the block figures of each corner, the
+controller rows from Verilator and Icarus, and the flow rows from the stock
+OpenROAD flow.
 The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, resistors and
 capacitors high) and ff_hot (ff, 1.9 V, resistors and capacitors low), each
 at its own temperature (27, -20 and 85 C) unless three values are given,
@@ -50,19 +53,25 @@ noise_in and cm_phase_margin have a second line with the schematic core.
 | noise_in | <= 20 | nV/rtHz | 10.59 / 11.5 / 12.5 | 10.59 / 11.5 / 12.5 | 10.66 / 11.69 / 12.88 | noise | schematic |
 | cm_phase_margin | >= 55 | deg | 70.18 / 70.07 / 69.99 | 72.73 / 73.86 / 73.98 | 66.03 / 65.83 / 65.74 | cmloop | extracted core |
 | cm_phase_margin | >= 55 | deg | 70.03 / 69.77 / 69.65 | 73.33 / 73.76 / 73.85 | 65.31 / 64.98 / 64.8 | cmloop | schematic |
-| residual_dc | <= 0.2 | mV | 0.0179 to 0.0252 (8 samples) | not run | not run | baseline | extracted core |
-| residual_fdrive | <= 0.2 | mV | 0.0033 to 0.0043 (8 samples) | not run | not run | baseline | extracted core |
-| follow_typ | >= 0.0625 |  | 0.2188 | not asked | not asked | modulator | extracted core |
-| follow_all | >= 0.25 |  | 0.4375 | 0.4062 | 0.4062 | modulator | extracted core |
+| residual_dc | <= 0.2 | mV | 0.0129 to 0.0245 (8 samples) | not run | not run | baseline | extracted core |
+| residual_fdrive | <= 0.2 | mV | 0.0005 to 0.0007 (8 samples) | not run | not run | baseline | extracted core |
+| follow_typ | >= 0.0625 |  | 0.1875 | not asked | not asked | modulator | extracted core |
+| follow_all | >= 0.25 |  | 0.4062 | 0.4062 | 0.4062 | modulator | extracted core |
 | supply_power | <= 14.5 | mW | 12.02 | not asked | not asked | modulator | extracted core |
-| tau_resolution | <= 100 | ppm | not run | not run | not run | model | not built |
-| model_agreement | <= 0.07 |  | not run | not run | not run | agreement | not built |
-| ctrl_bench | <= 0 |  | not run | not asked | not asked | ctrl | not built |
-| ctrl_reset | <= 0 |  | not run | not asked | not asked | ctrl | not built |
-| flow_violations | <= 0 |  | not run | not asked | not asked | flow | not built |
-| flow_setup_slack | >= 0 | ns | not run | not asked | not asked | flow | not built |
-| flow_hold_slack | >= 0 | ns | not run | not asked | not asked | flow | not built |
+| tau_resolution | <= 100 | ppm | 26.87 | 29.76 | 31.99 | model | model, block figures of the extracted core |
+| tau_resolution_stretch | <= 40 (stretch) | ppm | 26.87 | 29.76 | 31.99 | model | model, block figures of the extracted core |
+| model_agreement | <= 0.07 |  | 0.03125 | 0.03125 | 0 | agreement | model and extracted core |
+| ctrl_bench | <= 0 |  | 0 | not asked | not asked | ctrl | logic, Verilator |
+| ctrl_reset | <= 0 |  | 0 | not asked | not asked | ctrl | logic, Icarus |
+| flow_violations | <= 0 |  | 0 | not asked | not asked | flow | stock OpenROAD flow |
+| flow_setup_slack | >= 0 | ns | 72.26 | not asked | not asked | flow | stock OpenROAD flow |
+| flow_hold_slack | >= 0 | ns | 0.2315 | not asked | not asked | flow | stock OpenROAD flow |
 | front_noise | <= 40 | nV/rtHz | 11.34 / 12.26 / 13.31 | 11.43 / 12.41 / 13.54 | 11.52 / 12.49 / 13.64 | front_noise | extracted core |
+| model_gm | <= 250 and >= 150 | uS | 195.6 | 199.3 | 195.9 | model | extracted core |
+| model_noise | <= 20 | nV/rtHz | 11.52 | 10.62 | 12.87 | model | extracted core |
+| model_rout | >= 100 | Mohm | 716.2 | 356.1 | 582.7 | model | extracted core |
+| model_cmp_delay | <= 300 | ns | 13.66 | 65.89 | 4.72 | model | schematic |
+| model_drift | <= 0.5 and >= -0.5 | mV | 0.1783 | 0.3911 | 0.0754 | model | schematic core |
 | drive_trim_low | <= -11.9 and >= -13 | % | -12.03 | -12.02 | -12.03 | sources | schematic |
 | drive_trim_high | <= 13 and >= 11.9 | % | 11.94 | 11.93 | 11.94 | sources | schematic |
 | sense_trim_low | <= -11.9 and >= -13 | % | -12.03 | -12.02 | -12.03 | sources | schematic |
@@ -78,8 +87,9 @@ noise_in and cm_phase_margin have a second line with the schematic core.
 | boost_phase_margin | >= 60 | deg | 65.37 / 65.73 / 65.09 | 67.73 / 68.16 / 67.53 | 63.21 / 63.79 / 63.53 | boost | extracted core |
 | late_decisions | <= 0 |  | 0 | 0 | 0 | modulator | extracted core |
 | loop_decisions | <= 0 |  | 0 | 0 | 0 | modulator | extracted core |
-| transient_points | <= 1000 |  | 922 | 924 | 921 | modulator | extracted core |
-| mismatch_span_plus | >= 0.25 |  | 0.4688 | not asked | not asked | mismatch | extracted core |
+| controller_edges | <= 0 |  | 0 | 0 | 0 | modulator | extracted core |
+| transient_points | <= 1000 |  | 623 | 623 | 622 | modulator | extracted core |
+| mismatch_span_plus | >= 0.25 |  | 0.4062 | not asked | not asked | mismatch | extracted core |
 | mismatch_span_minus | >= 0.25 |  | 0.4062 | not asked | not asked | mismatch | extracted core |
 | input_offset | <= 1 | mV | 0.001885 to 0.9222 (8 samples) | 0.001609 to 0.9235 (8 samples) | 0.009034 to 0.9018 (8 samples) | offset | extracted core |
 | cm_phase_margin_mismatch | >= 55 | deg | 69.42 to 70.48 (8 samples) | 73.51 to 74.08 (8 samples) | 64.99 to 66.37 (8 samples) | cmloop | extracted core |
@@ -90,47 +100,60 @@ noise_in and cm_phase_margin have a second line with the schematic core.
 <!-- end of results -->
 
 The bitstream means of the whole modulator, trimmed at 27 C and run for 40
-drive periods at each corner's own temperature, are listed below (the
-modulator and mismatch benches of the clean-clone CI run of commit 42b21a2,
-extracted core, `doc/records/modulator.txt`). Each bit is the reference that
-REF followed in its period, and the charge-balance mean Q0 / (Q0 - Q1) of the
-integrator steps over the same periods stands beside it.
+drive periods at each corner's own temperature with the controller in
+d_cosim, are listed below (the modulator and mismatch benches of the
+clean-clone CI run of commit 221bd6c, extracted core,
+`doc/records/modulator.txt`). Each bit is the reference that REF followed in
+its period, and the charge-balance mean Q0 / (Q0 - Q1) of the integrator
+steps over the same periods stands beside it.
 
 | Corner, transducers | tau x0.9 | tau x1.0 | tau x1.1 | Span | Charge balance |
 |---|---|---|---|---|---|
-| tt, matched | 0.469 | 0.688 | 0.906 | 0.438 | 0.474, 0.692, 0.892 |
-| tt, right 10% high | 0.438 | | 0.906 | 0.469 | 0.465, 0.885 |
-| tt, right 10% low | 0.500 | | 0.906 | 0.406 | 0.481, 0.902 |
-| ss_cold, matched | 0.375 | 0.563 | 0.781 | 0.406 | 0.379, 0.592, 0.772 |
-| ff_hot, matched | 0.500 | 0.688 | 0.906 | 0.406 | 0.485, 0.700, 0.896 |
+| tt, matched | 0.469 | 0.688 | 0.875 | 0.406 | 0.470, 0.687, 0.886 |
+| ss_cold, matched | 0.469 | 0.688 | 0.875 | 0.406 | 0.464, 0.679, 0.880 |
+| ff_hot, matched | 0.500 | 0.688 | 0.906 | 0.406 | 0.496, 0.706, 0.908 |
+| tt, right 10% high | 0.469 |  | 0.875 | 0.406 | 0.468, 0.885 |
+| tt, right 10% low | 0.500 |  | 0.906 | 0.406 | 0.478, 0.893 |
 
-The ideal square-wave loop with linear heating gives 0.50, 0.71 and 0.91. In
-every run BS held the comparator's decision from the fall of CMPCLK to its
-next rise, REF followed that decision, and SNS ran inverted in 20 of 40
-periods. The bitstream and charge-balance means agree to within 0.029, one
-bit in 32. The runs took 920 to 924 accepted time points a drive period. In the CI
-run, with up to thirteen transients, the residual samples and two recorded
-runs sharing eight cores, each took 2,600 to 3,500 s of elapsed time, and a
-transient of the four-seed run below about 1,850 s of CPU (50 ms a time
-point). The supply power was 12.02 mW at
-tt, 11.24 mW at ss_cold and 12.80 mW at ff_hot, and the largest integrator
-swing 0.132, 0.129 and 0.296 V. With every trim code at 255 the supply power
-was 13.42 mW (`make power255`, a run on the schematic before the input pair
-was resized; no branch current changed).
+The ideal square-wave loop with linear heating gives 0.50, 0.71 and 0.91; the
+model, with the electrothermal feedback and the block figures of each corner,
+gives 0.676 at tt, 0.683 at ss_cold and 0.674 at ff_hot over whole conversions
+(`doc/records/model.txt`). In every run BS held the comparator's decision from
+the fall of CMPCLK to its next rise, REF followed that decision, every
+controller edge lay within 0.3 ns of its count, and SNS ran inverted in 20 or
+21 of 40 periods. The bitstream and charge-balance means agree to within
+0.018. The runs took 622 or 623 accepted time points a drive period, and in
+the CI run, with up to sixteen transients and the other benches sharing eight
+cores, each transient took 2,440 to 2,590 s of elapsed time. Alone at tt one
+took about 950 s of CPU. The supply power was 12.02 mW at tt, 11.24 mW at
+ss_cold and 12.80 mW at ff_hot, and the largest integrator swing 0.137, 0.128
+and 0.296 V.
 
-The residual rows sample tt only, as the specification asks: 0.018 to 0.025
-mV of DC and 0.003 to 0.004 mV at f_drive over the eight samples, with the
-residual transient's former 100 ns step limit (the CI run of commit
-42b21a2, in the table). At the present 500 ns limit the next CI run gave
-0.018 to 0.025 mV and 0.003 to 0.006 mV (design note 3.9). The clean-clone
-CI run of commit 42b21a2 (`.ci/run`, empty HOME) exited 0 with SIGNOFF PASS
-for the core and SIGNOFF OPEN for the readout, whose only failures are the
-pending rows of the model, the controller and its flow. It took 103 minutes
-with the recorded runs below on the same cores; the landed run of the
-commit before it took 94 minutes. The next clean-clone run, of the 500 ns
-commit, failed after 107 minutes: one tt transient ran past the script's
-own 60-minute limit while the tight and seed records shared the cores. That
-limit is now 85 minutes, inside the bench's 90 (design note 3.10).
+The tau resolution on the model is 26.9 ppm at tt, 29.8 ppm at ss_cold and
+32.0 ppm at ff_hot, inside the 100 ppm of the specification and the 40 ppm
+of the stretch row. Twenty conversions of 17,143 periods with named seeds
+spread by about one count of ones, so the figure sits at the loop's
+quantisation floor as much as at its noise. The model takes Gm of 195.6 to
+199.3 uS, 10.6 to 12.9 nV/rtHz and 356 to 716 Mohm from the extracted core
+at each corner, the comparator delay of 4.7 to 65.9 ns, and the integrator
+drift of 0.075 to 0.391 mV a period from the schematic core.
+
+The agreement bench trims at 27 C and runs 40 periods on transistors and 40 on
+the model, with the same codes, the block figures of the corner and the poly
+resistance simulated there (110.0, 122.3 and 100.8 ohm). The means of the last
+32 bits were 0.6875 on transistors at every corner, against 0.656, 0.656 and
+0.6875 on the model, so mean_error is 0.031 at tt and ss_cold and 0 at ff_hot,
+within the 0.07 of the specification.
+
+The residual rows sample tt only, as the specification asks: 0.013 to
+0.025 mV of DC and 0.0005 to 0.0007 mV at f_drive over the eight samples
+with the controller in d_cosim. The f_drive residual was 0.003 to 0.006 mV
+with bench-made clocks, whose sense edges came up to two counts late
+(design note 5.3).
+
+The clean-clone CI run of commit 221bd6c (`.ci/run`, empty HOME) exited 0 in
+88 minutes, with SIGNOFF PASS for the core and SIGNOFF PASS for the readout,
+every planted fault caught and `signoff/pending` printed.
 
 Each block's shortest bench also ran once at four crossings of the ranges
 (`make crossed`, `doc/records/crossed.txt`): ss at 1.7 V and -20 C with
@@ -141,21 +164,14 @@ degrees and a CM phase margin of 64.2 degrees, both at the ss corner.
 
 At the resistor corners (27 C) one of the four mismatch signs needs a sense
 DAC beyond +-12%, and the other three trim to 0.024 mV of DC or less
-(`make baseline_corners`). The fast transient options were compared with
-ngspice's own tolerances on the schematic core at tt and nominal tau (`make
-tight`, `doc/records/tight.txt`). The tight run took 5,959 time points a
-period against the fast run's 920. Both means are 0.6875, with charge
-balances of 0.695 and 0.681. Their bits are equal up to period 12, where the
-tight run decided at +1.6 mV and the fast run, about 2 mV apart by then, the
-other way; the two sequences then hold the same count of ones.
-
-The modulator at tt and nominal tau over four fixed mismatch seeds (`make
-seeds`, extracted core, `doc/records/seeds.txt`) gave means of 0.6875,
-0.71875, 0.6875 and 0.6875, with charge balances of 0.689 to 0.701, against
-0.6875 without mismatch: at most 0.031 apart, within the 0.07 asked. Every
-sample had no late decision and no loop miss, and 921 to 922 time points a
-period. These four transients took about 1,850 s of CPU each while the
-CI's runs shared the eight cores.
+(`make baseline_corners`). The records `doc/records/tight.txt` and
+`doc/records/seeds.txt` (the fast options against ngspice's own tolerances,
+and four mismatch seeds at tt) were made with bench-made clocks and
+phase_select, before the controller ran in the decks, and were not run
+again. The run with the controller clocked by an analog 10 MHz source
+stopped at its time limit after 22 of 40 periods; its bits equal the
+digital-clock run's in periods 0 to 19 and swap one bit in periods 20 and
+21, with the same count of ones (`doc/records/clocks.txt`).
 
 The drawn core is 211 x 403 um (85,224 um2) with 6.0 pF of extracted wiring
 capacitance. It has no DRC error in KLayout's deck or in Magic's rules, LVS
