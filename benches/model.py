@@ -174,17 +174,6 @@ def comparator_deck(header_text, netlist_text):
         ".end"])
 
 
-def crossing(times, values, level, start, rising):
-    """First time after start at which the waveform crosses level in the given direction."""
-    for index in range(1, len(times)):
-        if times[index] <= start:
-            continue
-        before, after = values[index - 1], values[index]
-        if (rising and before < level <= after) or (not rising and before > level >= after):
-            return times[index - 1] + (level - before) / (after - before) * (times[index] - times[index - 1])
-    return None
-
-
 def comparator_delay(header_text, netlist_text, folder, vdd):
     raw = pathlib.Path(folder) / "comparator.raw"
     deck.run(comparator_deck(header_text, netlist_text), folder, "comparator", minutes=10, raw=raw)
@@ -197,8 +186,8 @@ def comparator_delay(header_text, netlist_text, folder, vdd):
     for index in range(1, DECISIONS):
         start = 4e-6 + 2e-6 * index
         high = index % 2 == 1
-        edge = crossing(times, clock, 0.5 * vdd, start - 10e-9, True)
-        settled = crossing(times, decision, (0.9 if high else 0.1) * vdd, start - 10e-9, high)
+        edge = bitstream.first_crossing(times, clock, 0.5 * vdd, start - 10e-9, True)
+        settled = bitstream.first_crossing(times, decision, (0.9 if high else 0.1) * vdd, start - 10e-9, high)
         held = bitstream.level_at(times, decision, start + 0.9e-6)
         if edge is None or settled is None or (held > 0.5 * vdd) != high:
             raise BenchError(f"the comparator missed decision {index} (+-1 mV at {COMMON_MODES[index]} V)")

@@ -105,13 +105,7 @@ def one_run(header_text, netlist_text, codes, scale, folder, vdd, mismatch, tigh
 def check_origin(times, cmpclk, vdd, tolerance=CLOCK_TOLERANCE):
     """Stop if CMPCLK's first edge is not where the decision time points were placed."""
     start = bitstream.count_time(0, bitstream.CHARGE_COUNT)
-    middle = 0.5 * vdd
-    crossing = None
-    for index in range(1, len(times)):
-        if times[index] >= start and cmpclk[index - 1] <= middle < cmpclk[index]:
-            share = (middle - cmpclk[index - 1]) / (cmpclk[index] - cmpclk[index - 1])
-            crossing = times[index - 1] + share * (times[index] - times[index - 1])
-            break
+    crossing = bitstream.first_crossing(times, cmpclk, 0.5 * vdd, start, True)
     if crossing is None or abs(crossing - start - CLOCK_CROSSING) > tolerance:
         found = "none" if crossing is None else f"{(crossing - start) * 1e9:.3f} ns"
         raise deck.DeckError(f"CMPCLK's first edge crossed mid-supply at {found} after count 130 of period 0, "

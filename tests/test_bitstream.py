@@ -244,3 +244,18 @@ def test_edges_after_the_run_ignored():
 def test_no_edge_counts_fails():
     with pytest.raises(bitstream.BitstreamError):
         bitstream.off_grid_edges([0.0, 1.0], [0.0, 1.8], 1.8, (), 1)
+
+
+def test_first_crossing_direction_and_start():
+    times, levels = ramp_edges([100, 300, 500])
+    rising_after = bitstream.first_crossing(times, levels, 0.9, 200e-7, True)
+    falling_after = bitstream.first_crossing(times, levels, 0.9, 200e-7, False)
+    assert rising_after == pytest.approx(500e-7 + bitstream.EDGE_CROSSING_S, abs=1e-15)
+    assert falling_after == pytest.approx(300e-7 + bitstream.EDGE_CROSSING_S, abs=1e-15)
+
+
+def test_first_crossing_none_and_unequal():
+    times, levels = ramp_edges([100])
+    assert bitstream.first_crossing(times, levels, 0.9, 200e-7, True) is None
+    with pytest.raises(bitstream.BitstreamError):
+        bitstream.first_crossing([0.0, 1.0], [0.0], 0.9, 0.0, True)

@@ -185,6 +185,19 @@ def crossings(times, levels, level):
     return found
 
 
+def first_crossing(times, levels, level, start, rising):
+    """First time after start at which a waveform passes level in the given direction, or None."""
+    if len(times) != len(levels):
+        raise BitstreamError("waveform with unequal lengths")
+    for index in range(1, len(times)):
+        if times[index] <= start:
+            continue
+        before, after = levels[index - 1], levels[index]
+        if (rising and before < level <= after) or (not rising and before > level >= after):
+            return times[index - 1] + (level - before) / (after - before) * (times[index] - times[index - 1])
+    return None
+
+
 def off_grid_edges(times, levels, vdd, counts, periods, tolerance=EDGE_TOLERANCE_S):
     """Mid-supply crossings in the first periods that lie off every count of counts in the period."""
     if not counts:

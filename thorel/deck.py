@@ -247,6 +247,14 @@ def clocks():
     ])
 
 
+def time_points(node, times):
+    """A PWL source with a corner at each time, loaded by 1 Mohm, so that ngspice steps onto them."""
+    lines = [f"v{node} {node} 0 pwl(0 0"]
+    lines += [f"+ {time:.12g} {(index % 2) * 1e-3:g}" for index, time in enumerate(times)]
+    lines += ["+ )", f"r{node} {node} 0 1meg"]
+    return "\n".join(lines)
+
+
 def decision_guide(periods, first_count=130, high_counts=10, tight=False, origin=0.0):
     """Time points through each comparator decision and reset, as a source that loads nothing.
 
@@ -275,10 +283,7 @@ def decision_guide(periods, first_count=130, high_counts=10, tight=False, origin
                 while time < start + stop - step / 2:
                     time += step
                     corners.append(time)
-    lines = ["vguide guide 0 pwl(0 0"]
-    lines += [f"+ {time:.12g} {(index % 2) * 1e-3:g}" for index, time in enumerate(corners)]
-    lines += ["+ )", "rguide guide 0 1meg"]
-    return "\n".join(lines)
+    return time_points("guide", corners)
 
 
 def phase_select(vvp):
@@ -329,10 +334,7 @@ def edge_guide(periods, origin=ORIGIN):
     """Time points just ahead of every controller output edge, as a source that loads nothing."""
     times = [origin - EDGE_LEAD + (period * 1050 + count) * COUNT
              for period in range(periods + 1) for count in CONTROLLER_EDGES]
-    lines = ["vedges edges 0 pwl(0 0"]
-    lines += [f"+ {time:.12g} {(index % 2) * 1e-3:g}" for index, time in enumerate(times)]
-    lines += ["+ )", "redges edges 0 1meg"]
-    return "\n".join(lines)
+    return time_points("edges", times)
 
 
 def controller(vvp, analog_clock=False):
