@@ -224,29 +224,6 @@ COUNT = 100e-9
 PERIOD = 1050 * COUNT
 EDGE = 2e-9
 
-# RST_N is held low across the first falling edge of CMPCLK (count 140), so
-# the logic is reset by a clock edge and never relies on one at time zero.
-RESET_RELEASE = 200 * COUNT
-
-
-def pulse(node, start, high_counts, period_counts=1050):
-    """A clock through 1 kohm with 2 ns edges, high from count start for high_counts."""
-    width = high_counts * COUNT - EDGE
-    return (f"v{node} {node}_src 0 pulse(0 {{vdd}} {start * COUNT:.9g} {EDGE} {EDGE} {width:.9g} {period_counts * COUNT:.9g})\n"
-            f"r{node} {node}_src {node} 1k")
-
-
-def clocks():
-    """DRV, the plain sense clock, both references and CMPCLK, as the clock generator makes them."""
-    return "\n".join([
-        pulse("drv", 0, 525),
-        pulse("snsin", 0, 35, 70),
-        pulse("ref0", 371, 525),
-        pulse("ref1", 414, 525),
-        pulse("cmpclk", 130, 10),
-    ])
-
-
 def time_points(node, times):
     """A PWL source with a corner at each time, loaded by 1 Mohm, so that ngspice steps onto them."""
     lines = [f"v{node} {node} 0 pwl(0 0"]
@@ -284,22 +261,6 @@ def decision_guide(periods, first_count=130, high_counts=10, tight=False, origin
                     time += step
                     corners.append(time)
     return time_points("guide", corners)
-
-
-def phase_select(vvp):
-    """rtl/phase_select.sv in Icarus through d_cosim: REF and the period's SNS from BS and the clocks."""
-    return "\n".join([
-        "abridge_in [cmpclk bs ref0 ref1 snsin rst_n] [d_cmpclk d_bs d_ref0 d_ref1 d_snsin d_rst_n] adc_in",
-        ".model adc_in adc_bridge(in_low={0.5*vdd} in_high={0.5*vdd})",
-        "acosim [d_cmpclk d_bs d_ref0 d_ref1 d_snsin d_rst_n] [d_ref d_sns] null phase_cosim",
-        f'.model phase_cosim d_cosim simulation="ivlng" sim_args=["{vvp}"]',
-        "abridge_out [d_ref d_sns] [ref_dig sns_dig] dac_out",
-        ".model dac_out dac_bridge(out_low=0 out_high={vdd} t_rise=2n t_fall=2n)",
-        "rref ref_dig REF 1k",
-        "rsns sns_dig SNS 1k",
-        f"vrst rst_src 0 pwl(0 0 {RESET_RELEASE:.9g} 0 {RESET_RELEASE + EDGE:.9g} {{vdd}})",
-        "rrst rst_src rst_n 1k",
-    ])
 
 
 # ---- Conversion controller ----
@@ -367,19 +328,16 @@ def controller(vvp, analog_clock=False):
 
 # ---- Whole readout transient ----
 
-def readout_transient(title, header_text, netlist_text, codes, periods, vvp="phase_select.vvp",
-                      tau_scale=1.0, mismatch=0.0, heat=1, poly_mismatch=0.0, tight=False, logic="phase_select"):
+def readout_transient(title, header_text, netlist_text, codes, periods, vvp="thorel_ctrl.vvp",
+                      tau_scale=1.0, mismatch=0.0, heat=1, poly_mismatch=0.0, tight=False, logic="controller"):
     """The readout with its transducers, clocks and logic and its trim codes, from a supply ramp.
 
-    logic "phase_select" is the clock generator's sources with phase_select,
-    whose count 0 is at time zero; "controller" is the conversion controller
-    from its digital clock, whose count 0 is at ORIGIN, and
-    "controller_analog_clock" the same from an analog clock. The caller adds
-    what it saves and measures, and the analysis line.
+    logic "controller" is the conversion controller from its digital clock,
+    whose count 0 is at ORIGIN, and "controller_analog_clock" the same from an
+    analog clock. The caller adds what it saves and measures, and the analysis
+    line.
     """
-    if logic == "phase_select":
-        parts, origin = [clocks(), phase_select(vvp)], 0.0
-    elif logic in ("controller", "controller_analog_clock"):
+    if logic in ("controller", "controller_analog_clock"):
         parts, origin = [controller(vvp, logic == "controller_analog_clock"), edge_guide(periods)], ORIGIN
     else:
         raise DeckError(f"unknown logic '{logic}'")
