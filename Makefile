@@ -6,23 +6,21 @@ CONFIG     := signoff/thorel.toml
 RECORDS    := runs/records.toml
 CORNER     ?= tt
 PYTHON     ?= python3
+VENV       := build/venv
+JOBS       ?= $(shell nproc)
 # Python with the klayout module: the machine's EDA Python where it has one
 KLAYOUT_PY ?= $(or $(PYTHON_EXE),$(PYTHON))
 SIM        := signoff sim $(CONFIG)
 
-BENCHES := sources noise cmloop boost offset comparator phase baseline modulator mismatch front_noise drift ctrl flow model agreement
+BENCHES := sources noise cmloop boost offset comparator phase baseline modulator mismatch front_noise ctrl flow model agreement
 
-.PHONY: all rtl layout plot test tools signoff $(BENCHES) power255 records results \
-        crossed seeds tight clocks shares baseline_corners spectra figures clean
+.PHONY: all rtl layout extract plot test tools signoff $(BENCHES) records results \
+        crossed clocks drift shares baseline_corners spectra figures clean
 
-all: rtl layout test
+all: rtl layout extract test
 
 # ---- Logic ----
-rtl: build/phase_select.vvp build/thorel_ctrl.vvp
-
-build/phase_select.vvp: rtl/phase_select.sv
-	mkdir -p build
-	iverilog -g2012 -s phase_select_cosim -o $@ $<
+rtl: build/thorel_ctrl.vvp
 
 build/thorel_ctrl.vvp: rtl/thorel_ctrl.sv
 	mkdir -p build
@@ -37,57 +35,47 @@ build/gds/core.gds: layout/core.py
 	  $(KLAYOUT_PY) -m pip install --quiet --disable-pip-version-check klayout
 	$(KLAYOUT_PY) layout/core.py $@
 
+# Magic's extraction through signoff, then parallel fingers merged into one
+# device each, the netlist that the configurations sign off on
+extract: build/extracted/core_merged.spice
+
+build/extracted/core_merged.spice: build/gds/core.gds layout/merge.py blocks/core.spice blocks/chopper.spice \
+                                   blocks/gm_fc.spice blocks/commutator.spice blocks/cmfb.spice
+	signoff extract layout/extract.toml core
+	$(PYTHON) layout/merge.py build/extracted/core.spice $@
+
 plot: build/gds/core.gds
 	$(KLAYOUT_PY) layout/plot.py build/gds/core.gds doc/core_layout.png core 900
 
 # ---- Tests ----
-tools:
-	@$(PYTHON) -c "import pytest" 2>/dev/null || \
-	  $(PYTHON) -m pip install --quiet --disable-pip-version-check pytest
+# pytest is installed on first use into a virtual environment under build,
+# to leave the machine's Python untouched
+tools: $(VENV)/bin/pytest
+
+$(VENV)/bin/pytest:
+	$(PYTHON) -m venv $(VENV)
+	$(VENV)/bin/python -m pip install --quiet --disable-pip-version-check pytest
 
 test: tools
-	$(PYTHON) -m pytest -q tests
+	$(VENV)/bin/python -m pytest -q -p no:cacheprovider tests
 
 # ---- Benches at one corner ----
-$(BENCHES): rtl layout
-	$(SIM) $@ --corner $(CORNER)
+$(BENCHES): rtl layout extract
+	$(SIM) $@ --corner $(CORNER) -j $(JOBS)
 
 # ---- Sign-off ----
-signoff: rtl layout
+signoff: rtl layout extract
 	signoff run $(CONFIG)
 	signoff run signoff/core.toml
 
 # ---- Recorded runs ----
-power255: rtl layout
-	mkdir -p doc/records
-	{ echo "# signoff sim $(RECORDS) power255 --corner tt (every trim code at 255, nominal tau, extracted core)"; \
-	  signoff sim $(RECORDS) power255 --corner tt --out build/records_power 2>&1; } | tee doc/records/power255.txt
-
 # Crossed corners of each block's shortest bench, outside CI
-crossed: rtl layout
+crossed: rtl layout extract
 	mkdir -p doc/records
 	{ echo "# signoff sim $(RECORDS) (crossed corners, block benches, extracted core)"; \
 	  signoff sim $(RECORDS) sources comparator phase noise cmloop boost front_noise \
 	    --corner ss_cold_low,ff_low_high,tt_high,tt_low --out build/records 2>&1; } \
 	  | tee doc/records/crossed.txt
-
-# Modulator at nominal tau over four mismatch seeds, tt
-seeds: rtl layout
-	mkdir -p doc/records
-	{ echo "# signoff sim $(RECORDS) nominal --corner tt --samples 4 (extracted core)"; \
-	  signoff sim $(RECORDS) nominal --corner tt --samples 4 --out build/records 2>&1; \
-	  for sample in 1 2 3 4; do echo "# sample $$sample"; \
-	    cat build/records/spec/nominal/tt_sample_$$sample/command.log; done; } \
-	  | tee doc/records/seeds.txt
-
-# Modulator at nominal tau with the fast options and at tight tolerances, on
-# the schematic core, where the tight run takes about 1.1 h of CPU
-tight: rtl
-	mkdir -p doc/records
-	signoff sim $(RECORDS) fast tight --corner tt --schematic --out build/records_tight
-	{ for bench in tight fast; do \
-	    echo "# signoff sim $(RECORDS) $$bench --corner tt --schematic (schematic core, nominal tau, 40 periods)"; \
-	    cat build/records_tight/spec/$$bench/tt/command.log; done; } > doc/records/tight.txt
 
 # Controller from its digital clock and from an analog 10 MHz clock with real
 # edges, nominal tau, schematic core
@@ -98,6 +86,13 @@ clocks: rtl
 	    echo "# signoff sim $(RECORDS) $$bench --corner tt --schematic (schematic core, nominal tau, 40 periods)"; \
 	    cat build/records_clocks/spec/$$bench/tt/command.log; done; } > doc/records/clocks.txt
 
+# Integrator drift by cause on the schematic core
+drift: rtl
+	mkdir -p doc/records
+	{ echo "# signoff sim $(RECORDS) drift --corner tt,ss_cold,ff_hot --schematic (schematic core)"; \
+	  signoff sim $(RECORDS) drift --corner tt,ss_cold,ff_hot --schematic --out build/records_drift 2>&1; } \
+	  | tee doc/records/drift.txt
+
 # Noise shares of each device group, schematic names
 shares: rtl
 	mkdir -p doc/records
@@ -106,14 +101,14 @@ shares: rtl
 	  | tee doc/records/noise_shares.txt
 
 # Residual of the mismatch signs that trim at the resistor corners
-baseline_corners: rtl layout
+baseline_corners: rtl layout extract
 	mkdir -p doc/records
 	{ echo "# signoff sim $(RECORDS) baseline_trimmed --corner ss_cold,ff_hot --at temp=27 --samples 0"; \
 	  signoff sim $(RECORDS) baseline_trimmed --corner ss_cold,ff_hot --at temp=27 --samples 0 --out build/records 2>&1; } \
 	  | tee doc/records/baseline_corners.txt
 
 # Value files for the README table, each headed by the run that made it
-records: rtl layout
+records: rtl layout extract
 	mkdir -p doc/records
 	signoff run $(CONFIG) || true
 	{ echo "# signoff run $(CONFIG) (the whole configuration, extracted core)"; \
@@ -139,7 +134,7 @@ results:
 
 # ---- Datasheet ----
 # Noise spectrum and CM loop gain at tt on the extracted core
-spectra: rtl layout
+spectra: rtl layout extract
 	mkdir -p doc/records/spectra
 	$(SIM) noise cmloop --corner tt --out build/records_spectra
 	{ echo "# $(SIM) noise cmloop --corner tt, noise bench at tt and 27 C, extracted core, tree of commit $(shell git rev-parse --short HEAD); input-referred density from the deck's wrdata line (printed: $$(grep -E '^(gm_us|rout_mohm|vn_avg_nv) =' build/records_spectra/spec/noise/tt_temp_27/run.log | paste -sd, - | sed 's/,/, /g'))"; \

@@ -61,8 +61,10 @@ def blocks_at_corner(header_text, netlist_text, folder, vdd):
         blocks = front.result()
         blocks["cmp_delay_ns"] = delay.result()
         blocks["poly"] = resistors.result()
-    blocks["drift_mv"], _ = model_bench.drift(header_text, netlist_text, folder, vdd,
-                                              blocks["gm_us"] * 1e-6 / (blocks["cint_pf"] * 1e-12))
+    step, charge = model_bench.drift(header_text, netlist_text, folder, vdd)
+    blocks["drift_mv"] = model_bench.drift_term(blocks, step, charge)
+    # the model runs noise-free, as the transistors do
+    blocks["front_noise_nv"] = 0.0
     return blocks
 
 
@@ -135,4 +137,6 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    status = main()
+    deck.print_cpu()
+    sys.exit(status)

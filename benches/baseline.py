@@ -1,10 +1,10 @@
 # ============================================================================
 # baseline.py  --  demodulated baseline residual after trim
 # ============================================================================
-"""Trim with heat = 0, then three drive periods, in the four signs of mismatch.
+"""Trim with heat = 0, then two drive periods, in the four signs of mismatch.
 
 The transducers and the poly resistors are 10% apart. The residual is read
-between the chopper outputs over the last whole drive period, from count 140
+between the chopper outputs over the first whole drive period, from count 140
 (where SNS may change polarity) to count 140 of the next period.
 """
 
@@ -21,10 +21,16 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 from thorel import deck, residual, trim  # noqa: E402
 
 MISMATCH = 0.10
-WINDOW_START = deck.ORIGIN + 2 * deck.PERIOD + 140 * deck.COUNT
+# The bridge has no memory with heat = 0: the first period after reset reads
+# within 0.01 uV of the third, which has the same SNS polarity
+WINDOW_START = deck.ORIGIN + 140 * deck.COUNT
 STEP = 10e-9
 # Step limit: 14 points a cycle of f_sense, the 15th harmonic of f_drive
 STEP_LIMIT = "500n"
+# Signs run two at a time. signoff starts up to one sample a core, and each
+# ngspice run of the readout holds about 0.75 GB, so two a sample stay
+# within 12 GB on eight cores and keep the cores busy.
+WORKERS = 2
 
 
 def transient(header_text, netlist_text, codes, mismatch, poly_mismatch):
@@ -32,7 +38,7 @@ def transient(header_text, netlist_text, codes, mismatch, poly_mismatch):
     # breakpoint on the final time point
     stop = WINDOW_START + deck.PERIOD + deck.COUNT / 2
     lines = deck.readout_transient(f"Thorel baseline, transducer {mismatch:+.2f}, poly {poly_mismatch:+.2f}",
-                                   header_text, netlist_text, codes, 4, "thorel_ctrl.vvp",
+                                   header_text, netlist_text, codes, 2, "thorel_ctrl.vvp",
                                    mismatch=mismatch, heat=0, poly_mismatch=poly_mismatch, logic="controller")
     return "\n".join(lines + [
         ".save v(xdut.xcore.inp) v(xdut.xcore.inn)",
@@ -77,7 +83,7 @@ def main(argv=None):
         except (deck.DeckError, trim.TrimError, residual.ResidualError) as error:
             return {"case": f"transducer {pair[0]:+.2f}, poly {pair[1]:+.2f}", "error": str(error)}
 
-    with concurrent.futures.ThreadPoolExecutor(len(signs)) as pool:
+    with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
         everything = list(pool.map(attempt, signs))
     cases = [case for case in everything if "error" not in case]
     failed = [case for case in everything if "error" in case]
@@ -98,4 +104,6 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    status = main()
+    deck.print_cpu()
+    sys.exit(status)

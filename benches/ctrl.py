@@ -15,7 +15,7 @@ import tempfile
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
-from thorel import model as thorel_model  # noqa: E402
+from thorel import deck, model as thorel_model  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CONTROLLER = ROOT / "rtl" / "thorel_ctrl.sv"
@@ -144,4 +144,6 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    status = main()
+    deck.print_cpu()
+    sys.exit(status)

@@ -45,4 +45,6 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    status = main()
+    deck.print_cpu()
+    sys.exit(status)

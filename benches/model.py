@@ -1,14 +1,13 @@
 # ============================================================================
-# model.py  --  block figures, then 20 model conversions in Verilator
+# model.py  --  block figures, then model conversions in Verilator
 # ============================================================================
-"""Block figures at the corner, then 20 conversions of the real-number model and their tau spread.
+"""Block figures at the corner, then conversions of the real-number model and their tau spread.
 
-Run by signoff as a command bench with the cells bias, core, cint and
-comparator. The front end and the comparator are simulated on the listed
-cells. The F5 term is taken on the schematic core over two drive periods,
-because the extracted core needs about 15 minutes for four.
+The F5 term is taken on the schematic core over two drive periods, because
+the extracted core needs about 15 minutes for four.
 """
 
+import argparse
 import concurrent.futures
 import math
 import os
@@ -120,8 +119,132 @@ def front_end(header_text, netlist_text, folder):
     return {"gm_us": gm * 1e6,
             "rout_mohm": values["gain_low"] / gm / 2 / 1e6,
             "noise_nv": values["vn_avg_nv"],
+            "gain_mid": values["gain_mid"],
             "cint_pf": 1 / (2 * math.pi * values["f_mid"] * values["zcap_mid"]) * 1e12,
             "output_v": (values["ip_v"], values["in_v"], values["vcm_v"])}
+
+
+# ----------------------------------------------------------------------------
+# Whole front end: the noise density that the model takes
+# ----------------------------------------------------------------------------
+# The readout with the transducers as plain 110 ohm resistors, every trim code
+# at 128, REF high and CMPCLK low. DRV is high for half of each period and SNS
+# for half of each of its 15 periods in one, so the loop spends a quarter of
+# its time in each pairing of the two, and their densities are averaged in
+# power. With DRV high the drive sources' current and noise flow through the
+# transducers; with DRV low both are dumped. REF commutates after the
+# transconductor, so it leaves the input-referred density unchanged.
+NOISE_STATES = ((1, 1), (1, 0), (0, 1), (0, 0))
+
+# Gain from vsig to the integrator at 10 kHz against the core's own. A railed
+# integrator loses its gain and reads a low density, so the run fails outside
+# this band.
+GAIN_BAND = (0.75, 1.25)
+
+WHOLE_FRONT = """\
+vdd     VDD    0      {vdd}
+ibias   0      IBIAS  10u
+
+vdrv    DRV    0      0
+vsns    SNS    0      0
+vref    REF    0      {vdd}
+vclk    CMPCLK 0      0
+cbs     BS     0      5f
+{codes}
+
+vsig    XL     xlt    dc 0 ac 1
+rtl     xlt    0      110
+rtr     XR     0      110
+
+xdut    {pins}  readout
+
+.control
+set num_threads=1
+option noopiter
+{states}
+.endc
+.end
+"""
+
+# vsig adds to XL, so it moves TL - TR alike in both sense states. It first
+# cancels the static residual of the untrimmed bridge, because the open-loop
+# integrator would otherwise rail. The cancellation is made twice: the first
+# starts from a railed integrator and leaves 2 to 3 uV at ss_cold, which
+# still holds the outputs 0.2 to 0.46 V apart.
+NOISE_STATE = """\
+alter vdrv dc = {drive_v}
+alter vsns dc = {sense_v}
+alter vsig dc = 0
+op
+let offset = (v(xl) - v(xlt)) - (v(tl) - v(tr))
+alter vsig dc = $&offset
+op
+let offset = (v(xl) - v(xlt)) - (v(tl) - v(tr))
+alter vsig dc = $&offset
+op
+let residual_uv = (v(tl) - v(tr)) * 1e6
+let output_mv = (v(xdut.ip) - v(xdut.in)) * 1e3
+echo residual_{name}_uv = $&residual_uv
+echo output_{name}_mv = $&output_mv
+noise v(xdut.ip, xdut.in) vsig lin 101 5k 15k
+setplot previous
+let density = sqrt(mean(inoise_spectrum^2)) * 1e9
+let gain = onoise_spectrum[50] / inoise_spectrum[50]
+let f_gain = real(frequency[50])
+echo noise_{name}_nv = $&density
+echo gain_{name} = $&gain
+echo f_gain_{name} = $&f_gain
+"""
+
+
+def state_name(drive, sense):
+    return f"drv{drive}_sns{sense}"
+
+
+def whole_front_deck(header_text, netlist_text, vdd):
+    codes = []
+    for prefix in deck.TRIMS:
+        codes += [f"vcode_{prefix}{bit} {prefix}{bit} 0 {vdd if (CODE >> bit) & 1 else 0}" for bit in range(8)]
+    states = []
+    for drive, sense in NOISE_STATES:
+        states += [f"* ---- DRV {drive}, SNS {sense} ----",
+                   NOISE_STATE.format(drive_v=vdd * drive, sense_v=vdd * sense, name=state_name(drive, sense))]
+    return "\n".join(["Thorel model bench: whole front-end noise", header_text, netlist_text,
+                      WHOLE_FRONT.format(vdd=vdd, codes="\n".join(codes), pins=deck.pins(), states="\n".join(states))])
+
+
+def whole_front(header_text, netlist_text, folder, vdd):
+    """Density in each static state, its gain at 10 kHz and its residual after the cancellation."""
+    text = deck.run(whole_front_deck(header_text, netlist_text, vdd), folder, "whole_front", minutes=10)
+    names = []
+    for drive, sense in NOISE_STATES:
+        name = state_name(drive, sense)
+        names += [f"residual_{name}_uv", f"output_{name}_mv", f"noise_{name}_nv", f"gain_{name}", f"f_gain_{name}"]
+    values = printed(text, names, "the whole front-end run")
+    for drive, sense in NOISE_STATES:
+        frequency = values[f"f_gain_{state_name(drive, sense)}"]
+        if not math.isclose(frequency, 1e4, rel_tol=1e-3):
+            raise BenchError(f"the whole front-end gain is read at {frequency} Hz, expected 10k")
+    return values
+
+
+def front_noise(states, gain_mid):
+    """The power average of the states' densities, once every state's gain is in GAIN_BAND."""
+    densities = []
+    for drive, sense in NOISE_STATES:
+        name = state_name(drive, sense)
+        try:
+            gain, density = states[f"gain_{name}"], states[f"noise_{name}_nv"]
+        except KeyError as error:
+            raise BenchError(f"the whole front-end run gave no {error}") from None
+        ratio = gain / gain_mid
+        if not GAIN_BAND[0] <= ratio <= GAIN_BAND[1]:
+            raise BenchError(f"DRV {drive}, SNS {sense}: gain {gain:.4g} is {ratio:.3f} of the core's own")
+        densities.append(density)
+    try:
+        return model.mean_density(densities)
+    except model.ModelError as error:
+        raise BenchError(str(error)) from None
 
 
 # ----------------------------------------------------------------------------
@@ -266,7 +389,8 @@ def schematic_core(folder):
     return "\n".join(f".include {path}" for path in (*parts, copy))
 
 
-def drift(header_text, netlist_text, folder, vdd, gm_per_farad):
+def drift(header_text, netlist_text, folder, vdd):
+    """Integrator step a period and the commutated input charge a period, both in V and V s."""
     raw = pathlib.Path(folder) / "drift.raw"
     stop = DRIFT_TO * deck.COUNT + 1e-6
     deck.run("\n".join(["Thorel model bench: integrator drift, schematic core", header_text, netlist_text,
@@ -285,16 +409,24 @@ def drift(header_text, netlist_text, folder, vdd, gm_per_farad):
     step = (bitstream.level_at(times, output, end) - bitstream.level_at(times, output, start)) / periods
     commutated = [value if level > 0.5 * vdd else -value for value, level in zip(source, reference)]
     charge = bitstream.window_average(times, commutated, start, end) * (end - start) / periods
-    return (step - gm_per_farad * charge) * 1e3, step * 1e3
+    return step, charge
+
+
+def drift_term(blocks, step, charge):
+    """Integrator step a period less what the commutated input charge explains, in mV."""
+    gm_per_farad = blocks["gm_us"] * 1e-6 / (blocks["cint_pf"] * 1e-12)
+    return (step - gm_per_farad * charge) * 1e3
 
 
 # ----------------------------------------------------------------------------
 # Model conversions
 # ----------------------------------------------------------------------------
+# The row's 20 seeds, 40 other seeds for the wider figure, and the noise-free
+# runs at tau x0.99 and x1.01 that give the slope
 
 def parameters(blocks, temp_c, **changes):
     values = {"gm_s": blocks["gm_us"] * 1e-6, "rout_ohm": blocks["rout_mohm"] * 1e6,
-              "cint_f": blocks["cint_pf"] * 1e-12, "noise_v_rthz": blocks["noise_nv"] * 1e-9,
+              "cint_f": blocks["cint_pf"] * 1e-12, "noise_v_rthz": blocks["front_noise_nv"] * 1e-9,
               "cmp_delay_s": blocks["cmp_delay_ns"] * 1e-9, "drift_v_period": blocks["drift_mv"] * 1e-3,
               "tau_scale": 1.0, "temp_c": temp_c, **model.bridge(temp_c),
               "tdl": CODE, "tdr": CODE, "ts1": CODE, "ts2": CODE, "ts3": CODE,
@@ -303,12 +435,17 @@ def parameters(blocks, temp_c, **changes):
     return values
 
 
-def conversions(blocks, temp_c, folder):
-    binary = model.build(folder / "verilator", jobs=2)
-    jobs = {}
-    for name in model.SEED_NAMES:
-        jobs[name] = model.write_parameters(folder / f"params_{name}.txt",
-                                            parameters(blocks, temp_c, seed=model.seed_of(name)))
+def seeded(blocks, temp_c, folder, scale=1.0):
+    """Parameter files of every named seed with the density scaled; {seed name: path}."""
+    density = blocks["front_noise_nv"] * 1e-9 * scale
+    tag = "" if scale == 1.0 else f"_{scale_name(scale)}"
+    return {name: model.write_parameters(folder / f"params_{name}{tag}.txt",
+                                         parameters(blocks, temp_c, seed=model.seed_of(name), noise_v_rthz=density))
+            for name in model.SEED_NAMES + model.WIDE_SEED_NAMES}
+
+
+def conversions(binary, blocks, temp_c, folder):
+    jobs = seeded(blocks, temp_c, folder)
     for name, scale in (("tau_low", 1 - model.TAU_STEP), ("tau_high", 1 + model.TAU_STEP)):
         jobs[name] = model.write_parameters(folder / f"params_{name}.txt",
                                             parameters(blocks, temp_c, tau_scale=scale, noise_v_rthz=0.0))
@@ -318,11 +455,36 @@ def conversions(blocks, temp_c, folder):
     return runs, traced
 
 
+def spread(runs, names, mean_low, mean_high):
+    ones = [runs[name]["ones"][0] for name in names]
+    return ones, model.tau_sigma_ppm(ones, PERIODS, mean_low, mean_high)
+
+
+def scale_name(scale):
+    return "x" + f"{scale:g}".replace(".", "p")
+
+
+def noise_scales(text):
+    """Comma-separated density scales, each finite and 0 or more."""
+    try:
+        scales = [float(word) for word in text.split(",")]
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"'{text}' is not a list of numbers") from None
+    if not all(math.isfinite(scale) and scale >= 0 for scale in scales):
+        raise argparse.ArgumentTypeError(f"'{text}' holds a scale below 0 or not finite")
+    return scales
+
+
 # ----------------------------------------------------------------------------
 # Main
 # ----------------------------------------------------------------------------
 
-def main():
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--noise-scales", type=noise_scales, default=[],
+                        help="rerun every seed with the front-end density times each scale, e.g. 0,0.5,1,2")
+    options = parser.parse_args(argv)
+
     folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", "build/model")).resolve()
     try:
         temp_c = float(os.environ.get("SIGNOFF_TEMP", ""))
@@ -336,26 +498,38 @@ def main():
         vdd = deck.supply(header_text)
         folder.mkdir(parents=True, exist_ok=True)
 
-        # block simulations, two at a time
+        # block simulations and the model build, two at a time
         with concurrent.futures.ThreadPoolExecutor(2) as pool:
             front = pool.submit(front_end, header_text, netlist_text, folder)
+            states = pool.submit(whole_front, header_text, netlist_text, folder, vdd)
             delay = pool.submit(comparator_delay, header_text, netlist_text, folder, vdd)
+            integrator = pool.submit(drift, header_text, netlist_text, folder, vdd)
+            built = pool.submit(model.build, folder / "verilator", 1)
             blocks = front.result()
+            blocks["states"] = states.result()
             blocks["cmp_delay_ns"] = delay.result()
-        blocks["drift_mv"], step_mv = drift(header_text, netlist_text, folder, vdd,
-                                            blocks["gm_us"] * 1e-6 / (blocks["cint_pf"] * 1e-12))
+            step, charge = integrator.result()
+            binary = built.result()
+        blocks["front_noise_nv"] = front_noise(blocks["states"], blocks["gain_mid"])
+        blocks["drift_mv"] = drift_term(blocks, step, charge)
 
-        runs, traced = conversions(blocks, temp_c, folder)
-        ones = [runs[name]["ones"][0] for name in model.SEED_NAMES]
+        runs, traced = conversions(binary, blocks, temp_c, folder)
         mean_low = runs["tau_low"]["ones"][0] / PERIODS
         mean_high = runs["tau_high"]["ones"][0] / PERIODS
         slope = model.slope(mean_low, mean_high)
-        sigma_ppm = model.tau_sigma_ppm(ones, PERIODS, mean_low, mean_high)
+        ones, sigma_ppm = spread(runs, model.SEED_NAMES, mean_low, mean_high)
+        ones_40, sigma_40_ppm = spread(runs, model.WIDE_SEED_NAMES, mean_low, mean_high)
         balance = model.charge_mean(traced["samples"][100:], traced["bits"][100:])
+
+        scaled = {}
+        for scale in options.noise_scales:
+            jobs = seeded(blocks, temp_c, folder, scale)
+            scaled[scale] = runs if scale == 1.0 else model.run_many(binary, jobs, 1, PERIODS, workers=2)
     except (deck.DeckError, model.ModelError, bitstream.BitstreamError, BenchError) as error:
         print(f"model failed: {error}", file=sys.stderr)
         return 1
 
+    # block figures
     ip_v, in_v, vcm_v = blocks["output_v"]
     print(f"ip_v = {ip_v:.4f}")
     print(f"in_v = {in_v:.4f}")
@@ -363,22 +537,46 @@ def main():
     print(f"gm_us = {blocks['gm_us']:.2f}")
     print(f"rout_mohm = {blocks['rout_mohm']:.1f}")
     print(f"noise_nv = {blocks['noise_nv']:.3f}")
+    for drive, sense in NOISE_STATES:
+        name = state_name(drive, sense)
+        print(f"residual_{name}_uv = {blocks['states'][f'residual_{name}_uv']:.3f}")
+        print(f"output_{name}_mv = {blocks['states'][f'output_{name}_mv']:.3f}")
+        print(f"gain_{name} = {blocks['states'][f'gain_{name}'] / blocks['gain_mid']:.4f}")
+        print(f"front_noise_{name}_nv = {blocks['states'][f'noise_{name}_nv']:.3f}")
+    print(f"front_noise_nv = {blocks['front_noise_nv']:.3f}")
     print(f"cint_pf = {blocks['cint_pf']:.3f}")
     print(f"cmp_delay_ns = {blocks['cmp_delay_ns']:.2f}")
-    print(f"drift_step_mv = {step_mv:.4f}")
+    print(f"drift_step_mv = {step * 1e3:.4f}")
     print(f"drift_mv = {blocks['drift_mv']:.4f}")
+
+    # model conversions
     for name, count in zip(model.SEED_NAMES, ones):
         print(f"ones_{name} = {count}")
     print(f"mean = {statistics.mean(ones) / PERIODS:.5f}")
     print(f"sigma_ones = {statistics.stdev(ones):.3f}")
+    print(f"mean_40 = {statistics.mean(ones_40) / PERIODS:.5f}")
+    print(f"sigma_ones_40 = {statistics.stdev(ones_40):.3f}")
     print(f"mean_low = {mean_low:.5f}")
     print(f"mean_high = {mean_high:.5f}")
     print(f"slope = {slope:.4f}")
     print(f"traced_mean = {sum(traced['bits'][100:]) / (TRACED_PERIODS - 100):.5f}")
     print(f"charge_mean = {balance:.5f}")
     print(f"tau_sigma_ppm = {sigma_ppm:.2f}")
+    print(f"tau_sigma_40_ppm = {sigma_40_ppm:.2f}")
+
+    # density scaling, on request only
+    for scale, scaled_runs in scaled.items():
+        tag = scale_name(scale)
+        every = [scaled_runs[name]["ones"][0] for name in model.SEED_NAMES + model.WIDE_SEED_NAMES]
+        print(f"{tag}_noise_nv = {blocks['front_noise_nv'] * scale:.3f}")
+        print(f"{tag}_sigma_ones_60 = {statistics.stdev(every):.3f}")
+        print(f"{tag}_tau_sigma_ppm = {spread(scaled_runs, model.SEED_NAMES, mean_low, mean_high)[1]:.2f}")
+        print(f"{tag}_tau_sigma_40_ppm = {spread(scaled_runs, model.WIDE_SEED_NAMES, mean_low, mean_high)[1]:.2f}")
+        print(f"{tag}_tau_sigma_60_ppm = {model.tau_sigma_ppm(every, PERIODS, mean_low, mean_high):.2f}")
     return 0
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    status = main()
+    deck.print_cpu()
+    sys.exit(status)

@@ -20,6 +20,10 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 from thorel import bitstream, deck, trim  # noqa: E402
 
 SCALES = (0.9, 1.0, 1.1)
+# The rows of the nominal run (follow_typ, supply_power) are asked at tt
+# alone, and the agreement bench runs nominal tau at every corner, so the
+# other corners run the two outer time constants only
+TYPICAL = "tt"
 PERIODS = bitstream.BITS_TOTAL
 KEPT_FROM = PERIODS - bitstream.BITS_KEPT
 SAVED = ("v(bs)", "v(ref)", "v(sns)", "v(cmpclk)", "v(drv)", "v(xdut.ip)", "v(xdut.in)", "i(vvdd)",
@@ -36,31 +40,31 @@ EDGE_COUNTS = {"drv": (0, 525), "sns": tuple(range(0, 1050, 35)), "ref": (371, 4
                "cmpclk": (130, 140)}
 
 
-def transient(header_text, netlist_text, codes, tau_scale, mismatch=0.0, vvp="thorel_ctrl.vvp", tight=False,
+def transient(header_text, netlist_text, codes, tau_scale, mismatch=0.0, vvp="thorel_ctrl.vvp",
               analog_clock=False):
     # half a count past the last period, where no controller edge sets a
     # breakpoint on the final time point
     stop = deck.ORIGIN + PERIODS * deck.PERIOD + deck.COUNT / 2
     lines = deck.readout_transient(f"Thorel modulator at tau x{tau_scale}, right transducer {mismatch:+.2f}",
                                    header_text, netlist_text, codes, PERIODS, vvp,
-                                   tau_scale=tau_scale, mismatch=mismatch, tight=tight,
+                                   tau_scale=tau_scale, mismatch=mismatch,
                                    logic="controller_analog_clock" if analog_clock else "controller")
     # ngspice measures nothing in batch mode with a raw file, so every figure
     # is read from the saved waveforms
     lines += [f".save {' '.join(SAVED)}",
-              (deck.TIGHT_TRAN if tight else deck.TRAN).format(stop=stop),
+              deck.TRAN.format(stop=stop),
               ".control", "set filetype=ascii", ".endc",
               ".end"]
     return "\n".join(lines)
 
 
-def one_run(header_text, netlist_text, codes, scale, folder, vdd, mismatch, tight=False, analog_clock=False):
+def one_run(header_text, netlist_text, codes, scale, folder, vdd, mismatch, analog_clock=False):
     name = f"tau{scale:.1f}_{'p' if mismatch > 0 else 'm' if mismatch < 0 else 'o'}".replace(".", "p")
     raw = pathlib.Path(folder) / f"{name}.raw"
     # inside the bench's own 120 minutes, which also hold the trim
-    text = deck.run(transient(header_text, netlist_text, codes, scale, mismatch, tight=tight,
+    text = deck.run(transient(header_text, netlist_text, codes, scale, mismatch,
                               analog_clock=analog_clock), folder, name,
-                    minutes=240 if tight or analog_clock else 115, raw=raw)
+                    minutes=240 if analog_clock else 115, raw=raw)
     waves = deck.read_raw(raw)
     try:
         times, bs, ref, sns, cmpclk, drv, ip, inn, idd, ibias, vcm = (waves[key] for key in ("time", *SAVED))
@@ -122,14 +126,14 @@ def prepare(folder):
     shutil.copyfile(vvp, folder / "thorel_ctrl.vvp")
 
 
-def run_all(header_path, netlist_path, folder, cases, codes_for, tight=False, analog_clock=False):
+def run_all(header_path, netlist_path, folder, cases, codes_for, analog_clock=False):
     """Each (scale, mismatch) case with the codes that codes_for(mismatch) gives, side by side."""
     header_text = deck.header(header_path)
     netlist_text = deck.netlist(netlist_path)
     vdd = deck.supply(header_text)
     with concurrent.futures.ThreadPoolExecutor(len(cases)) as pool:
         return list(pool.map(lambda case: one_run(header_text, netlist_text, codes_for(case[1]), case[0],
-                                                  folder, vdd, case[1], tight, analog_clock), cases))
+                                                  folder, vdd, case[1], analog_clock), cases))
 
 
 def report(scale, run, suffix=""):
@@ -161,26 +165,22 @@ def summary(runs):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("--codes", type=int, help="every trim code at this value, no trim, nominal tau only")
     parser.add_argument("--nominal", action="store_true", help="nominal tau only")
-    parser.add_argument("--tight", action="store_true", help="tight tolerances, the recorded reference run")
     parser.add_argument("--analog-clock", action="store_true",
                         help="controller clocked by an analog 10 MHz source, the recorded comparison run")
     args = parser.parse_args(argv)
-    scales = (1.0,) if args.codes is not None or args.nominal or args.analog_clock else SCALES
+    scales = (1.0,) if args.nominal or args.analog_clock else SCALES
+    if scales == SCALES and os.environ.get("SIGNOFF_CORNER", TYPICAL) != TYPICAL:
+        scales = (SCALES[0], SCALES[-1])
 
     header_path = os.environ.get("SIGNOFF_HEADER", "")
     netlist_path = os.environ.get("SIGNOFF_NETLIST", "")
     folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", "build/modulator"))
     try:
         prepare(folder)
-        if args.codes is None:
-            result = trim.trim(header_path, netlist_path, folder / "trim")
-        else:
-            codes = {name: args.codes for name in deck.CODE_NAMES}
-            result = {"codes": codes, "margin": trim.margin(codes)}
+        result = trim.trim(header_path, netlist_path, folder / "trim")
         runs = run_all(header_path, netlist_path, folder, [(scale, 0.0) for scale in scales],
-                       lambda mismatch: result["codes"], args.tight, args.analog_clock)
+                       lambda mismatch: result["codes"], args.analog_clock)
     except (deck.DeckError, trim.TrimError, bitstream.BitstreamError) as error:
         print(f"modulator failed: {error}", file=sys.stderr)
         return 1
@@ -191,14 +191,19 @@ def main(argv=None):
     if len(scales) == 1:
         print(f"supply_mw = {runs[0]['power_mw']:.4f}")
         return 0
-    step_min, span = bitstream.follow(*(run["mean"] for run in runs))
     print(f"code_margin = {result['margin']}")
-    print(f"step_min = {step_min:.5f}")
+    if len(scales) == 3:
+        step_min, span = bitstream.follow(*(run["mean"] for run in runs))
+        print(f"step_min = {step_min:.5f}")
+        print(f"supply_mw = {runs[1]['power_mw']:.4f}")
+    else:
+        span = runs[-1]["mean"] - runs[0]["mean"]
     print(f"mean_span = {span:.5f}")
-    print(f"supply_mw = {runs[1]['power_mw']:.4f}")
     print(f"swing_v = {max(run['swing_v'] for run in runs):.4f}")
     return 0
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    status = main()
+    deck.print_cpu()
+    sys.exit(status)

@@ -8,12 +8,12 @@
 * ----------------------------------------------------------------------------
 * StrongARM latch
 * ----------------------------------------------------------------------------
-* NMOS input: at the 0.55 V common mode the pair runs in weak inversion at
-* ss_cold, which only slows the decision. A PMOS pair would starve at 1.25 V.
+* The input pair is NMOS because the integrator's common mode sits at 0.84 to
+* 1.03 V over the corners, where a PMOS pair would starve.
 
 * tail
 xm0   tail CMPCLK VSS  VSS  sky130_fd_pr__nfet_01v8 w=8   l=0.15 nf=2
-+ ad=1.16  as=2.32  pd=8.58  ps=17.16                                          $ keeps the pair's sources near ground at 0.55 V
++ ad=1.16  as=2.32  pd=8.58  ps=17.16                                          $ wide enough to decide at 0.55 V, the lowest bench common mode
 
 * input pair
 xm1   xp   IP     tail VSS  sky130_fd_pr__nfet_01v8 w=8   l=0.5  nf=2

@@ -25,7 +25,7 @@ readout, selects the reference phase from the bitstream and counts ones
 over 17,143 drive periods. The drive and sense currents are trimmed once at
 27 C through eight-bit codes on pins. The design follows *A Phase-Domain
 Readout Circuit for a CMOS-Compatible Hot-Wire CO2 Sensor* (IEEE Journal of
-Solid-State Circuits, 2018), Section III, and ``doc/porting_note.rst``
+Solid-State Circuits, 2018), Section III, and the Thorel porting note
 records what SKY130 changed.
 
 The signal path is shown below.
@@ -97,12 +97,14 @@ DONE            output     high for one CLK period when ONES is updated
 =======================
 
 The readout is specified for the conditions below. The transducer values
-are those of the bench transducer model (``benches/transducer.spice``).
+are those of the bench transducer model (``benches/transducer.spice``), and
+the supply ramp is the one that every whole-circuit bench applies.
 
 ================================  =======  =======  =======  ======
 Parameter                         Min      Typ      Max      Unit
 ================================  =======  =======  =======  ======
 Supply VDD                        1.7      1.8      1.9      V
+Supply ramp, 0 to VDD                      2                 us
 Temperature                       -20      27       85       C
 Bias current IBIAS                         10                uA
 Master clock CLK                           10                MHz
@@ -138,11 +140,78 @@ later reference. The bitstream mean then rises with tau. On every second
 use of each reference SNS is inverted for a whole period, so that the
 heated residual of a transducer mismatch cancels in pairs. After
 17,143 selections (1.8 s) ONES holds the count of ones and DONE is
-asserted for one CLK period. The bitstream mean is ONES / 17,143. An ideal
-square-wave loop with linear heating gives a mean of 0.50, 0.71 and 0.91
-at 0.9, 1.0 and 1.1 tau, and full scale covers about 0.71 to 1.16 tau.
+asserted for one CLK period. An ideal square-wave loop with linear heating
+gives a mean of 0.50, 0.71 and 0.91 at 0.9, 1.0 and 1.1 tau, and full scale
+covers about 0.71 to 1.16 tau.
 
-4.2 Trim
+4.2 From ONES to tau
+--------------------
+
+The bitstream mean of a conversion is
+
+   mu = ONES / N,   N = 17,143.
+
+Near the calibration point the mean is linear in ln tau with the slope
+
+   S = d mu / d ln tau = 2.050 at tt, 2.039 at ss_cold and ff_hot,
+
+which the model bench takes from two noise-free model conversions at
+0.99 and 1.01 tau (model, ``doc/records/model.txt``, clean-clone CI run of
+commit 221bd6c). The time constant is then
+
+   tau = tau_cal exp((mu - mu_cal) / S),
+
+or tau = tau_cal (1 + (mu - mu_cal) / S) to first order, which differs by
+less than 1 ppm for changes of tau up to 0.1%. The part is calibrated at
+one point, with one conversion in one gas of known composition, whose time
+constant tau_cal and mean mu_cal = ONES_cal / N give the pair. The relation
+from tau to CO2 content belongs to the transducer and is not part of this
+datasheet. One count of ONES is 1 / (N S) = 28.4 ppm of tau at tt.
+
+As an example, the model at tt and nominal tau gives ONES_cal = 11,596 in
+the conversion of seed alder, so mu_cal = 0.676428 at tau_cal = 17.000 us.
+A later conversion that counts ONES = 11,650 has mu = 0.679578, so
+(mu - mu_cal) / S = 0.003150 / 2.050 = 0.001536 and tau = 17.026 us, 1,536
+ppm above the calibration point.
+
+S is not calibrated per part. Over +-10% of tau the 40-period means of the
+transistor runs rise by 0.406 (extracted core, ``doc/records/modulator.txt``),
+a mean slope of 2.02 in ln tau, within 2% of S. A 40-period mean resolves
+only 1/32, so this is a coarse check, and no transistor or model record
+holds the slope at conversion length away from nominal tau.
+
+4.3 Reset and start-up
+----------------------
+
+The benches ramp VDD and IBIAS from zero to their final values in 2 us and
+hold RST_N low until 3 us, 1 us after the ramp. While RST_N is low the
+controller holds DRV, SNS, REF and CMPCLK low. The first rising edge of CLK
+after the release starts count 0 of the first drive period, and the
+controller counts every selection from there, so the first conversion
+starts with the loop itself. No other supply ramp or reset length was
+simulated.
+
+RST_N should be released within about 1 us of the end of the ramp, as in
+the benches. While it is low, SNS stands still, so the bridge residual that
+the 27 C codes leave at other temperatures reaches the integrator
+unchopped and presets it (design notes, section 5.5).
+
+The loop settling was read from the 40-bit streams of the modulator and
+mismatch benches (extracted core, ``doc/records/modulator.txt``, clean-clone
+CI run of commit 221bd6c). The matched streams enter their steady pattern
+by period 5 at 0.9 and 1.0 tau at every corner, and by periods 4, 12 and 14
+at 1.1 tau at ff_hot, tt and ss_cold. With the right transducer 10% high or
+low the streams at 1.1 tau take 10 and 15 periods. Over those periods the
+running count of ones departs from the steady mean by up to about 2 ones
+(ss_cold), which the first conversion keeps, about 60 ppm of tau. The first ONES after a reset
+is therefore discarded. The first valid ONES is the one of the second
+DONE, at count 140 of drive period 34,285, which is 3.600 s after the
+release of RST_N.
+
+The model bench starts every conversion from a reset in the same state,
+so its tau resolution holds no spread of the start-up.
+
+4.4 Trim
 --------
 
 The part is trimmed once, at 27 C, from its pins. Each trim DAC adds 0 to
@@ -160,10 +229,10 @@ nominal and the range is +-12%. The steps are:
    is free of the signal.
 4. Release TRIM and keep the codes at every temperature.
 
-``thorel/trim.py`` runs these steps through ngspice on the netlist of a bench and
-reports each code's distance to 0 and 255. In the whole-circuit benches the
-controller's trim mode is tied off and the trim drives DRV and SNS from
-bench sources. The controller's own bench exercises its trim mode.
+``thorel/trim.py`` runs these steps through ngspice on the netlist of a
+bench and reports each code's distance to 0 and 255. In the whole-circuit
+benches the controller's trim mode is tied off and the trim drives DRV and
+SNS from bench sources. The controller's own bench exercises its trim mode.
 
 The poly resistors and the tungsten wires have different temperature
 coefficients, so the balance drifts away from 27 C. The drift reaches the
@@ -172,19 +241,304 @@ integrator as DC and is carried by its swing.
 5. Electrical characteristics
 =============================
 
-5.1 Rows of the sign-off
-------------------------
+The table below gives the characteristics at the operating conditions of
+Section 3. Typ is tt (tt, 1.8 V, 27 C). Min and Max are the extremes over
+the simulated corners, tt, ss_cold (ss, 1.7 V, -20 C, resistors and
+capacitors high) and ff_hot (ff, 1.9 V, 85 C, resistors and capacitors
+low), and over -20, 27 and 85 C where the row says so. They are simulated
+extremes, not tested limits. Every value comes from the clean-clone CI run
+of commit 221bd6c (``signoff run signoff/thorel.toml``), and the last column
+gives its source and the record in ``doc/records/`` whose first line names
+that run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 26 8 8 8 7 23
+
+   * - Parameter
+     - Conditions
+     - Min
+     - Typ
+     - Max
+     - Unit
+     - Source, record
+   * - Supply power
+     - nominal tau, trim codes 128 (the tt trim)
+     -
+     - 12.02
+     -
+     - mW
+     - extracted core, modulator bench, ``signoff_run.csv``
+   * - Supply power
+     - nominal tau, 27 C trim codes, ss_cold and ff_hot
+     - 11.24
+     -
+     - 12.80
+     - mW
+     - extracted core, modulator bench, ``modulator.txt``
+   * - Supply current
+     - supply power / VDD of the two rows above
+     - 6.61
+     - 6.68
+     - 6.73
+     - mA
+     - extracted core, from the supply power
+   * - IBIAS input current
+     - sourced into the pin
+     -
+     - 10
+     -
+     - uA
+     - bench condition of every run
+   * - IBIAS pin voltage (compliance)
+     -
+     - not recorded
+     -
+     - not recorded
+     - V
+     - none
+   * - CLK frequency
+     -
+     -
+     - 10
+     -
+     - MHz
+     - bench condition of every run
+   * - CLK duty cycle
+     - rising edges only are used
+     -
+     - 50
+     -
+     - %
+     - bench condition (digital clock of the modulator bench)
+   * - DRV frequency, duty cycle
+     - counts 0 to 524 of 1050
+     -
+     - 9.524, 50.0
+     -
+     - kHz, %
+     - logic, ctrl bench, ``signoff_run.csv``
+   * - SNS frequency, duty cycle
+     - counts 0 to 34 of 70, whole periods inverted
+     -
+     - 142.86, 50.0
+     -
+     - kHz, %
+     - logic, ctrl bench, ``signoff_run.csv``
+   * - REF frequency, duty cycle
+     - rises at count 371 (REF0) or 414 (REF1), 525 counts high
+     -
+     - 9.524, 50.0
+     -
+     - kHz, %
+     - logic, ctrl bench, ``signoff_run.csv``
+   * - CMPCLK frequency, high time
+     - counts 130 to 139
+     -
+     - 9.524, 1.0
+     -
+     - kHz, us
+     - logic, ctrl bench, ``signoff_run.csv``
+   * - Drive trim, code 0
+     - from code 128
+     - -12.03
+     - -12.03
+     - -12.02
+     - %
+     - schematic, sources bench, ``signoff_run.csv``
+   * - Drive trim, code 255
+     - from code 128
+     - 11.93
+     - 11.94
+     - 11.94
+     - %
+     - schematic, sources bench, ``signoff_run.csv``
+   * - Drive trim step
+     - code 127 to 128
+     - 0.0882
+     - 0.0935
+     - 0.0978
+     - %
+     - schematic, sources bench, ``signoff_run.csv``
+   * - Sense trim, code 0
+     - from code 128
+     - -12.03
+     - -12.03
+     - -12.02
+     - %
+     - schematic, sources bench, ``signoff_run.csv``
+   * - Sense trim, code 255
+     - from code 128
+     - 11.92
+     - 11.94
+     - 11.95
+     - %
+     - schematic, sources bench, ``signoff_run.csv``
+   * - Sense trim step
+     - code 127 to 128
+     - 0.0836
+     - 0.0935
+     - 0.1032
+     - %
+     - schematic, sources bench, ``signoff_run.csv``
+   * - Input noise, chopper and transconductor
+     - 5 to 15 kHz average, .noise in one chopper phase, -20 to 85 C
+     - 10.59
+     - 11.51
+     - 12.87
+     - nV/rtHz
+     - extracted core, noise bench, ``signoff_run.csv``
+   * - Input noise, front end
+     - as above, with sense sources, bias, poly resistors and transducers
+     - 11.34
+     - 12.26
+     - 13.64
+     - nV/rtHz
+     - extracted core, front_noise bench, ``signoff_run.csv``
+   * - Tau resolution
+     - standard deviation of 20 conversions, block figures of each corner
+     -
+     - 26.87
+     - 31.99
+     - ppm
+     - model, model bench, ``model.txt``
+   * - Conversion time
+     - 17,143 drive periods
+     -
+     - 1.800
+     -
+     - s
+     - logic, ``rtl/thorel_ctrl.sv``, ctrl bench
+   * - Loop settling after RST_N
+     - 40-period runs at 0.9, 1.0 and 1.1 tau
+     -
+     -
+     - 15
+     - drive periods
+     - extracted core, modulator bench, ``modulator.txt``
+   * - Reset to first valid conversion
+     - RST_N release to the second DONE
+     -
+     - 3.600
+     -
+     - s
+     - logic, ``rtl/thorel_ctrl.sv``, with the settling above
+
+The supply power counts the VDD current and the 10 uA of IBIAS at its pin
+voltage, so the supply current above, which divides it by VDD, is high by
+at most 0.01 mA. At tt the trim of matched transducers lands on code 128,
+so the first row is the power at code 128. No current record holds the
+supply power with every trim code at 255, so that row is left out. The
+modulator bench saves V(IBIAS) for the supply power but prints it in no
+record, and no bench varies IBIAS, so the IBIAS compliance is not recorded.
+
+The clock rows come from the controller's bench, which checks every count
+of 2,000 drive periods against Section 4.1 with no failure (ctrl_bench). In
+the whole-circuit runs every controller edge lay within 0.3 ns of its count
+(controller_edges, extracted core, every corner). The clock's duty cycle is
+that of the bench clock, and no other duty cycle was simulated. The
+controller is timed with one 100 ns clock in the stock OpenROAD flow, with
+72.26 ns of setup slack and 0.23 ns of hold slack at its Liberty corners
+(``signoff_run.csv``).
+
+The noise rows are .noise estimates with the chopper and commutator held in
+one phase, since ngspice has no periodic noise analysis. The noise of the
+drive sources is in no bench. The tau resolution is taken with the noise
+density of the core alone (11.52, 10.62 and 12.87 nV/rtHz at the three
+corners), while the front end above is 6 to 8% noisier, and the figure
+scales with the density. It is also a spread of 20 conversions, whose
+ones counts spread by about one (sigma_ones of 0.95 to 1.12).
+
+6. Typical performance
+======================
+
+The whole-modulator benches run the conversion controller in d_cosim from
+a digital 10 MHz clock. The means of the last 32 of 40 bits are listed
+below (modulator and mismatch benches, extracted core, clean-clone CI run
+of commit 221bd6c, ``doc/records/modulator.txt``), with the charge balance
+Q0 / (Q0 - Q1) of the integrator steps over the same periods.
+
+======================  ========  ========  ========  ======  =====================
+Corner, transducers     tau x0.9  tau x1.0  tau x1.1  Span    Charge balance
+======================  ========  ========  ========  ======  =====================
+tt, matched             0.469     0.688     0.875     0.406   0.470, 0.687, 0.886
+ss_cold, matched        0.469     0.688     0.875     0.406   0.464, 0.679, 0.880
+ff_hot, matched         0.500     0.688     0.906     0.406   0.496, 0.706, 0.908
+tt, right 10% high      0.469               0.875     0.406   0.468, 0.885
+tt, right 10% low       0.500               0.906     0.406   0.478, 0.893
+======================  ========  ========  ========  ======  =====================
+
+The bitstream and charge-balance means agree to within 0.018. The largest
+integrator swing was 0.137 V at tt, 0.128 V at ss_cold and 0.296 V at
+ff_hot. The model's mean at nominal tau over whole conversions is 0.676 at
+tt, 0.683 at ss_cold and 0.674 at ff_hot (``doc/records/model.txt``).
+
+The residual rows sample tt only. At ss_cold and ff_hot, at the 27 C test
+temperature, one of the four signs of transducer and poly mismatch needs a
+sense code beyond the DAC range and its trim stops, while the other three
+trim to 0.0237 mV of DC or less (extracted core,
+``doc/records/baseline_corners.txt``). This is listed as unmet in
+``signoff/pending``.
+
+The figures below are drawn by ``doc/plots.py`` (``make figures``) from the
+recorded files named in each caption.
+
+.. figure:: bitstream_mean.png
+   :width: 700
+
+   Bitstream mean against tau at tt, ss_cold and ff_hot (modulator bench,
+   extracted core, clean-clone CI run of commit 221bd6c,
+   ``doc/records/modulator.txt``, controller in d_cosim). The
+   dashed curve is the ideal square-wave loop with linear heating from
+   ``thorel.bitstream.ideal_mean``, for reference only.
+
+.. figure:: noise_in.png
+   :width: 700
+
+   Input-referred noise of chopper and transconductor from 5 to 15 kHz at
+   tt and 27 C, a .noise estimate in one chopper phase (noise bench,
+   extracted core, ``signoff sim signoff/thorel.toml noise cmloop --corner
+   tt`` on the tree of commit 0f514be,
+   ``doc/records/spectra/noise_in_tt.csv``).
+
+.. figure:: cm_loop.png
+   :width: 700
+
+   Common-mode loop gain and phase with the integrator as load at tt and
+   27 C (cmloop bench, extracted core, the same run,
+   ``doc/records/spectra/cm_loop_tt.csv``). The phase margin is 70.07
+   degrees at 0.65 MHz.
+
+7. Layout
+=========
+
+The core (chopper, transconductor with its boosters and compensation
+capacitors, commutator and CM feedback) is drawn by ``layout/core.py`` as
+one cell of 211 x 403 um. The input pair is placed in three rows, ABBA,
+BAAB and ABBA, with dummies, and every loop that a bench opens leaves the
+cell as a port pair that readout joins. The core passed DRC in KLayout and
+Magic and matched in LVS in the clean-clone CI run of commit 221bd6c
+(``signoff run signoff/core.toml``). The other blocks are not drawn yet.
+
+.. figure:: core_layout.png
+   :width: 450
+
+   Layout of the core (extracted layout's GDS), rendered by
+   ``layout/plot.py`` through ``make plot`` from the GDS that ``make
+   layout`` draws with ``layout/core.py`` on the tree of commit 9425f3d. The
+   bar at the lower left is 50 um.
+
+Appendix A. Sign-off rows
+=========================
 
 The table below holds every row of the sign-off configurations, with the
 specification's rows first, and is generated by ``make results`` from the
 recorded value files. Values of rows taken at three temperatures are given
-at -20 / 27 / 85 C. The corners are tt (tt, 1.8 V, 27 C), ss_cold (ss,
-1.7 V, -20 C, resistors and capacitors high) and ff_hot (ff, 1.9 V, 85 C,
-resistors and capacitors low). The last column names the value file in
+at -20 / 27 / 85 C. The last column names the value file in
 ``doc/records/``, and each file's first line names its run:
 
 * ``signoff_run.csv``: ``signoff run signoff/thorel.toml`` in the
-  clean-clone CI run named in the README,
+  clean-clone CI run of commit 221bd6c,
 * ``core_run.csv``: ``signoff run signoff/core.toml`` in the same run,
 * ``schematic_core.csv``: the noise and CM loop benches on the schematic
   core,
@@ -593,90 +947,3 @@ come from the stock OpenROAD flow on sky130_fd_sc_hd at its slow
      - core_run.csv
 
 .. end of results
-
-The noise rows are .noise estimates with the chopper and commutator held in
-one phase, since ngspice has no periodic noise analysis. The residual rows
-sample tt only. At ss_cold and ff_hot, at the 27 C test temperature, one of
-the four signs of transducer and poly mismatch needs a sense code beyond
-the DAC range and its trim stops, while the other three trim to 0.0237 mV of
-DC or less (``doc/records/baseline_corners.txt``). This is listed as unmet
-in ``signoff/pending``.
-
-The whole-modulator rows run the conversion controller in d_cosim from a
-digital 10 MHz clock. The means of the last 32 of 40 bits are listed below
-(modulator and mismatch benches, extracted core, clean-clone CI run of
-commit 221bd6c, ``doc/records/modulator.txt``), with the charge balance
-Q0 / (Q0 - Q1) of the integrator steps over the same periods.
-
-======================  ========  ========  ========  ======  =====================
-Corner, transducers     tau x0.9  tau x1.0  tau x1.1  Span    Charge balance
-======================  ========  ========  ========  ======  =====================
-tt, matched             0.469     0.688     0.875     0.406   0.470, 0.687, 0.886
-ss_cold, matched        0.469     0.688     0.875     0.406   0.464, 0.679, 0.880
-ff_hot, matched         0.500     0.688     0.906     0.406   0.496, 0.706, 0.908
-tt, right 10% high      0.469               0.875     0.406   0.468, 0.885
-tt, right 10% low       0.500               0.906     0.406   0.478, 0.893
-======================  ========  ========  ========  ======  =====================
-
-The bitstream and charge-balance means agree to within 0.018. The runs took
-622 or 623 accepted time points a drive period, and in the CI run, with up to
-sixteen transients and the other benches sharing eight cores, each transient
-took 2,440 to 2,590 s of elapsed time; alone at tt one took about 950 s of
-CPU. The supply power was 12.02 mW at tt, 11.24 mW at ss_cold and 12.80 mW at
-ff_hot, and the largest integrator swing 0.137, 0.128 and 0.296 V. With every trim code at 255 the supply power was 13.42 mW
-at tt (``doc/records/power255.txt``, schematic, a run made with bench-made
-clocks before the input pair was resized).
-
-The tau resolution is the standard deviation of 20 model conversions of
-17,143 drive periods (1.8 s) with named seeds, at each corner's block
-figures (``doc/records/model.txt``). The mean of the model at nominal tau
-is 0.676 at tt, 0.683 at ss_cold and 0.674 at ff_hot, and its slope d mu /
-d ln tau is about 2.05.
-
-6. Typical performance
-======================
-
-The figures below are drawn by ``doc/plots.py`` from the recorded files
-named in each caption.
-
-.. figure:: bitstream_mean.png
-   :width: 700
-
-   Bitstream mean against tau at tt, ss_cold and ff_hot (modulator bench,
-   extracted core, clean-clone CI run of commit 221bd6c,
-   ``doc/records/modulator.txt``, controller in d_cosim). The
-   dashed curve is the ideal square-wave loop with linear heating from
-   ``thorel.bitstream.ideal_mean``, for reference only.
-
-.. figure:: noise_in.png
-   :width: 700
-
-   Input-referred noise of chopper and transconductor from 5 to 15 kHz at
-   tt and 27 C, a .noise estimate in one chopper phase (noise bench,
-   extracted core, ``signoff sim signoff/thorel.toml noise cmloop --corner
-   tt`` on the tree of commit 0f514be,
-   ``doc/records/spectra/noise_in_tt.csv``).
-
-.. figure:: cm_loop.png
-   :width: 700
-
-   Common-mode loop gain and phase with the integrator as load at tt and
-   27 C (cmloop bench, extracted core, the same run,
-   ``doc/records/spectra/cm_loop_tt.csv``). The phase margin is 70.07
-   degrees at 0.65 MHz.
-
-7. Layout
-=========
-
-The core (chopper, transconductor with its boosters and compensation
-capacitors, commutator and CM feedback) is drawn by ``layout/core.py`` as
-one cell of 211 x 403 um. The input pair is placed in three rows, ABBA,
-BAAB and ABBA, with dummies, and every loop that a bench opens leaves the
-cell as a port pair that readout joins. The core passed DRC in KLayout and
-Magic and matched in LVS in the clean-clone CI run of commit 221bd6c
-(``signoff run signoff/core.toml``). The other blocks are not drawn yet.
-
-.. figure:: core_layout.png
-   :width: 450
-
-   Layout of the core, drawn from the GDS by ``layout/plot.py``.

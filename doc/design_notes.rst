@@ -40,12 +40,16 @@ A DAC over +-14% (LSB 0.11%) would cover every case with a residual step of
 ---------------------------------------------
 
 The first cut of isrc_sense gave 283 pA/rtHz at 9.5 kHz, mostly flicker of
-the bias mirror. An RC filter on VPS would need hundreds of megaohms and
-would settle in milliseconds. The mirror devices were made large (8/4 um
-units) and the PMOS reference carries 30 uA. The noise that all sources share
-through VPS cancels in the bridge (the gains of Is1, Is2 and Is3 add to
-zero), which front_noise confirms: the whole front end is 15.9 to 18.6
-nV/rtHz against 15.2 to 18.2 nV/rtHz for chopper and transconductor alone.
+the bias mirror, in a schematic run that was not recorded. An RC filter on
+VPS would need hundreds of megaohms and would settle in milliseconds. The
+mirror devices were made large (8/4 um units) and the PMOS reference carries
+30 uA. The noise that all sources share through VPS cancels in the bridge
+(the gains of Is1, Is2 and Is3 add to zero). The figures first given here
+came from the transconductor before its resize (1.7) and are superseded. In
+the clean-clone CI run of commit 221bd6c the whole front end (front_noise) is
+11.34 to 13.64 nV/rtHz against 10.59 to 12.87 nV/rtHz for chopper and
+transconductor alone (noise_in), over the three corners at -20, 27 and 85 C
+(extracted core, ``doc/records/signoff_run.csv``).
 
 1.4 PMOS steering switches do not turn on
 -----------------------------------------
@@ -72,18 +76,24 @@ has L = 0.5 um and cannot be cascoded with a 1 V PMOS threshold and inputs
 down to 0.11 V, and the NMOS cascode's own gain of about 150 could not make
 up for it. Each NMOS cascode now has a booster, a five-transistor PMOS-input
 amplifier that holds its fold node at the existing fold reference, with a
-1.8 pF MIM capacitor on the cascode gate for compensation. Rout is 326 to
-807 Mohm, the booster loops have 64.9 to 70.5 degrees of phase margin
-(boost_phase_margin), and the boosters add about 2 nV/rtHz to the input
-noise. The cost is output range: with Rout above 100 Mohm, each output
-covers 0.63 to 1.16 V at ss_cold and 85 C, against the planned 0.55 to
-1.25 V. The modulator used at most 0.28 V of swing at ff_hot.
+1.8 pF MIM capacitor on the cascode gate for compensation. The figures first
+given here came from the schematic before the resize of 1.7 and are
+superseded. In the clean-clone CI run of commit 221bd6c Rout is 325 to 787
+Mohm (output_resistance) and the booster loops have 63.2 to 68.2 degrees of
+phase margin (boost_phase_margin), both on the extracted core over the
+three corners at -20, 27 and 85 C (``doc/records/signoff_run.csv``). The
+boosters' share of the input noise is 1.52 nV/rtHz at tt and 3.98 nV/rtHz at
+ff_hot (schematic core, ``doc/records/noise_shares.txt``). The cost is output
+range. The sweep that measured it was removed from the booster bench (4.3),
+so no current record holds the range, and the largest swing of the modulator
+is 0.296 V at ff_hot (extracted core, ``doc/records/modulator.txt``).
 
 The pair bulks of the boosters sit at VDD. The body effect then raises
 their Vsg, which keeps the sensing device saturated at ff_hot, where it
 otherwise fell into triode with 0.09 V across it. The booster's NMOS mirror
 is 8/16 um, because at 4/2 um its flicker noise raised the input noise to
-22.2 nV/rtHz at ff_hot and 85 C.
+22.2 nV/rtHz at ff_hot and 85 C in an earlier schematic run that was not
+recorded.
 
 1.7 Transconductor offset set by poly matching
 ----------------------------------------------
@@ -359,7 +369,7 @@ with an analog 10 MHz clock is recorded by ``make clocks``, with a
 240-minute limit since the first attempt stopped at 85 minutes.
 
 5.3 Sense edges up to two counts late with bench-made clocks
------------------------------------------------------------
+------------------------------------------------------------
 
 Reading SNS in the clean-clone CI run of commit 0f36c41 (modulator at tt,
 tau x1.0, extracted core, bench-made clocks and phase_select) showed
@@ -415,3 +425,16 @@ wires from cold, and fell by about 4 mV a period until period 13. From
 there one bit in eight was a zero. The mean of the last 32 bits was 0.875
 and the charge balance 0.880, and the largest gap between the two over the
 three corners was 0.018.
+
+6. Recorded runs
+================
+
+6.1 Records made before the controller
+--------------------------------------
+
+The records of the supply power with every trim code at 255, of the fast
+options against ngspice's own tolerances and of four mismatch seeds at tt
+were removed with their make targets, because they were made with
+bench-made clocks and phase_select before the controller ran in the decks.
+The comparison of the fast options with tight tolerances therefore has no
+current record.

@@ -12,7 +12,15 @@ Thorel design review table
 The architecture plan was reviewed before any circuit was designed, from the
 specification and the plan alone. Each finding below was shown with a failing
 case worked by calculation or a small numerical model. The plan was fixed and
-no limit was eased. Section 3 holds the cases from a second reading of the plan.
+no limit was eased. Section 3 holds the cases from a second reading of the plan,
+Section 4 those of the first circuit and of the plan for the drawn core, and
+Sections 5 and 6 those of the signed-off readout and of the plan for stages four
+and five.
+
+The work after the signed-off readout runs in three stages. Stage four makes
+the sign-off fast enough for drawn blocks and gives the model the whole front
+end's noise. Stage five repairs the margins that rested on bench conditions.
+Stage six draws poly_res, cint, comparator, isrc_sense and isrc_drive.
 
 2. First review
 ===============
@@ -35,8 +43,9 @@ that covers it.
      - serious
      - Units left out by the static code are switched off at their cascode
        gate and draw nothing.
-     - supply_power at tt with the searched codes, and ``make power255``
-       with every code at 255.
+     - supply_power at tt with the searched codes. The run with every code
+       at 255 predated the controller and was removed, so no current record
+       holds it.
    * - R2
      - With REF switching at the fold nodes, fold-sink and load mismatch
        (about 260 nA) flows into the integrator as DC against a full scale
@@ -181,8 +190,8 @@ table gives each finding and the test or run that now covers it.
        or left it at its metastable point, so the cause is numerical. The
        decks place time points at 0.5, 1 and 1.5 ns after every falling
        edge and a lighter set after every rising edge.
-     - late_decisions and loop_decisions (modulator bench, every corner),
-       and the tight-tolerance record (``make tight``).
+     - late_decisions and loop_decisions (modulator bench, every corner).
+       The tight-tolerance record predated the controller and was removed.
    * - F2
      - The benches printed BS at count 139.5, not the reference that the
        loop used, which put the means about 0.06 high.
@@ -207,9 +216,8 @@ table gives each finding and the test or run that now covers it.
        a 2 us step limit and 25 guide points a period. The bench
        transducer's resistance is held above half its nominal value, which
        removed a false state that doubled the count at tau x1.0 and x1.1.
-     - transient_points (modulator bench, every corner) and the
-       tight-tolerance record (``make tight``: both means 0.6875 at tt and
-       nominal tau, schematic core).
+     - transient_points (modulator bench, every corner). No current record
+       compares the fast options with tight tolerances.
    * - F5
      - The integrator gained about 0.4 mV a period that no input charge
        explained.
@@ -281,3 +289,197 @@ table gives each finding and the test or run that now covers it.
        electrothermal feedback on, the transistors are compared with the
        model, never with the linear values.
      - tests/test_model.py and model_agreement.
+
+5. Review of the signed-off readout
+===================================
+
+The readout was reviewed after it landed with SIGNOFF PASS on both
+configurations, from its netlists and waveforms, three short benches on the
+schematic core with mismatch samples, and the model with its noise scaled.
+The table gives each finding, its status and the test or run that covers it.
+An open finding has its planned fix and stage.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - G1
+     - The CMFB output diode carries 5.5 uA against a 5 uA output branch,
+       so the integrator settles about 37 mV off VCM (+76 mV at ff_hot).
+       The noise, cmloop and boost benches hold an ideal 0.9 V, while the
+       bias block gives 0.848 V at ss_cold, where Rout stays at 100 Mohm or
+       more only from 0.565 to 1.13 V.
+     - moderate
+     - Open, stage five. The CMFB diode current equals the branch current,
+       every bench takes VCM from the bias block, and a row holds the
+       outputs with their swing and 3 sigma of the extracted core's
+       mismatch inside that window with 50 mV to spare, at every corner.
+     - The integrator-window row of V3, not built yet.
+   * - G2
+     - The model takes its integrator drift from the schematic core. The
+       extracted core gave 0.586 mV a period at ss_cold against the +-0.5 mV
+       of model_drift, and its tt and ff_hot runs timed out. Gm follows the
+       drive's common mode through the plain PMOS tail.
+     - moderate
+     - Open, stage five. The model takes the drift of the extracted core at
+       every corner from a bench fast enough for CI, and the row is met on
+       that figure or stays pending with it. Reducing the cause in the
+       circuit is preferred.
+     - model_drift, today on the schematic core (model bench).
+   * - G3
+     - The chopper's inputs sit at 0.11 to 0.49 V, so its PMOS switches,
+       with a threshold of 1.0 to 1.1 V, never conduct and cannot cancel
+       the NMOS channel charge of about 6.7 fC an edge.
+     - moderate
+     - Open, stage five. Half-size NMOS dummies, shorted and clocked in
+       antiphase, on each side of the transconductor input, drawn
+       symmetrically.
+     - The chopper term (chop_mv) of the drift bench on the extracted core,
+       planned.
+   * - G4
+     - The model takes the noise density of the core alone (11.52 nV/rtHz
+       at tt), while the front end is 11.34 to 13.64 nV/rtHz and the drive
+       sources' noise is in no bench. The resolution scales with the
+       density, so it reads 6 to 8% low, and 20 seeds read low at tt (26.9
+       ppm against 29.5 ppm with 40).
+     - moderate
+     - Fixed in stage four. The model takes the density of the whole front
+       end, drive sources included, and the model bench prints a
+       40-conversion figure beside the row's 20. This status is to be
+       confirmed by the clean-clone CI run of stage four.
+     - tau_resolution and the model bench's tau_sigma_ppm with its
+       40-conversion figure (model).
+   * - G5
+     - One 40-period transient on the extracted core takes 1,038 to 1,070 s
+       of CPU against 480 s. The core has 460 instances, one a drawn finger,
+       against 123 in the schematic, and CI took 88 minutes against its
+       30-minute aim.
+     - moderate
+     - Fixed in stage four. The core is extracted with its parallel fingers
+       merged, ngspice runs with KLU, the trim steps through fewer states,
+       and CI runs within 200 core-minutes with its time and each bench's
+       CPU recorded. This status is to be confirmed by the clean-clone CI
+       run of stage four.
+     - Modulator bench (transient time and points) and the CI records of
+       time and CPU.
+   * - G6
+     - F6 stands. At ss_cold and ff_hot one of the four mismatch signs needs
+       a sense code beyond +-12% (TS1 at -21.9 and at 271).
+     - moderate
+     - Open, stage five. A coarse baseline step beside the specification's
+       DACs, from Kelvin taps on the poly resistors chosen by switches that
+       carry no current (V1).
+     - ``make baseline_corners`` (``doc/records/baseline_corners.txt``) and
+       residual_resistor_corners in ``signoff/pending``.
+
+The smaller findings of the same review are listed below with their
+status.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 50
+
+   * - Finding
+     - Status
+   * - The compliance case of ``benches/sources.sp`` sets only T7, so code
+       255 is never simulated at 0.6 V of compliance.
+     - Open.
+   * - The phase bench checks ``rtl/phase_select.sv``, which the controller
+       has replaced in the product.
+     - Stage four moves the bench onto the controller (row
+       controller_cosim). This status is to be confirmed by the clean-clone
+       CI run of stage four.
+   * - Design notes 1.3 and 1.6 quoted superseded noise and booster
+       figures, the power255, tight and seeds records predated the
+       controller, and a comparator comment gave a 0.55 V common mode where
+       the circuit sits at 0.84 to 1.03 V.
+     - Fixed. The notes give the recorded figures, the three records and
+       their make targets were removed (design notes, section 6.1), and the
+       comment gives 0.84 to 1.03 V.
+   * - The datasheet gave sign-off rows, not electrical characteristics,
+       and no formula from ONES to tau or reset timing. The porting note
+       cited a plan that is not in the project.
+     - Fixed. The datasheet has electrical characteristics with conditions
+       and Min, Typ and Max (Section 5), the formula (Section 4.2) and the
+       start-up (Section 4.3), with the sign-off rows in its appendix. The
+       porting note cites the reference paper and project files only.
+   * - ``make test`` installs pytest into the machine's Python with pip as
+       root, and the bench targets take no core count.
+     - Open.
+
+6. Review of the plan for stages four and five
+==============================================
+
+The repairs of G1 to G6 and the plan to draw five more blocks were read
+against the landed records, with a small model of the bridge. The table
+gives each finding, its planned fix and the run that will cover it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - A tap inside the 110 ohm resistor can only shorten its sensed part.
+       At ff_hot (poly x0.873), right transducer +10% and right poly -10%,
+       the fine DACs need 13.2% even at the full length, while this sign
+       needs a tap at about 1.15 of 110 ohm and the ss_cold sign about
+       0.85.
+     - serious
+     - Open, stage five. Each resistor is drawn about 1.2 times 110 ohm long
+       and fed at its far end, with taps from 0.85 to 1.15 of 110 ohm in
+       steps of about 5%. Nulling each static state at code 128 picks both
+       taps, and the fine DACs then need at most 7.3% in all twelve corner
+       and sign cases.
+     - The baseline bench at every corner and mismatch sign, planned.
+   * - V2
+     - Capacitance-only extraction adds no contact resistance. A contact
+       array at a 5 um end is about 11 ohm, so a tap joined through two
+       arrays can see over 20 ohm, a fifth of Rp, and the tap range would be
+       sized wrong.
+     - moderate
+     - Open, stage five. The schematic models each contact array of the
+       poly resistors as a resistor of its computed value, and the tap
+       range is sized with them.
+     - The baseline bench with the contact resistors, planned.
+   * - V3
+     - At ss_cold the window is 0.232 V a side after 50 mV spare. A row that
+       asks only that 8 samples hold sees about 1.7 sigma, and samples run
+       at the typical corner unless a row names its corners, so the
+       schematic's 58 mV sigma would pass where 3 sigma fails.
+     - serious
+     - Open, stage five. The row is judged as 3 sigma about the mean, at
+       every corner, on the extracted core, by a bench that runs its samples
+       at each corner. If sigma on the extracted core exceeds about 47 mV at
+       any corner, the CMFB pair and mirror grow.
+     - The integrator-window row, planned.
+   * - V4
+     - The all-schematic readout took 495.7 s a transient at 622 points a
+       period (``doc/records/clocks.txt``), above the 480 s target.
+       Extracted finger by finger, five more blocks would add about 6,400 s
+       a transient.
+     - serious
+     - Merged extraction, which stage four brings to the core. It remains a
+       condition of drawing the five blocks in stage six, with fewer time
+       points a period and cheaper devices. CI within 200 core-minutes is
+       the gate, and the 480 s stays the target of transient_cpu.
+     - The core's merged extraction in the sign-off of stage four and the
+       CI records of time and CPU.
+   * - V5
+     - The trim holds TDL at 128 and puts the whole transducer ratio on TDR,
+       code 246 of 255 at every corner
+       (``doc/records/baseline_corners.txt``). A supply strap of 1 ohm at
+       2.8 mA would move the current by more than the 0.8% left.
+     - moderate
+     - Open, stage five. The drive correction is split across both DACs
+       (TDL = 256 - TDR), and the trim prints its code margin as a row.
+     - The code-margin row, planned.

@@ -112,8 +112,8 @@ and stays a schematic.
 
 Tungsten has an alpha of 0.0017/K and res_generic_po a tc1 of 0.89e-3/K.
 The bridge balance of the trim therefore holds at one temperature only. The
-plan's design review (R5) computed +2.42 mV of DC at the transconductor input at 85 C
-and -2.19 mV at -20 C with codes from 27 C (a calculation, not a
+design review (``doc/design_review.rst``, R5) computed +2.42 mV of DC at the
+transconductor input at 85 C and -2.19 mV at -20 C with codes from 27 C (a calculation, not a
 simulation). This is 12 times the residual limit. Re-trimming at each
 corner would hide that drift, and re-trimming at 85 C with 10% mismatch
 would need +-13.5% of trim.
@@ -133,7 +133,7 @@ here is -20 to 85 C, so the drift is carried by the integrator swing budget.
 ================
 
 The PMOS threshold of pfet_01v8 is 1.0 to 1.1 V at the lengths used
-(design note 1.4), so a PMOS switch has almost no overdrive at the bridge
+(``doc/design_notes.rst``, section 1.4), so a PMOS switch has almost no overdrive at the bridge
 voltages at 1.7 V. Every
 switch that passes a low node is therefore NMOS, or a transmission gate in
 which the NMOS sets the on-resistance. The table below lists the switches.
@@ -148,14 +148,16 @@ which the NMOS sets the on-resistance. The table below lists the switches.
    * - Chopper, 4 transmission gates
      - NMOS 6/0.15, PMOS 3/0.15
      - The inputs sit at 0.11 to 0.49 V, so the NMOS sets about 0.2 kohm per
-       gate (about 2.5 nV/rtHz). The half-width PMOS only cancels the
-       NMOS charge injection. No current flows, so the on-resistance sets
-       no gain.
+       gate (about 2.5 nV/rtHz). The half-width PMOS never conducts at
+       these inputs, so its overlap offsets only part of the NMOS charge
+       injection (``doc/design_review.rst``, G3). No current flows, so the
+       on-resistance sets no gain.
    * - Commutator, 4 transmission gates
      - NMOS 2/0.5, PMOS 4/0.15
-     - The outputs swing 0.55 to 1.25 V, so both devices conduct. The NMOS
-       has L = 0.5 for its lower threshold near mid-rail at ss_cold. It is in
-       series with a current source, so it is small.
+     - The outputs sit at 0.84 to 1.03 V with up to 0.30 V of swing, so
+       both devices conduct. The NMOS has L = 0.5 for its lower threshold
+       near mid-rail at ss_cold. It is in series with a current source, so
+       it is small.
    * - Drive steering, to pad or dump
      - NMOS 50/0.15, 10 fingers
      - About 50 mV across it at 2.5 mA and 0.6 V out. The current is always
@@ -207,11 +209,11 @@ The kit's pfet and nfet flicker set these areas:
   22.5 um fingers. L = 0.5 keeps its Vsg inside the headroom at ss_cold.
 * The bias mirror and PMOS reference use long units (8/4 um in the sense
   sources, 18 um NMOS in the bias), because the first sense source gave
-  283 pA/rtHz at 9.5 kHz, mostly mirror flicker (design note 1.3, an
-  earlier schematic run that was not recorded).
+  283 pA/rtHz at 9.5 kHz, mostly mirror flicker (``doc/design_notes.rst``,
+  section 1.3, an earlier schematic run that was not recorded).
 * The booster NMOS mirror is 8/16 um. At 4/2 um its flicker raised the
-  input noise to 22.2 nV/rtHz at ff_hot and 85 C (design note 1.6, an
-  earlier run that was not recorded).
+  input noise to 22.2 nV/rtHz at ff_hot and 85 C (``doc/design_notes.rst``,
+  section 1.6, an earlier schematic run that was not recorded).
 
 The reference design gives a transconductance of about 560 uS, against at
 least 400 uS needed for its noise (Section III-C). Thorel runs at a Gm of
@@ -224,8 +226,7 @@ through Gm.
 ----------------------
 
 The table below gives the input-referred noise at -20, 27 and 85 C, in
-nV/rtHz, with the plan's budget of 17.0 nV/rtHz at 27 C and 18.2 nV/rtHz at
-85 C.
+nV/rtHz.
 
 .. list-table::
    :header-rows: 1
@@ -303,8 +304,8 @@ The whole-circuit benches run the controller in d_cosim from a digital
 dac_bridges with 2 ns edges and 1 kohm. A 10 MHz clock through an
 adc_bridge would set four breakpoints a clock period and break the budget
 of 1,000 time points a drive period. A time point 0.35 ns ahead of every
-output edge keeps each edge on its count (design notes, sections 5.2 to
-5.4). With the controller the modulator at tt took 622 time points a drive
+output edge keeps each edge on its count (``doc/design_notes.rst``, sections
+5.2 to 5.4). With the controller the modulator at tt took 622 time points a drive
 period and 937 to 962 s of CPU a transient, against 922 points with the
 bench-made clocks, which also set breakpoints at the edges of the unused
 reference and of the plain sense clock.

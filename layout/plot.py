@@ -10,9 +10,26 @@ The kit's layer properties give KLayout's colours where $PDK_ROOT has them.
 import os
 import sys
 
+import klayout.db as db
 import klayout.lay as lay
 
 SHOWN = {(64, 20), (65, 20), (65, 44), (66, 20), (66, 13), (67, 20), (68, 20), (69, 20), (70, 20), (89, 44), (71, 20)}
+SCALE_UM = 50
+# Room below the cell for the scale bar, as a share of the cell's height
+BAR_ROOM = 0.06
+
+
+def scale_bar(view, box):
+    """A ruler of SCALE_UM below the cell's lower left corner, labelled in um."""
+    ruler = lay.Annotation()
+    y = box.bottom - box.height() * BAR_ROOM / 2
+    ruler.p1 = db.DPoint(box.left, y)
+    ruler.p2 = db.DPoint(box.left + SCALE_UM, y)
+    ruler.style = lay.Annotation.StyleRuler
+    ruler.outline = lay.Annotation.OutlineDiag
+    ruler.fmt = "%d um" % SCALE_UM
+    ruler.main_position = lay.Annotation.PositionCenter
+    view.insert_annotation(ruler)
 
 
 def main(gds, png, cell=None, width=1400):
@@ -39,9 +56,13 @@ def main(gds, png, cell=None, width=1400):
     view.max_hier()
     top = layout.cell(cell) if cell else layout.top_cell()
     box = top.dbbox()
-    height = int(width * box.height() / box.width())
+    # The view must show the bar's room below the cell
+    shown = db.DBox(box.left, box.bottom - box.height() * BAR_ROOM, box.right, box.top)
+    height = int(width * shown.height() / shown.width())
     view.resize(width, height)
-    view.zoom_box(box.enlarged(box.width() * 0.01, box.height() * 0.01))
+    view.set_config("ruler-color", "#000000")
+    scale_bar(view, box)
+    view.zoom_box(shown.enlarged(box.width() * 0.01, box.height() * 0.01))
     os.makedirs(os.path.dirname(png) or ".", exist_ok=True)
     view.save_image(png, width, height)
     print("wrote %s (%d x %d px)" % (png, width, height))

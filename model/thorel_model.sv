@@ -37,7 +37,8 @@ module thorel_model (
 
     // derived
     real drive_left_a, drive_right_a, sense1_a, sense2_a, sense3_a;
-    real cth, tau_leak_s, drift_rate, cmp_delay_ns;
+    real cth, tau_leak_s, drift_rate;
+    int  decision_counts;
 
     string keys[$] = '{"gm_s", "rout_ohm", "cint_f", "noise_v_rthz", "cmp_delay_s", "drift_v_period",
                        "tau_scale", "temp_c", "poly_left_ohm", "poly_right_ohm", "r0_left_ohm",
@@ -188,7 +189,7 @@ module thorel_model (
         cth           = TAU_S * tau_scale / RTH;
         tau_leak_s    = 2.0 * rout_ohm * cint_f;
         drift_rate    = drift_v_period / PERIOD_S;
-        cmp_delay_ns  = cmp_delay_s * 1e9;
+        decision_counts = int'($floor(cmp_delay_s / COUNT_S));
     end
 
     // ------------------------------------------------------------------------
@@ -420,9 +421,19 @@ module thorel_model (
     // Comparator
     // ------------------------------------------------------------------------
     // CMPCLK rises after the CLK process has counted every count before the
-    // edge, so the sample splits the open step there.
+    // edge, so the sample splits the open step there. The model runs without
+    // timing, so the comparator delay is counted in CLK edges: the decision
+    // reaches BS for the first CLK edge later than the delay.
     real sample_level, first, second;
-    int  samples;
+    int  samples, decision_wait;
+    bit  decision;
+
+    always @(posedge CLK)
+        if (decision_wait > 0) begin
+            decision_wait = decision_wait - 1;
+            if (decision_wait == 0)
+                BS <= decision;
+        end
 
     always @(posedge CMPCLK or negedge RST_N) begin
         if (!RST_N) begin
@@ -431,6 +442,7 @@ module thorel_model (
             split_counts  = 0;
             samples       = 0;
             sample_level  = 0.0;
+            decision_wait = 0;
             sample_state  = mixed(64'(seed) ^ 64'h5A5A5A5A5A5A5A5A);
         end else if (running) begin
             sample_state = stepped(sample_state);
@@ -446,7 +458,11 @@ module thorel_model (
             split_counts = step_counts;
             sample_level = split_level;
             samples      = samples + 1;
-            BS <= #(cmp_delay_ns) (split_level > 0.0);
+            decision     = split_level > 0.0;
+            if (decision_counts == 0)
+                BS <= decision;
+            else
+                decision_wait = decision_counts;
         end
     end
 

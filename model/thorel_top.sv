@@ -7,10 +7,11 @@ module thorel_top #(
     parameter int REF0_RISE = 371,
     parameter int REF1_RISE = 414,
     parameter int PERIODS   = 17143
+) (
+    input  logic CLK,
+    input  logic RST_N
 );
 
-    logic        CLK   = 1'b0;
-    logic        RST_N = 1'b1;
     logic        BS;
     logic        DRV, SNS, REF, CMPCLK, REF0, REF1, DONE;
     logic [14:0] ONES;
@@ -18,11 +19,9 @@ module thorel_top #(
     int conversions, periods, conversion, period, ones;
     bit trace;
 
-    // ---- Clock and reset ----
-    // RST_N falls after time zero and is held low across three rising edges,
-    // so both the controller and the model are reset by a real edge.
-    always #50 CLK = ~CLK;
-
+    // ---- Run length ----
+    // CLK and RST_N come from the C++ main of thorel/model.py, which holds
+    // RST_N low across three rising edges after a real falling edge.
     initial begin
         if (!$value$plusargs("conversions=%d", conversions) || conversions < 1)
             $fatal(1, "thorel_top: +conversions=K with K of 1 or more is required");
@@ -31,8 +30,6 @@ module thorel_top #(
         trace = $test$plusargs("trace");
         $display("periods = %0d", periods);
         $display("controller_periods = %0d", PERIODS);
-        #120 RST_N = 1'b0;
-        #300 RST_N = 1'b1;
     end
 
     // ---- Controller and model ----

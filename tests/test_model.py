@@ -1,7 +1,10 @@
 # ============================================================================
 # test_model.py  --  real-number model and its tau statistics
 # ============================================================================
+import argparse
 import concurrent.futures
+import importlib.util
+import math
 import pathlib
 import statistics
 
@@ -9,9 +12,15 @@ import pytest
 
 from thorel import bitstream, model
 
-CASES = pathlib.Path(__file__).resolve().parent / "cases"
-EXAMPLE = pathlib.Path(__file__).resolve().parent.parent / "model/params_ideal.txt"
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests/cases"
+EXAMPLE = ROOT / "model/params_ideal.txt"
 PERIODS = 2000
+
+# benches/model.py under another name, beside thorel.model
+_spec = importlib.util.spec_from_file_location("model_bench", ROOT / "benches/model.py")
+bench = importlib.util.module_from_spec(_spec)
+_spec.loader.exec_module(bench)
 
 
 # ---- Builds and runs shared by the tests ----
@@ -90,6 +99,17 @@ def test_noise_density_scales_sigma(binaries, tmp_path):
     runs = model.run_many(binaries["plain"], files, conversions, periods)
     ratio = statistics.stdev(runs["double"]["ones"]) / statistics.stdev(runs["single"]["ones"])
     assert ratio == pytest.approx(2.0, rel=0.2)
+
+
+def test_comparator_delay_counted_in_clock_edges(binaries, tmp_path):
+    # BS must reach the controller's select at count 140, ten counts after
+    # CMPCLK rises, for any delay below 1 us and miss it above
+    runs = {}
+    for name, delay in (("none", 0.0), ("short", 0.95e-6), ("long", 1.05e-6)):
+        path = parameters(tmp_path, name, cmp_delay_s=delay, noise_v_rthz=1e-6, seed=model.seed_of("alder"))
+        runs[name] = model.run(binaries["plain"], path, 1, 200, trace=True)["bits"]
+    assert runs["short"] == runs["none"]
+    assert runs["long"] != runs["none"]
 
 
 def test_seed_repeats(binaries, tmp_path):
@@ -189,6 +209,77 @@ def test_named_seeds_differ():
     seeds = [model.seed_of(name) for name in model.SEED_NAMES]
     assert len(set(seeds)) == len(model.SEED_NAMES) == 20
     assert model.seed_of("alder") == model.seed_of("alder")
+
+
+def test_wide_seeds_are_others():
+    names = model.SEED_NAMES + model.WIDE_SEED_NAMES
+    assert len(model.WIDE_SEED_NAMES) == 40
+    assert len({model.seed_of(name) for name in names}) == len(set(names)) == 60
+
+
+# ---- Front-end density ----
+
+def test_mean_density_is_a_power_average():
+    # 3 and 4 give 3.536 in power and 3.5 in amplitude
+    assert model.mean_density([3.0, 4.0]) == pytest.approx(math.sqrt(12.5), rel=1e-9)
+    assert model.mean_density([4.0, 3.0]) == model.mean_density([3.0, 4.0])
+    assert model.mean_density([13.04, 13.04, 12.25, 12.25]) == pytest.approx(12.651, abs=1e-3)
+    assert model.mean_density([0.0]) == 0.0
+
+
+@pytest.mark.parametrize("densities", [[], [12.0, -1.0], [12.0, float("nan")], [12.0, "12"], [True]])
+def test_mean_density_refuses(densities):
+    with pytest.raises(model.ModelError):
+        model.mean_density(densities)
+
+
+def states(gains, densities):
+    values = {}
+    for (drive, sense), gain, density in zip(bench.NOISE_STATES, gains, densities):
+        values[f"gain_{bench.state_name(drive, sense)}"] = gain
+        values[f"noise_{bench.state_name(drive, sense)}_nv"] = density
+    return values
+
+
+def test_front_noise_known_answer():
+    found = bench.front_noise(states([60.2, 60.1, 59.0, 61.0], [13.0, 13.0, 12.0, 12.0]), 60.0)
+    assert found == pytest.approx(math.sqrt((169 + 144) / 2), rel=1e-9)
+
+
+@pytest.mark.parametrize("gains", [[30.0, 60.0, 60.0, 60.0], [60.0, 60.0, 60.0, 30.0],
+                                   [90.0, 60.0, 60.0, 60.0], [60.0, 60.0, 60.0, 90.0]])
+def test_front_noise_railed_state_fails(gains):
+    with pytest.raises(bench.BenchError):
+        bench.front_noise(states(gains, [13.0] * 4), 60.0)
+
+
+def test_front_noise_missing_state_fails():
+    values = states([60.0] * 4, [13.0] * 4)
+    del values["noise_drv0_sns1_nv"]
+    with pytest.raises(bench.BenchError):
+        bench.front_noise(values, 60.0)
+
+
+def test_whole_front_deck_holds_every_state():
+    text = bench.whole_front_deck("* header", "* cells", 1.8)
+    assert text.count("\nnoise v(xdut.ip, xdut.in) vsig lin 101 5k 15k") == 4
+    assert "vcode_TDL7 TDL7 0 1.8" in text and "vcode_TS3_6 TS3_6 0 0" in text
+    assert "alter vdrv dc = 1.8" in text and "alter vdrv dc = 0.0" in text
+
+
+def test_printed_figures_refuse_garbled_lines():
+    assert bench.printed("gain_a = 60.1\n", ["gain_a"], "run") == {"gain_a": 60.1}
+    for text in ("", "gain_a = 60.1\ngain_a = 60.2\n", "gain_a = nan\n", "gain_a = sixty\n"):
+        with pytest.raises(bench.BenchError):
+            bench.printed(text, ["gain_a"], "run")
+
+
+def test_noise_scales_option():
+    assert bench.noise_scales("0,0.5,1,2") == [0.0, 0.5, 1.0, 2.0]
+    assert bench.scale_name(0.5) == "x0p5" and bench.scale_name(2.0) == "x2"
+    for text in ("0,,1", "half", "1,-1", "1,inf"):
+        with pytest.raises(argparse.ArgumentTypeError):
+            bench.noise_scales(text)
 
 
 def test_bridge_drifts_away_from_trim_temperature():

@@ -3,14 +3,11 @@
 # ============================================================================
 """Pieces of the decks that trim, baseline and modulator runs share."""
 
-import contextlib
-import fcntl
 import os
 import pathlib
 import re
+import resource
 import subprocess
-import tempfile
-import time
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 
@@ -22,17 +19,12 @@ CODE_NAMES = ("tdl", "tdr", "ts1", "ts2", "ts3")
 # the nodes that sit between two off devices (unused DAC units). 1 Tohm is far
 # above every resistance that the design relies on. The XSPICE bridges make
 # ngspice lower trtol from 7 to 1 for the whole circuit, and xtrtol=7 restores
-# the default. Gear with a 10 pC charge tolerance then takes about 920 time
-# points a drive period on the extracted core. The comparator's decisions and
-# resets need the time points of decision_guide().
-OPTIONS = ".options rshunt=1e12 method=gear maxord=2 chgtol=1e-11 xtrtol=7 acct"
-
-# Tight reference for the recorded comparison: ngspice's own tolerances
-# (chgtol 1e-14, reltol 1e-3, trtol 1 under XSPICE), a 200 ns step limit and
-# 20 ps points through both CMPCLK edges, about 4 times the fast run's points
-TIGHT_OPTIONS = ".options rshunt=1e12 method=gear maxord=2 acct"
-TIGHT_TRAN = ".tran 20n {stop:.9g} 0 200n"
-
+# the default. Gear with a 10 pC charge tolerance then takes about 620 time
+# points a drive period. The comparator's decisions and resets need the time
+# points of decision_guide(). KLU factors the readout's 2,900 equations in a
+# third of the time that the default sparse solver takes, with the same
+# waveforms to 10 uV; it is never used for .noise, which it breaks.
+OPTIONS = ".options rshunt=1e12 method=gear maxord=2 chgtol=1e-11 xtrtol=7 klu acct"
 
 # Analysis line of the whole-readout transients. A step limit above 2 us saves
 # nothing, because every sense edge restarts the step from a fraction of a ns.
@@ -41,59 +33,6 @@ TRAN = ".tran 20n {stop:.9g} 0 2u"
 
 class DeckError(RuntimeError):
     """A deck that cannot be built or a simulation that did not finish."""
-
-
-# ---- Memory slots ----
-# One readout run holds about 0.7 GB, most of it the kit's model library. The
-# sign-off runs eight residual samples at once and each tries its four mismatch
-# signs in parallel: 32 runs would take 22 GB. Every run started here first
-# takes one of a fixed number of slots, shared by all runs on the machine
-# through lock files, so that together they stay within 80% of the memory.
-RUN_GB = 0.75
-SLOT_SHARE = 0.8
-SLOT_FOLDER = pathlib.Path(tempfile.gettempdir()) / "thorel-ngspice-slots"
-
-
-def memory_gb(meminfo="/proc/meminfo"):
-    """Total memory in GB, from MemTotal."""
-    try:
-        text = pathlib.Path(meminfo).read_text()
-    except OSError as error:
-        raise DeckError(f"cannot read {meminfo}: {error}") from None
-    found = re.search(r"(?m)^MemTotal:\s+(\d+)\s+kB", text)
-    if not found:
-        raise DeckError(f"{meminfo} has no MemTotal line")
-    return int(found.group(1)) / 1e6
-
-
-def slot_count(total_gb):
-    """Runs that fit in the memory share; never fewer than one."""
-    if total_gb <= 0:
-        raise DeckError(f"total memory of {total_gb} GB")
-    return max(1, int(SLOT_SHARE * total_gb / RUN_GB))
-
-
-@contextlib.contextmanager
-def memory_slot(count=None, folder=SLOT_FOLDER, poll=1.0):
-    """Hold one of count slots while the body runs; wait while all are taken."""
-    count = slot_count(memory_gb()) if count is None else count
-    folder = pathlib.Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    while True:
-        for index in range(count):
-            handle = open(folder / f"slot{index}", "w")
-            try:
-                fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
-            except BlockingIOError:
-                handle.close()
-                continue
-            try:
-                yield index
-            finally:
-                fcntl.flock(handle, fcntl.LOCK_UN)
-                handle.close()
-            return
-        time.sleep(poll)
 
 
 # ---- Files ----
@@ -179,9 +118,8 @@ def run(text, folder, name, minutes=60, raw=None):
     environment = dict(os.environ, OMP_NUM_THREADS="1")
     try:
         command = ["ngspice", "-b", *(["-r", str(raw)] if raw else []), str(deck)]
-        with memory_slot():
-            done = subprocess.run(command, cwd=folder, capture_output=True, text=True,
-                                  timeout=minutes * 60, env=environment)
+        done = subprocess.run(command, cwd=folder, capture_output=True, text=True,
+                              timeout=minutes * 60, env=environment)
     except subprocess.TimeoutExpired:
         raise DeckError(f"{deck} ran past {minutes} minutes") from None
     except FileNotFoundError:
@@ -193,6 +131,13 @@ def run(text, folder, name, minutes=60, raw=None):
         first = next((line for line in (done.stdout + done.stderr).splitlines() if re.search("error|fatal", line, re.I)), "exit status")
         raise DeckError(f"ngspice failed on {deck}: {first.strip()}")
     return done.stdout + done.stderr
+
+
+def print_cpu():
+    """CPU seconds of this bench and of every run it waited for, as the figure cpu_s."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    runs = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_s = {own.ru_utime + own.ru_stime + runs.ru_utime + runs.ru_stime:.1f}")
 
 
 def read_raw(path):
@@ -232,7 +177,7 @@ def time_points(node, times):
     return "\n".join(lines)
 
 
-def decision_guide(periods, first_count=130, high_counts=10, tight=False, origin=0.0):
+def decision_guide(periods, first_count=130, high_counts=10, origin=0.0):
     """Time points through each comparator decision and reset, as a source that loads nothing.
 
     Gear with steps longer than a latch's regeneration time constant makes the
@@ -242,15 +187,11 @@ def decision_guide(periods, first_count=130, high_counts=10, tight=False, origin
     75 ps from 0.875 to 2 ns and every 400 ps to 4.4 ns after each rising edge
     resolve 0.1 mV at tt, ss_cold and ff_hot and at common modes of 0.7 to
     1.2 V. Breakpoints at 0.5, 1 and 1.5 ns after each falling edge hold every
-    step through that edge under 0.3 ns. The tight reference places 20 ps
-    points from 0.5 to 2 ns after both edges, then sparser ones to 80 ns. origin is
-    the start of count 0 of the first period.
+    step through that edge under 0.3 ns. origin is the start of count 0 of
+    the first period.
     """
     windows = ((first_count, 0.8e-9, ((2.0e-9, 75e-12), (4.4e-9, 400e-12))),
                (first_count + high_counts, 0.0, ((1.7e-9, 500e-12),)))
-    if tight:
-        dense = ((2e-9, 20e-12), (10e-9, 100e-12), (80e-9, 1e-9))
-        windows = ((first_count, 0.5e-9, dense), (first_count + high_counts, 0.5e-9, dense))
     corners = []
     for period in range(periods):
         for count, offset, pieces in windows:
@@ -329,7 +270,7 @@ def controller(vvp, analog_clock=False):
 # ---- Whole readout transient ----
 
 def readout_transient(title, header_text, netlist_text, codes, periods, vvp="thorel_ctrl.vvp",
-                      tau_scale=1.0, mismatch=0.0, heat=1, poly_mismatch=0.0, tight=False, logic="controller"):
+                      tau_scale=1.0, mismatch=0.0, heat=1, poly_mismatch=0.0, logic="controller"):
     """The readout with its transducers, clocks and logic and its trim codes, from a supply ramp.
 
     logic "controller" is the conversion controller from its digital clock,
@@ -342,12 +283,12 @@ def readout_transient(title, header_text, netlist_text, codes, periods, vvp="tho
     else:
         raise DeckError(f"unknown logic '{logic}'")
     return [title, header_text, netlist_text,
-            TIGHT_OPTIONS if tight else OPTIONS,
+            OPTIONS,
             "vvdd VDD 0 pwl(0 0 2u {vdd})",
             "ibias 0 IBIAS pwl(0 0 2u 10u)",
             code_sources(codes, "VDD"),
             *parts,
-            decision_guide(periods, tight=tight, origin=origin),
+            decision_guide(periods, origin=origin),
             f"xdut {pins()} readout {poly_lengths(poly_mismatch)}",
             transducers(tau_scale=tau_scale, mismatch=mismatch, heat=heat),
             "cbs BS 0 5f"]

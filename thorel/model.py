@@ -38,6 +38,11 @@ TRIM_TEMP = 27.0
 # Conversions of the model bench, one named seed each
 SEED_NAMES = ("alder", "birch", "cedar", "dogwood", "elm", "fir", "ginkgo", "hazel", "ivy", "juniper",
               "larch", "maple", "nutmeg", "oak", "pine", "quince", "rowan", "spruce", "teak", "willow")
+WIDE_SEED_NAMES = ("albatross", "bittern", "bunting", "chough", "crane", "curlew", "dipper", "dunlin", "egret",
+                   "eider", "falcon", "fulmar", "gannet", "godwit", "grebe", "heron", "hobby", "jackdaw",
+                   "kestrel", "kingfisher", "kite", "lapwing", "linnet", "magpie", "merlin", "nightjar", "osprey",
+                   "ouzel", "pipit", "plover", "puffin", "raven", "redstart", "rook", "shrike", "siskin",
+                   "skylark", "starling", "swift", "wagtail")
 TAU_STEP = 0.01
 
 
@@ -83,16 +88,55 @@ def bridge(temp_c):
 
 
 # ---- Build ----
+# The C++ main clocks the design itself, because Verilator's timing scheduler
+# costs three quarters of a run at one event a 50 ns half-count. RST_N falls
+# 20 ns after the second falling edge and rises 20 ns after the eighth, so the
+# logic sees a real reset edge and three rising CLK edges in reset.
+MAIN = """\
+// thorel_main.cpp, written by thorel/model.py: clock and reset of thorel_top
+#include <memory>
+#include "Vthorel_top.h"
+#include "verilated.h"
+
+int main(int argc, char** argv) {
+    const auto context = std::make_unique<VerilatedContext>();
+    context->commandArgs(argc, argv);
+    const auto top = std::make_unique<Vthorel_top>(context.get());
+    top->CLK = 0;
+    top->RST_N = 1;
+    top->eval();
+    for (uint64_t half = 1; !context->gotFinish(); ++half) {
+        context->time(50 * half);
+        top->CLK = !top->CLK;
+        top->eval();
+        if (half == 2 || half == 8) {
+            context->time(50 * half + 20);
+            top->RST_N = half == 8;
+            top->eval();
+        }
+    }
+    top->eval();
+    top->final();
+    return 0;
+}
+"""
+
+# Compiler optimisation of the generated code and of Verilator's own runtime
+MAKE_FLAGS = "OPT_FAST=-O2 OPT_GLOBAL=-O2"
+
 
 def build(folder, jobs=2, ref0_rise=None, timeout=600):
-    """Verilate the controller, model and top into folder; return the binary."""
+    """Verilate the controller, model and top with the C++ main into folder; return the binary."""
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     for source in SOURCES:
         if not source.is_file():
             raise ModelError(f"missing source {source}")
-    command = ["verilator", "--binary", "--timing", "-O2", "-Wno-fatal", "--top-module", "thorel_top",
-               "-Mdir", str(folder), "-o", BINARY, "-j", str(jobs), *map(str, SOURCES)]
+    main = folder / "thorel_main.cpp"
+    main.write_text(MAIN)
+    command = ["verilator", "--cc", "--exe", "--build", "--no-timing", "-O3", "--x-assign", "fast",
+               "--x-initial", "fast", "-Wno-fatal", "--top-module", "thorel_top", "-Mdir", str(folder),
+               "-o", BINARY, "-j", str(jobs), "-MAKEFLAGS", MAKE_FLAGS, *map(str, SOURCES), str(main)]
     if ref0_rise is not None:
         command[1:1] = [f"-GREF0_RISE={int(ref0_rise)}"]
     try:
@@ -182,6 +226,17 @@ def tau_sigma_ppm(ones, periods, mean_low, mean_high, step=TAU_STEP):
         raise ModelError(f"{periods} periods a conversion")
     sigma_mu = statistics.stdev(ones) / periods
     return sigma_mu / slope(mean_low, mean_high, step) * 1e6
+
+
+def mean_density(densities):
+    """Power average of noise densities, in the unit of the densities."""
+    densities = list(densities)
+    if not densities:
+        raise ModelError("a power average needs one density or more")
+    for value in densities:
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value < 0:
+            raise ModelError(f"noise density {value!r} is not a finite value of 0 or more")
+    return math.sqrt(sum(value * value for value in densities) / len(densities))
 
 
 def charge_mean(samples, bits):

@@ -82,49 +82,67 @@ def search(measure, first=None):
     """Trim codes and residuals; measure(points) returns TL - TR for each point.
 
     A point is (codes, drv, sns). The search is linear with a neighbour check,
-    because the DACs and the bridge are linear to well inside one LSB.
+    because the DACs and the bridge are linear to well inside one LSB. Each
+    source's current depends on its own code alone and the bridge is a
+    resistor network, so the residual of any set of codes is the residual at
+    the centre plus each code's own move. The neighbour check therefore
+    measures one step either way on each code and adds the moves, where every
+    combination would take nine times the states.
     """
     codes = dict(first or {name: MID for name in deck.CODE_NAMES})
 
-    # sense codes, drive off
+    # sense probes, drive off; drive probes at the same codes
     names = ("ts1", "ts2", "ts3")
     probes = [codes] + [{**codes, name: codes[name] + PROBE_STEP} for name in names]
-    found = measure([(probe, 0, sns) for probe in probes for sns in (1, 0)])
+    drive_probes = [codes, {**codes, "tdr": codes["tdr"] + PROBE_STEP}]
+    found = measure([(probe, 0, sns) for probe in probes for sns in (1, 0)]
+                    + [(probe, 1, sns) for probe in drive_probes for sns in (1, 0)])
     pairs = [tuple(found[2 * index:2 * index + 2]) for index in range(4)]
     shifts = centred(pairs[0], pairs[1:], PROBE_STEP)
     for name, shift in zip(names, shifts):
         codes[name] = checked_code(name.upper(), codes[name] + shift)
 
-    grid = [{**codes, **{name: codes[name] + step for name, step in zip(names, steps)}}
-            for steps in itertools.product((-1, 0, 1), repeat=3)]
-    found = measure([(point, 0, sns) for point in grid for sns in (1, 0)])
-    worst = [max(abs(found[2 * index]), abs(found[2 * index + 1])) for index in range(len(grid))]
-    # ties within 1 uV go to the codes nearest mid-scale
-    near = [index for index in range(len(grid)) if worst[index] <= min(worst) + 1e-6]
-    best = min(near, key=lambda index: max(abs(grid[index][name] - MID) for name in names))
-    codes = grid[best]
-    sense_a, sense_b = found[2 * best], found[2 * best + 1]
-
-    # drive code on the heat-free phase sum
-    probes = [codes, {**codes, "tdr": codes["tdr"] + PROBE_STEP}]
-    found = measure([(codes, 0, 1), (codes, 0, 0)] + [(probe, 1, sns) for probe in probes for sns in (1, 0)])
+    # drive code on the heat-free phase sum, which holds no sense term
     off = found[0] + found[1]
-    sum0, sum1 = found[2] + found[3] - off, found[4] + found[5] - off
+    sum0, sum1 = found[8] + found[9] - off, found[10] + found[11] - off
     slope = (sum1 - sum0) / PROBE_STEP
     if abs(slope) < 1e-12:
         raise TrimError("the drive code does not move the residual; is the netlist wired?")
     codes["tdr"] = checked_code("TDR", codes["tdr"] - sum0 / slope)
 
+    # neighbours: one step either way on each sense code, and the drive line
+    singles = [codes] + [{**codes, name: codes[name] + step} for name in names for step in (-1, 1)]
     line = [{**codes, "tdr": codes["tdr"] + step} for step in (-1, 0, 1)]
-    found = measure([(point, 1, sns) for point in line for sns in (1, 0)])
-    sums = [abs(found[2 * index] + found[2 * index + 1] - off) for index in range(3)]
-    best = min(range(3), key=sums.__getitem__)
-    codes = line[best]
+    found = measure([(point, 0, sns) for point in singles for sns in (1, 0)]
+                    + [(point, 1, sns) for point in line for sns in (1, 0)])
+    centre = found[0:2]
+    moves = {(name, step): [found[2 * index + state] - centre[state] for state in (0, 1)]
+             for index, (name, step) in enumerate(((name, step) for name in names for step in (-1, 1)), start=1)}
+    grid = list(itertools.product((-1, 0, 1), repeat=3))
+
+    def residuals(steps):
+        return [centre[state] + sum(moves[(name, step)][state] for name, step in zip(names, steps) if step)
+                for state in (0, 1)]
+
+    worst = [max(map(abs, residuals(steps))) for steps in grid]
+    # ties within 1 uV go to the codes nearest mid-scale
+    near = [index for index in range(len(grid)) if worst[index] <= min(worst) + 1e-6]
+    best = min(near, key=lambda index: max(abs(codes[name] + step - MID) for name, step in zip(names, grid[index])))
+    sense_a, sense_b = residuals(grid[best])
+    for name, step in zip(names, grid[best]):
+        codes[name] += step
+
+    # drive line, read against the final sense codes by the same superposition
+    first_line = 2 * len(singles)
+    sums = [abs(found[first_line + 2 * index] + found[first_line + 2 * index + 1] - (centre[0] + centre[1]))
+            for index in range(3)]
+    best_line = min(range(3), key=sums.__getitem__)
+    codes["tdr"] = line[best_line]["tdr"]
 
     for name, code in codes.items():
         checked_code(name.upper(), code)
     return {"codes": codes, "margin": margin(codes),
-            "sense_a_mv": sense_a * 1e3, "sense_b_mv": sense_b * 1e3, "drive_sum_mv": sums[best] * 1e3}
+            "sense_a_mv": sense_a * 1e3, "sense_b_mv": sense_b * 1e3, "drive_sum_mv": sums[best_line] * 1e3}
 
 
 # ---- ngspice ----
@@ -132,6 +150,9 @@ def search(measure, first=None):
 SETTLE = 30e-6
 HOLD = 10e-6
 EDGE = 2e-9
+# Static states need no fine charge control: 100 pC reads TL - TR within
+# 0.1 uV of the transients' 10 pC in a fifth less time
+OPTIONS = deck.OPTIONS.replace("chgtol=1e-11", "chgtol=1e-10")
 
 
 def static_deck(header_text, netlist_text, mismatch, poly_mismatch, points):
@@ -149,7 +170,7 @@ def static_deck(header_text, netlist_text, mismatch, poly_mismatch, points):
         return " ".join(f"{time:.9g} {{vdd*{level}}}" for time, level in corners)
 
     lines = ["* static trim states", header_text, netlist_text,
-             deck.OPTIONS,
+             OPTIONS,
              "vvdd VDD 0 pwl(0 0 2u {vdd})",
              "ibias 0 IBIAS pwl(0 0 2u 10u)",
              f"vdrv DRV 0 pwl({staircase([drv for _, drv, _ in points])})",

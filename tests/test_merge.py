@@ -1,0 +1,76 @@
+# ============================================================================
+# test_merge.py  --  parallel fingers of an extracted netlist
+# ============================================================================
+import pathlib
+import sys
+
+import pytest
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "layout"))
+
+import merge  # noqa: E402
+
+NETLIST = """\
+* core, extracted by Magic
+.subckt core VDD VSS INP OUT
+X0 OUT INP tail VDD sky130_fd_pr__pfet_01v8 ad=8.1 pd=45.72 as=4.05 ps=22.86 w=22.5 l=0.5
+X1 tail INP OUT VDD sky130_fd_pr__pfet_01v8 ad=4.05 pd=22.86 as=8.1 ps=45.72 w=22.5 l=0.5
+X2 OUT INP tail VDD sky130_fd_pr__pfet_01v8 ad=2 pd=3 as=1 ps=2 w=22.5 l=0.5
+X3 OUT INP tail VDD sky130_fd_pr__pfet_01v8 ad=1 pd=1 as=1 ps=1 w=10 l=0.5
+X4 OUT VSS VSS VSS sky130_fd_pr__nfet_01v8 ad=1 pd=1 as=1 ps=1 w=2 l=0.15
+X5 OUT VSS sky130_fd_pr__res_generic_po w=1 l=87
+Cw0 OUT VSS 1.5e-15
+.ends core
+"""
+
+
+def devices(text):
+    return [line for line in text.splitlines() if "fet_01v8" in line]
+
+
+# ---- Known answers ----
+
+def test_fingers_merge_in_either_orientation():
+    text, fingers, count = merge.merge(NETLIST)
+    assert (fingers, count) == (5, 3)
+    merged = devices(text)[0].split()
+    assert merged[:6] == ["X0", "OUT", "INP", "tail", "VDD", "sky130_fd_pr__pfet_01v8"]
+    sizes = dict(word.split("=") for word in merged[6:])
+    assert float(sizes["w"]) == pytest.approx(67.5)
+    assert float(sizes["nf"]) == 3
+    # X1 is turned round, so its source area counts as drain
+    assert float(sizes["ad"]) == pytest.approx(8.1 + 8.1 + 2)
+    assert float(sizes["as"]) == pytest.approx(4.05 + 4.05 + 1)
+    assert float(sizes["pd"]) == pytest.approx(45.72 + 45.72 + 3)
+
+
+@pytest.mark.parametrize("first, second", [("X0", "X3"), ("X3", "X0")])
+def test_other_finger_width_stays_apart(first, second):
+    lines = NETLIST.splitlines()
+    index = {line.split()[0]: number for number, line in enumerate(lines) if line.startswith("X")}
+    lines[index["X0"]], lines[index["X3"]] = (lines[index[first]], lines[index[second]])
+    _, _, count = merge.merge("\n".join(lines))
+    assert count == 3
+
+
+def test_capacitors_and_resistors_kept():
+    text, _, _ = merge.merge(NETLIST)
+    assert "Cw0 OUT VSS 1.5e-15" in text
+    assert "X5 OUT VSS sky130_fd_pr__res_generic_po w=1 l=87" in text
+
+
+# ---- Failures ----
+
+def test_garbled_size_fails():
+    with pytest.raises(merge.MergeError, match="unreadable"):
+        merge.merge(NETLIST.replace("w=22.5 l=0.5\nX2", "w=wide l=0.5\nX2"))
+
+
+def test_missing_width_fails():
+    with pytest.raises(merge.MergeError, match="no w"):
+        merge.merge(NETLIST.replace(" w=2 l=0.15", " l=0.15"))
+
+
+def test_no_subcircuit_fails():
+    with pytest.raises(merge.MergeError, match="subckt"):
+        merge.merge("X0 a b c d sky130_fd_pr__nfet_01v8 w=1 l=1\n")
