@@ -14,7 +14,7 @@ SIM        := signoff sim $(CONFIG)
 
 BENCHES := sources noise cmloop boost offset comparator phase baseline modulator mismatch front_noise ctrl flow model agreement
 
-.PHONY: all rtl layout extract plot test tools signoff $(BENCHES) records results \
+.PHONY: all rtl layout extract plot test tools signoff $(BENCHES) records collect results \
         crossed clocks drift shares baseline_corners spectra figures clean
 
 all: rtl layout extract test
@@ -109,24 +109,32 @@ baseline_corners: rtl layout extract
 
 # Value files for the README table, each headed by the run that made it
 records: rtl layout extract
-	mkdir -p doc/records
 	signoff run $(CONFIG) || true
-	{ echo "# signoff run $(CONFIG) (the whole configuration, extracted core)"; \
-	  cat build/signoff/thorel/spec/values.csv; } > doc/records/signoff_run.csv
-	{ echo "# signoff run $(CONFIG), modulator and mismatch command logs"; \
-	  for corner in tt ss_cold ff_hot; do echo "# modulator $$corner"; \
-	  cat build/signoff/thorel/spec/modulator/$$corner/command.log; done; \
-	  echo "# mismatch tt"; cat build/signoff/thorel/spec/mismatch/tt/command.log; } > doc/records/modulator.txt
-	{ echo "# signoff run $(CONFIG), model and agreement command logs"; \
-	  for bench in model agreement; do for corner in tt ss_cold ff_hot; do echo "# $$bench $$corner"; \
-	  cat build/signoff/thorel/spec/$$bench/$$corner/command.log; done; done; } > doc/records/model.txt
 	signoff run signoff/core.toml || true
-	{ echo "# signoff run signoff/core.toml (extracted core)"; \
-	  cat build/signoff/core/spec/values.csv; } > doc/records/core_run.csv
+	$(MAKE) collect SIGNED=build/signoff RUN="$(RUN)"
 	$(SIM) noise cmloop --corner tt,ss_cold,ff_hot --schematic --out build/records_schematic
 	{ echo "# $(SIM) noise cmloop --corner tt,ss_cold,ff_hot --schematic (schematic core)"; \
 	  cat build/records_schematic/spec/values.csv; } > doc/records/schematic_core.csv
 	$(PYTHON) doc/tabulate.py doc/records/*.csv
+
+# Value files, command logs and bench CPU from the sign-off folders under
+# SIGNED (a clean clone's build/signoff, for example), headed by RUN
+SIGNED ?= build/signoff
+RUN    ?= signoff run on this tree
+collect:
+	mkdir -p doc/records
+	{ echo "# signoff run $(CONFIG) (the whole configuration, extracted core), $(RUN)"; \
+	  cat $(SIGNED)/thorel/spec/values.csv; } > doc/records/signoff_run.csv
+	{ echo "# signoff run $(CONFIG), modulator and mismatch command logs, $(RUN)"; \
+	  for corner in tt ss_cold ff_hot; do echo "# modulator $$corner"; \
+	  cat $(SIGNED)/thorel/spec/modulator/$$corner/command.log; done; \
+	  echo "# mismatch tt"; cat $(SIGNED)/thorel/spec/mismatch/tt/command.log; } > doc/records/modulator.txt
+	{ echo "# signoff run $(CONFIG), model and agreement command logs, $(RUN)"; \
+	  for bench in model agreement; do for corner in tt ss_cold ff_hot; do echo "# $$bench $$corner"; \
+	  cat $(SIGNED)/thorel/spec/$$bench/$$corner/command.log; done; done; } > doc/records/model.txt
+	{ echo "# signoff run signoff/core.toml (extracted core), $(RUN)"; \
+	  cat $(SIGNED)/core/spec/values.csv; } > doc/records/core_run.csv
+	$(PYTHON) doc/cpu.py $(SIGNED)/thorel "signoff run $(CONFIG), bench CPU in seconds, $(RUN)" > doc/records/ci_cpu.txt
 
 # README results table from the recorded value files
 results:

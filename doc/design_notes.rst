@@ -296,6 +296,69 @@ just under it. The inner limit is now 115 minutes inside the bench's own
 120, which also hold the trim. The benches were at 90 minutes until the
 agreement bench added three more 40-period transients to CI.
 
+3.11 Extracted fingers and the sparse solver
+--------------------------------------------
+
+One 40-period transient on the extracted core took 937 to 1,070 s of CPU,
+twice the schematic's cost. Magic extracts each drawn finger as its own
+device, 460 transistor instances where the schematic has 123, and with
+them the readout had 4,687 equations, against 2,922 with the fingers
+merged. ``layout/merge.py`` now writes Magic's extraction again with every
+set of parallel fingers as one device of the summed width and finger count
+(107 devices), keeping every capacitor, resistor and net, and both
+configurations sign off on that netlist through their ``extracted`` key.
+Each merged device keeps its own mismatch draw over its whole area, as the
+drawn fingers do together. In an eight-period trial at tt the merged
+netlist took 181 s against 361 s, and KLU, which ngspice has but does not
+use by default, cut it to 126 s: 11.5 s of factoring against 35.5 s for
+the same 27,000 Newton iterations. The integrator steps of the three runs
+agreed within 0.012 mV. KLU stays out of every .noise deck, which it
+breaks. The modulator bench at tt then gave the same 120 bits as before,
+with charge-balance means within 0.0002 and 550 to 564 s a transient
+against 1,540 to 1,562 s, both runs sharing the eight cores with others
+(``doc/records/levers.txt``).
+
+Device bypass cut another 15% but moved the integrator steps by 0.3 mV,
+and a relative tolerance of 2e-3 or a voltage tolerance of 10 uV saved
+nothing, so neither is used. The time points are where the circuit needs
+them: about 10 after each of the 30 sense edges of a period and about 140
+through the comparator's decision and reset.
+
+3.12 Trim states
+----------------
+
+The trim stepped through 74 static states in four runs and took about
+200 s of CPU on the extracted core, and the sign-off ran 40 trims. Each
+source's current depends on its own code alone and the bridge is a
+resistor network, so the residual of any set of codes is the residual at
+the centre plus each code's own move. The neighbour check now measures one
+code step either way on each sense code and adds the moves, where it took
+every one of the 27 combinations. The drive probes run in the first run
+beside the sense probes, because the heat-free phase sum holds no sense
+term, and the drive line runs beside the neighbours. The trim is two runs
+of 32 states, and static states take a 100 pC charge tolerance, which read
+TL - TR within 0.1 uV of 10 pC in a fifth less time. A trim takes about
+45 s, and the trapezoidal rule, which halved its time, misread TL - TR by
+up to 3.6 mV and is not used.
+
+3.13 Residual read in the first period
+--------------------------------------
+
+With heat = 0 the bridge holds no memory, and the residual over the first
+whole period after reset (from count 140) read within 0.01 uV of DC and
+f_drive of the third, which has the same SNS polarity (tt, right transducer
+and poly 10% high). The second period reads the same magnitudes with the
+DC sign turned, because SNS is inverted on alternate uses. The residual
+transient is now two periods long, half its former length.
+
+3.14 Model conversions in Verilator
+-----------------------------------
+
+The model bench runs 63 conversions a corner: the 20 of the row, 40 more
+with other named seeds, two for the slope and a traced one. With Verilator's
+timing scheduler each took 15.5 s of CPU. The model is now built with a C++
+main that clocks the design itself, and a conversion takes under 3 s.
+
 4. Drawn core
 =============
 

@@ -8,9 +8,11 @@
 Fingers in parallel (same model, gate, bulk, length and finger width, and the
 same pair of source and drain nets in either order) become one instance of
 the summed width with nf set to the finger count, as the schematic draws
-them. Never m copies: those would share one mismatch draw. Every capacitor,
-resistor and net of the extraction is kept, so the netlist still matches the
-schematic and holds all of Magic's capacitance. The output is generated.
+them. Never m copies: those would share one mismatch draw. A coupling
+capacitor under COUPLING_FLOOR is moved to ground at both of its nets, and
+each net's capacitors to ground become one, so every net keeps at least the
+capacitance that Magic gave it. Every resistor and net is kept. The output
+is generated.
 """
 
 import collections
@@ -19,6 +21,13 @@ import re
 import sys
 
 MOS = re.compile(r"sky130_fd_pr__[np]fet_\w+")
+CAPACITOR = re.compile(r"C\w*")
+GROUND = "VSS"
+# Under 1 fF a coupling moves an integrator step by under 0.03 mV in 47 mV,
+# and the 1,063 such capacitors of the core cost a fifth of a transient
+COUPLING_FLOOR = 1e-15
+# where the capacitors to ground go in the output
+GROUNDED = object()
 SIZES = ("w", "l", "nf", "ad", "as", "pd", "ps")
 # Sums over fingers; w and nf are summed too
 AREAS = ("ad", "as", "pd", "ps")
@@ -49,6 +58,22 @@ def parse_device(line):
     for key in AREAS:
         sizes.setdefault(key, 0.0)
     return {"name": words[0], "nets": words[1:5], "model": words[5], "sizes": sizes}
+
+
+def parse_capacitor(line):
+    """Name, two nets and value of a capacitor line; None for any other line."""
+    words = line.split()
+    if not words or not CAPACITOR.fullmatch(words[0]):
+        return None
+    if len(words) != 4:
+        raise MergeError(f"unreadable capacitor: {line.strip()}")
+    try:
+        value = float(words[3])
+    except ValueError:
+        raise MergeError(f"unreadable capacitor: {line.strip()}") from None
+    if not value >= 0:
+        raise MergeError(f"negative capacitor: {line.strip()}")
+    return words[0], words[1], words[2], value
 
 
 def key_of(device):
@@ -88,8 +113,21 @@ def merge(text):
         raise MergeError("continuation lines are not expected in Magic's netlist")
 
     groups = collections.OrderedDict()
+    grounded = collections.OrderedDict()
     kept = []
     for line in lines:
+        capacitor = parse_capacitor(line)
+        if capacitor is not None:
+            name, first, second, value = capacitor
+            if GROUND in (first, second) or value < COUPLING_FLOOR:
+                if not grounded:
+                    kept.append(GROUNDED)
+                for net in (first, second):
+                    if net != GROUND:
+                        grounded[net] = grounded.get(net, 0.0) + value
+            else:
+                kept.append(line)
+            continue
         device = parse_device(line)
         if device is None:
             kept.append(line)
@@ -101,7 +139,15 @@ def merge(text):
         groups[key].append(device)
     if not groups:
         raise MergeError("no MOS device found")
-    out = [merged_line(groups[item]) if isinstance(item, tuple) else item for item in kept]
+    ground = [f"Cg{index} {net} {GROUND} {value:.6g}" for index, (net, value) in enumerate(grounded.items())]
+    out = []
+    for item in kept:
+        if isinstance(item, tuple):
+            out.append(merged_line(groups[item]))
+        elif item is GROUNDED:
+            out.extend(ground)
+        else:
+            out.append(item)
     fingers = sum(len(devices) for devices in groups.values())
     return "\n".join(out) + "\n", fingers, len(groups)
 

@@ -20,6 +20,10 @@ X3 OUT INP tail VDD sky130_fd_pr__pfet_01v8 ad=1 pd=1 as=1 ps=1 w=10 l=0.5
 X4 OUT VSS VSS VSS sky130_fd_pr__nfet_01v8 ad=1 pd=1 as=1 ps=1 w=2 l=0.15
 X5 OUT VSS sky130_fd_pr__res_generic_po w=1 l=87
 Cw0 OUT VSS 1.5e-15
+Cw1 INP OUT 2e-15
+Cw2 INP tail 0.4e-15
+Cw3 tail VSS 3e-15
+Cw4 INP VSS 1e-15
 .ends core
 """
 
@@ -53,10 +57,17 @@ def test_other_finger_width_stays_apart(first, second):
     assert count == 3
 
 
-def test_capacitors_and_resistors_kept():
+def test_resistors_and_large_couplings_kept():
     text, _, _ = merge.merge(NETLIST)
-    assert "Cw0 OUT VSS 1.5e-15" in text
     assert "X5 OUT VSS sky130_fd_pr__res_generic_po w=1 l=87" in text
+    assert "Cw1 INP OUT 2e-15" in text
+
+
+def test_small_coupling_grounded_at_both_nets():
+    text, _, _ = merge.merge(NETLIST)
+    ground = {line.split()[1]: float(line.split()[3]) for line in text.splitlines() if line.startswith("Cg")}
+    assert ground == pytest.approx({"OUT": 1.5e-15, "INP": 1.4e-15, "tail": 3.4e-15})
+    assert "Cw2" not in text and "Cw0" not in text
 
 
 # ---- Failures ----
@@ -69,6 +80,11 @@ def test_garbled_size_fails():
 def test_missing_width_fails():
     with pytest.raises(merge.MergeError, match="no w"):
         merge.merge(NETLIST.replace(" w=2 l=0.15", " l=0.15"))
+
+
+def test_garbled_capacitor_fails():
+    with pytest.raises(merge.MergeError, match="capacitor"):
+        merge.merge(NETLIST.replace("Cw3 tail VSS 3e-15", "Cw3 tail VSS 3fF"))
 
 
 def test_no_subcircuit_fails():

@@ -149,7 +149,9 @@ def search(measure, first=None):
 
 SETTLE = 30e-6
 HOLD = 10e-6
-EDGE = 2e-9
+# Codes and clocks move between states in 100 ns, which the static states
+# never see and which takes a quarter fewer Newton iterations than 2 ns
+EDGE = 100e-9
 # Static states need no fine charge control: 100 pC reads TL - TR within
 # 0.1 uV of the transients' 10 pC in a fifth less time
 OPTIONS = deck.OPTIONS.replace("chgtol=1e-11", "chgtol=1e-10")
