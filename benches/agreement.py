@@ -54,7 +54,7 @@ def poly(header_text, netlist_text, folder):
 def blocks_at_corner(header_text, netlist_text, folder, vdd):
     """Block figures of the model bench and the poly resistance, at the corner."""
     folder.mkdir(parents=True, exist_ok=True)
-    with concurrent.futures.ThreadPoolExecutor(2) as pool:
+    with concurrent.futures.ThreadPoolExecutor(deck.WORKERS) as pool:
         front = pool.submit(model_bench.front_end, header_text, netlist_text, folder)
         delay = pool.submit(model_bench.comparator_delay, header_text, netlist_text, folder, vdd)
         resistors = pool.submit(poly, header_text, netlist_text, folder)
@@ -96,11 +96,8 @@ def main():
         netlist_text = deck.netlist(netlist_path)
         vdd = deck.supply(header_text)
 
-        # transistors beside the block simulations
-        with concurrent.futures.ThreadPoolExecutor(2) as pool:
-            transistors = pool.submit(modulator.one_run, header_text, netlist_text, codes, 1.0, folder, vdd, 0.0)
-            blocks = blocks_at_corner(header_text, netlist_text, folder / "blocks", vdd)
-            circuit = transistors.result()
+        blocks = blocks_at_corner(header_text, netlist_text, folder / "blocks", vdd)
+        circuit = modulator.one_run(header_text, netlist_text, codes, 1.0, folder, vdd, 0.0)
 
         traced = model_run(blocks, temp_c, codes, folder / "model")
         model_bits = traced["bits"]

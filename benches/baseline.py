@@ -27,10 +27,6 @@ WINDOW_START = deck.ORIGIN + 140 * deck.COUNT
 STEP = 10e-9
 # Step limit: 14 points a cycle of f_sense, the 15th harmonic of f_drive
 STEP_LIMIT = "500n"
-# Signs run two at a time. signoff starts up to one sample a core, and each
-# ngspice run of the readout holds about 0.75 GB, so two a sample stay
-# within 12 GB on eight cores and keep the cores busy.
-WORKERS = 2
 
 
 def transient(header_text, netlist_text, codes, mismatch, poly_mismatch):
@@ -83,7 +79,7 @@ def main(argv=None):
         except (deck.DeckError, trim.TrimError, residual.ResidualError) as error:
             return {"case": f"transducer {pair[0]:+.2f}, poly {pair[1]:+.2f}", "error": str(error)}
 
-    with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
+    with concurrent.futures.ThreadPoolExecutor(deck.WORKERS) as pool:
         everything = list(pool.map(attempt, signs))
     cases = [case for case in everything if "error" not in case]
     failed = [case for case in everything if "error" in case]

@@ -16,6 +16,9 @@ import modulator  # noqa: E402
 
 MISMATCHES = (0.1, -0.1)
 SCALES = (0.9, 1.1)
+# The longest bench of the sign-off runs its four transients two at a time,
+# so that it does not end the sign-off alone
+WORKERS = 2
 
 
 def main():
@@ -25,12 +28,12 @@ def main():
     cases = [(scale, mismatch) for mismatch in MISMATCHES for scale in SCALES]
     try:
         modulator.prepare(folder)
-        with concurrent.futures.ThreadPoolExecutor(len(MISMATCHES)) as pool:
+        with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
             trims = dict(zip(MISMATCHES, pool.map(
                 lambda mismatch: trim.trim(header_path, netlist_path, folder / f"trim_{'p' if mismatch > 0 else 'm'}",
                                            mismatch=mismatch), MISMATCHES)))
         runs = modulator.run_all(header_path, netlist_path, folder, cases,
-                                 lambda mismatch: trims[mismatch]["codes"])
+                                 lambda mismatch: trims[mismatch]["codes"], workers=WORKERS)
     except (deck.DeckError, trim.TrimError, bitstream.BitstreamError) as error:
         print(f"mismatch failed: {error}", file=sys.stderr)
         return 1

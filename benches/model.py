@@ -449,7 +449,7 @@ def conversions(binary, blocks, temp_c, folder):
     for name, scale in (("tau_low", 1 - model.TAU_STEP), ("tau_high", 1 + model.TAU_STEP)):
         jobs[name] = model.write_parameters(folder / f"params_{name}.txt",
                                             parameters(blocks, temp_c, tau_scale=scale, noise_v_rthz=0.0))
-    runs = model.run_many(binary, jobs, 1, PERIODS, workers=2)
+    runs = model.run_many(binary, jobs, 1, PERIODS, workers=deck.WORKERS)
     traced_file = model.write_parameters(folder / "params_traced.txt", parameters(blocks, temp_c, noise_v_rthz=0.0))
     traced = model.run(binary, traced_file, 1, TRACED_PERIODS, trace=True)
     return runs, traced
@@ -498,8 +498,8 @@ def main(argv=None):
         vdd = deck.supply(header_text)
         folder.mkdir(parents=True, exist_ok=True)
 
-        # block simulations and the model build, two at a time
-        with concurrent.futures.ThreadPoolExecutor(2) as pool:
+        # block simulations and the model build
+        with concurrent.futures.ThreadPoolExecutor(deck.WORKERS) as pool:
             front = pool.submit(front_end, header_text, netlist_text, folder)
             states = pool.submit(whole_front, header_text, netlist_text, folder, vdd)
             delay = pool.submit(comparator_delay, header_text, netlist_text, folder, vdd)
@@ -524,7 +524,7 @@ def main(argv=None):
         scaled = {}
         for scale in options.noise_scales:
             jobs = seeded(blocks, temp_c, folder, scale)
-            scaled[scale] = runs if scale == 1.0 else model.run_many(binary, jobs, 1, PERIODS, workers=2)
+            scaled[scale] = runs if scale == 1.0 else model.run_many(binary, jobs, 1, PERIODS, workers=deck.WORKERS)
     except (deck.DeckError, model.ModelError, bitstream.BitstreamError, BenchError) as error:
         print(f"model failed: {error}", file=sys.stderr)
         return 1

@@ -126,12 +126,12 @@ def prepare(folder):
     shutil.copyfile(vvp, folder / "thorel_ctrl.vvp")
 
 
-def run_all(header_path, netlist_path, folder, cases, codes_for, analog_clock=False):
-    """Each (scale, mismatch) case with the codes that codes_for(mismatch) gives, side by side."""
+def run_all(header_path, netlist_path, folder, cases, codes_for, analog_clock=False, workers=deck.WORKERS):
+    """Each (scale, mismatch) case with the codes that codes_for(mismatch) gives, workers at a time."""
     header_text = deck.header(header_path)
     netlist_text = deck.netlist(netlist_path)
     vdd = deck.supply(header_text)
-    with concurrent.futures.ThreadPoolExecutor(len(cases)) as pool:
+    with concurrent.futures.ThreadPoolExecutor(workers) as pool:
         return list(pool.map(lambda case: one_run(header_text, netlist_text, codes_for(case[1]), case[0],
                                                   folder, vdd, case[1], analog_clock), cases))
 

@@ -31,6 +31,12 @@ OPTIONS = ".options rshunt=1e12 method=gear maxord=2 chgtol=1e-11 xtrtol=7 klu a
 TRAN = ".tran 20n {stop:.9g} 0 2u"
 
 
+# Runs inside a bench go one at a time. signoff starts one bench a core, and
+# with more processes than cores a transient took a third more CPU, its cache
+# shared with the others (design note 3.15).
+WORKERS = 1
+
+
 class DeckError(RuntimeError):
     """A deck that cannot be built or a simulation that did not finish."""
 

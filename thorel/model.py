@@ -92,11 +92,18 @@ def bridge(temp_c):
 # costs three quarters of a run at one event a 50 ns half-count. RST_N falls
 # 20 ns after the second falling edge and rises 20 ns after the eighth, so the
 # logic sees a real reset edge and three rising CLK edges in reset.
+# Clock edges call the root's own eval and skip eval()'s end-of-step mutex
+# and message flush, which take 40% of a run. That function is internal to
+# Verilator's generated code: a Verilator that renames it fails at the link,
+# never silently.
 MAIN = """\
 // thorel_main.cpp, written by thorel/model.py: clock and reset of thorel_top
 #include <memory>
 #include "Vthorel_top.h"
+#include "Vthorel_top___024root.h"
 #include "verilated.h"
+
+void Vthorel_top___024root___eval(Vthorel_top___024root* vlSelf);
 
 int main(int argc, char** argv) {
     const auto context = std::make_unique<VerilatedContext>();
@@ -108,7 +115,7 @@ int main(int argc, char** argv) {
     for (uint64_t half = 1; !context->gotFinish(); ++half) {
         context->time(50 * half);
         top->CLK = !top->CLK;
-        top->eval();
+        Vthorel_top___024root___eval(top->rootp);
         if (half == 2 || half == 8) {
             context->time(50 * half + 20);
             top->RST_N = half == 8;

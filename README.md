@@ -190,30 +190,33 @@ at tau x0.9, 1.0 and 1.1, prints the three bitstream means (`mean_0p9`,
 make modulator
 ```
 
-The tests of the measurement, trim and reset code:
+The tests of the measurement, trim, merge and reset code:
 
 ```
 make test
 ```
 
-`make test` installs pytest when the Python at hand lacks it. `make
-modulator` builds the logic and the core's GDS first (`make rtl layout`); the
-layout script needs Python's klayout module, which `make layout` installs
-from PyPI where `$PYTHON_EXE` does not already provide it.
+`make test` runs pytest from a virtual environment under `build/venv`, which
+it makes and fills from PyPI on first use, so the machine's Python is left as
+it is. `make modulator` builds the logic, the core's GDS and its merged
+extraction first (`make rtl layout extract`). The layout script needs
+Python's klayout module, which `make layout` installs from PyPI where
+`$PYTHON_EXE` does not already provide it.
 
-Each bench runs alone at one corner with `make BENCH CORNER=tt` (sources,
-noise, front_noise, cmloop, boost, offset, comparator, phase, baseline,
-modulator, mismatch, drift, model, agreement, ctrl, flow). The recorded runs below are make targets, each
-writing its file in `doc/records/` headed by the command that made it.
+Each bench runs alone at one corner with `make BENCH CORNER=tt JOBS=2`
+(sources, noise, front_noise, cmloop, boost, offset, comparator, phase,
+baseline, modulator, mismatch, model, agreement, ctrl, flow), where JOBS is
+the number of cores that `signoff sim` may use and defaults to all of them.
+The recorded runs below are make targets, each writing its file in
+`doc/records/` headed by the command that made it.
 
 | Target | Run |
 |---|---|
 | `make records` | the whole sign-off, the drawn core and the schematic core's noise and CM loop, then the results table |
+| `make collect SIGNED=DIR RUN=TEXT` | the value files, command logs and bench CPU of the sign-off folders under DIR, such as a clean clone's `build/signoff` |
 | `make crossed` | each block's shortest bench at the crossed corners |
 | `make baseline_corners` | the residual of the mismatch signs that trim at ss_cold and ff_hot |
-| `make seeds` | the modulator at nominal tau over four mismatch seeds |
-| `make tight` | the modulator at nominal tau with the fast and the tight options, schematic core |
-| `make power255` | the supply power with every trim code at 255 |
+| `make drift` | the integrator drift a period by cause, schematic core |
 | `make shares` | the noise share of each device group, schematic core |
 | `make clocks` | the modulator at nominal tau with the controller from its digital clock and from an analog 10 MHz clock, schematic core |
 | `make spectra` | the input noise spectrum and the CM loop gain at tt, extracted core |
@@ -223,17 +226,29 @@ writing its file in `doc/records/` headed by the command that made it.
 ## 3. Sign-off
 
 The project needs `signoff`, its sign-off tool, installed on the machine
-together with ngspice, Icarus Verilog, Magic, Netgen, KLayout's Python module
-and the SKY130 PDK under `$PDK_ROOT`. `signoff run signoff/thorel.toml` runs
-every bench at every corner on the extracted core and holds each figure to
-the specification's limits in `signoff/thorel.limits.toml`.
-`signoff run signoff/core.toml` checks the drawn core: DRC in KLayout and
-Magic, LVS, the capacitance extraction, a row on the core alone and the
-planted layout fault. The last line of each run is the verdict, and only
-SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is
-on the pending list. `.ci/run` installs what it needs, builds the logic and
-the layout, runs `make test` and `signoff run` on every configuration in
-`signoff/`, and prints `signoff/pending`.
+together with ngspice, Icarus Verilog, Verilator, Magic, Netgen, KLayout's
+Python module, OpenROAD with its flow scripts and the SKY130 PDK under
+`$PDK_ROOT`. `signoff run signoff/thorel.toml` runs every bench at every
+corner on the extracted core and holds each figure to the specification's
+limits in `signoff/thorel.limits.toml`. `signoff run signoff/core.toml`
+checks the drawn core: DRC in KLayout and Magic, LVS, the capacitance
+extraction, a row on the core alone and the planted layout fault. Both sign
+off on the core's merged extraction, which `make extract` writes: `signoff
+extract` with `layout/extract.toml` gives Magic's netlist, and
+`layout/merge.py` merges its parallel fingers into one device each and moves
+couplings under 1 fF to ground at both nets (design note 3.11). signoff
+accepts it through the `extracted` key only because it matches the schematic
+and holds Magic's capacitance.
+
+The last line of each run is the verdict, and only SIGNOFF PASS is signed
+off. SIGNOFF OPEN means that everything that failed is on the pending list.
+`.ci/run` installs what it needs, builds the logic, the layout and the
+merged extraction, runs `make test` and `signoff run` on every configuration
+in `signoff/`, prints `signoff/pending`, and ends with its wall time and the
+CPU of every process it waited for. The five limits files
+`signoff/poly_res.limits.toml`, `cint`, `comparator`, `isrc_sense` and
+`isrc_drive` are locked for blocks that are not drawn yet; no configuration
+includes them, and they stand in `signoff/pending`.
 
 ## 4. Pins
 
@@ -276,14 +291,13 @@ by `layout/plot.py`.
 | Path | Contents |
 |---|---|
 | `blocks/` | one SPICE subcircuit a block; `core.spice` and `readout.spice` are the levels above |
-| `layout/` | the core's layout script and the PNG renderer |
+| `layout/` | the core's layout script, the extraction configuration and merger, and the PNG renderer |
 | `benches/` | ngspice decks and the bench scripts of the whole readout |
 | `rtl/thorel_ctrl.sv` | the conversion controller, run in ngspice through d_cosim |
-| `rtl/phase_select.sv` | the first circuit's reference selection, kept with its block bench |
 | `model/` | the real-number model and its Verilator top |
 | `flow/` | the OpenROAD flow configuration and constraints of the controller |
 | `thorel/` | bitstream, waveform, residual, trim and model code |
 | `tests/` | pytest tests, the Icarus reset test in `tests/rtl/`, planted faults in `tests/faults/` |
-| `doc/` | datasheet, porting note, design review, design notes, plots and recorded runs |
+| `doc/` | datasheet, porting note, design review, design notes, plots, recorded runs and the bench CPU collector |
 | `signoff/` | sign-off configurations, locked limits and the pending list |
 | `runs/` | the configuration of the recorded runs, outside CI |
