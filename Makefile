@@ -155,10 +155,10 @@ spectra: rtl layout extract
 	  > doc/records/spectra/cm_loop_tt.csv
 
 # Datasheet figures from the recorded values
-figures:
-	@$(PYTHON) -c "import matplotlib" 2>/dev/null || \
-	  $(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
-	$(PYTHON) doc/plots.py
+figures: tools
+	@$(VENV)/bin/python -c "import matplotlib" 2>/dev/null || \
+	  $(VENV)/bin/python -m pip install --quiet --disable-pip-version-check matplotlib
+	$(VENV)/bin/python doc/plots.py
 
 clean:
 	rm -rf build

@@ -157,7 +157,7 @@ Near the calibration point the mean is linear in ln tau with the slope
 
 which the model bench takes from two noise-free model conversions at
 0.99 and 1.01 tau (model, ``doc/records/model.txt``, clean-clone CI run of
-commit 221bd6c). The time constant is then
+commit e249714). The time constant is then
 
    tau = tau_cal exp((mu - mu_cal) / S),
 
@@ -166,12 +166,12 @@ less than 1 ppm for changes of tau up to 0.1%. The part is calibrated at
 one point, with one conversion in one gas of known composition, whose time
 constant tau_cal and mean mu_cal = ONES_cal / N give the pair. The relation
 from tau to CO2 content belongs to the transducer and is not part of this
-datasheet. One count of ONES is 1 / (N S) = 28.4 ppm of tau at tt.
+datasheet. One count of ONES is 1 / (N S) = 28.5 ppm of tau at tt.
 
-As an example, the model at tt and nominal tau gives ONES_cal = 11,596 in
-the conversion of seed alder, so mu_cal = 0.676428 at tau_cal = 17.000 us.
+As an example, the model at tt and nominal tau gives ONES_cal = 11,595 in
+the conversion of seed alder, so mu_cal = 0.676369 at tau_cal = 17.000 us.
 A later conversion that counts ONES = 11,650 has mu = 0.679578, so
-(mu - mu_cal) / S = 0.003150 / 2.050 = 0.001536 and tau = 17.026 us, 1,536
+(mu - mu_cal) / S = 0.003208 / 2.050 = 0.001565 and tau = 17.027 us, 1,566
 ppm above the calibration point.
 
 S is not calibrated per part. Over +-10% of tau the 40-period means of the
@@ -198,7 +198,8 @@ unchopped and presets it (design notes, section 5.5).
 
 The loop settling was read from the 40-bit streams of the modulator and
 mismatch benches (extracted core, ``doc/records/modulator.txt``, clean-clone
-CI run of commit 221bd6c). The matched streams enter their steady pattern
+CI run of commit e249714, and the transistor streams of the agreement bench
+at nominal tau in ``doc/records/model.txt``). The matched streams enter their steady pattern
 by period 5 at 0.9 and 1.0 tau at every corner, and by periods 4, 12 and 14
 at 1.1 tau at ff_hot, tt and ss_cold. With the right transducer 10% high or
 low the streams at 1.1 tau take 10 and 15 periods. Over those periods the
@@ -230,7 +231,10 @@ nominal and the range is +-12%. The steps are:
 4. Release TRIM and keep the codes at every temperature.
 
 ``thorel/trim.py`` runs these steps through ngspice on the netlist of a
-bench and reports each code's distance to 0 and 255. In the whole-circuit
+bench and reports each code's distance to 0 and 255. It checks the codes
+around the linear solution by measuring each sense code one step either way
+and adding the moves, which is exact because each source's current depends
+on its own code alone. In the whole-circuit
 benches the controller's trim mode is tied off and the trim drives DRV and
 SNS from bench sources. The controller's own bench exercises its trim mode.
 
@@ -247,9 +251,9 @@ the simulated corners, tt, ss_cold (ss, 1.7 V, -20 C, resistors and
 capacitors high) and ff_hot (ff, 1.9 V, 85 C, resistors and capacitors
 low), and over -20, 27 and 85 C where the row says so. They are simulated
 extremes, not tested limits. Every value comes from the clean-clone CI run
-of commit 221bd6c (``signoff run signoff/thorel.toml``), and the last column
-gives its source and the record in ``doc/records/`` whose first line names
-that run.
+of commit e249714 (``signoff run signoff/thorel.toml``) unless its row names
+another run, and the last column gives its source and the record in
+``doc/records/`` whose first line names that run.
 
 .. list-table::
    :header-rows: 1
@@ -275,7 +279,8 @@ that run.
      -
      - 12.80
      - mW
-     - extracted core, modulator bench, ``modulator.txt``
+     - extracted core (finger by finger), modulator bench, clean-clone CI
+       run of commit 221bd6c
    * - Supply current
      - supply power / VDD of the two rows above
      - 6.61
@@ -388,20 +393,36 @@ that run.
      - 12.87
      - nV/rtHz
      - extracted core, noise bench, ``signoff_run.csv``
-   * - Input noise, front end
+   * - Input noise, front end, drive off
      - as above, with sense sources, bias, poly resistors and transducers
      - 11.34
      - 12.26
      - 13.64
      - nV/rtHz
      - extracted core, front_noise bench, ``signoff_run.csv``
+   * - Input noise, whole front end
+     - drive sources added, power average of the four states of DRV and
+       SNS, each corner's own temperature
+     - 11.85
+     - 12.66
+     - 13.99
+     - nV/rtHz
+     - extracted core, model bench (front_noise_nv), ``model.txt``
    * - Tau resolution
-     - standard deviation of 20 conversions, block figures of each corner
+     - standard deviation of 20 conversions, block figures and whole
+       front-end noise of each corner
      -
-     - 26.87
-     - 31.99
+     - 30.99
+     - 33.47
      - ppm
      - model, model bench, ``model.txt``
+   * - Tau resolution, 40 conversions
+     - as above, 40 other named seeds
+     - 29.12
+     - 34.06
+     - 34.26
+     - ppm
+     - model, model bench (tau_sigma_40_ppm), ``model.txt``
    * - Conversion time
      - 17,143 drive periods
      -
@@ -442,12 +463,14 @@ controller is timed with one 100 ns clock in the stock OpenROAD flow, with
 (``signoff_run.csv``).
 
 The noise rows are .noise estimates with the chopper and commutator held in
-one phase, since ngspice has no periodic noise analysis. The noise of the
-drive sources is in no bench. The tau resolution is taken with the noise
-density of the core alone (11.52, 10.62 and 12.87 nV/rtHz at the three
-corners), while the front end above is 6 to 8% noisier, and the figure
-scales with the density. It is also a spread of 20 conversions, whose
-ones counts spread by about one (sigma_ones of 0.95 to 1.12).
+one phase, since ngspice has no periodic noise analysis. The model takes the
+whole front end's density, drive sources included, which is 9 to 12% above
+the core's own (11.53, 10.61 and 12.88 nV/rtHz at the three corners). The
+drive sources add about 0.8 nV/rtHz in the states where they heat. The
+resolution follows the density: with it scaled by 0, 0.5, 1 and 2, 60
+conversions at tt gave 0, 18.1, 32.9 and 61.9 ppm (model,
+``doc/records/model_noise_scaling.txt``), so the spread of ones (sigma_ones
+of 1.02 to 1.20) is noise and not the count's own step.
 
 6. Typical performance
 ======================
@@ -455,21 +478,22 @@ ones counts spread by about one (sigma_ones of 0.95 to 1.12).
 The whole-modulator benches run the conversion controller in d_cosim from
 a digital 10 MHz clock. The means of the last 32 of 40 bits are listed
 below (modulator and mismatch benches, extracted core, clean-clone CI run
-of commit 221bd6c, ``doc/records/modulator.txt``), with the charge balance
-Q0 / (Q0 - Q1) of the integrator steps over the same periods.
+of commit e249714, ``doc/records/modulator.txt``), with the charge balance
+Q0 / (Q0 - Q1) of the integrator steps over the same periods. At ss_cold and
+ff_hot nominal tau runs in the agreement bench (``doc/records/model.txt``).
 
 ======================  ========  ========  ========  ======  =====================
 Corner, transducers     tau x0.9  tau x1.0  tau x1.1  Span    Charge balance
 ======================  ========  ========  ========  ======  =====================
-tt, matched             0.469     0.688     0.875     0.406   0.470, 0.687, 0.886
-ss_cold, matched        0.469     0.688     0.875     0.406   0.464, 0.679, 0.880
+tt, matched             0.469     0.688     0.875     0.406   0.470, 0.686, 0.886
+ss_cold, matched        0.469     0.656     0.875     0.406   0.464, 0.679, 0.880
 ff_hot, matched         0.500     0.688     0.906     0.406   0.496, 0.706, 0.908
-tt, right 10% high      0.469               0.875     0.406   0.468, 0.885
+tt, right 10% high      0.469               0.875     0.406   0.467, 0.885
 tt, right 10% low       0.500               0.906     0.406   0.478, 0.893
 ======================  ========  ========  ========  ======  =====================
 
-The bitstream and charge-balance means agree to within 0.018. The largest
-integrator swing was 0.137 V at tt, 0.128 V at ss_cold and 0.296 V at
+The bitstream and charge-balance means agree to within 0.023. The largest
+integrator swing was 0.136 V at tt, 0.128 V at ss_cold and 0.296 V at
 ff_hot. The model's mean at nominal tau over whole conversions is 0.676 at
 tt, 0.683 at ss_cold and 0.674 at ff_hot (``doc/records/model.txt``).
 
@@ -487,8 +511,9 @@ recorded files named in each caption.
    :width: 700
 
    Bitstream mean against tau at tt, ss_cold and ff_hot (modulator bench,
-   extracted core, clean-clone CI run of commit 221bd6c,
-   ``doc/records/modulator.txt``, controller in d_cosim). The
+   extracted core, clean-clone CI run of commit e249714,
+   ``doc/records/modulator.txt``, controller in d_cosim). At ss_cold and
+   ff_hot the bench runs tau x0.9 and x1.1 alone. The
    dashed curve is the ideal square-wave loop with linear heating from
    ``thorel.bitstream.ideal_mean``, for reference only.
 
@@ -517,8 +542,11 @@ capacitors, commutator and CM feedback) is drawn by ``layout/core.py`` as
 one cell of 211 x 403 um. The input pair is placed in three rows, ABBA,
 BAAB and ABBA, with dummies, and every loop that a bench opens leaves the
 cell as a port pair that readout joins. The core passed DRC in KLayout and
-Magic and matched in LVS in the clean-clone CI run of commit 221bd6c
-(``signoff run signoff/core.toml``). The other blocks are not drawn yet.
+Magic and matched in LVS in the clean-clone CI run of commit e249714
+(``signoff run signoff/core.toml``). Every bench simulates its merged
+extraction, in which Magic's 460 transistor fingers are 107 devices of the
+summed width and the couplings under 1 fF sit at ground, 440 capacitors
+that hold all of the core's 6.0 pF. The other blocks are not drawn yet.
 
 .. figure:: core_layout.png
    :width: 450
@@ -538,18 +566,19 @@ at -20 / 27 / 85 C. The last column names the value file in
 ``doc/records/``, and each file's first line names its run:
 
 * ``signoff_run.csv``: ``signoff run signoff/thorel.toml`` in the
-  clean-clone CI run of commit 221bd6c,
+  clean-clone CI run of commit e249714,
 * ``core_run.csv``: ``signoff run signoff/core.toml`` in the same run,
 * ``schematic_core.csv``: the noise and CM loop benches on the schematic
   core,
 * ``blocks.csv``: the block benches with eight mismatch samples at the three
-  corners.
+  corners, on the finger-by-finger extraction of an earlier tree.
 
 The source "extracted core" means the drawn core (chopper, transconductor,
 commutator and CM feedback) extracted with capacitance only, with every
 other block as a schematic. "Schematic" means schematic blocks only. The
-tau resolution comes from the model, whose block figures (Gm, noise, Rout)
-come from the extracted core at the same corner, its comparator delay from
+tau resolution comes from the model, whose block figures (Gm and Rout of the
+extracted core, the noise of the whole front end with the extracted core)
+come from the same corner, its comparator delay from
 the schematic comparator and its integrator drift from the schematic core.
 The controller rows run once in Verilator and Icarus, and the flow rows
 come from the stock OpenROAD flow on sky130_fd_sc_hd at its slow
@@ -571,9 +600,9 @@ come from the stock OpenROAD flow on sky130_fd_sc_hd at its slow
      - Record
    * - noise_in
      - <= 20
-     - 10.61 / 11.51 / 12.51
-     - 10.59 / 11.52 / 12.52
-     - 10.71 / 11.71 / 12.87
+     - 10.61 / 11.52 / 12.51
+     - 10.59 / 11.51 / 12.52
+     - 10.72 / 11.72 / 12.88
      - nV/rtHz
      - extracted core
      - signoff_run.csv
@@ -587,9 +616,9 @@ come from the stock OpenROAD flow on sky130_fd_sc_hd at its slow
      - schematic_core.csv
    * - cm_phase_margin
      - >= 55
-     - 70.18 / 70.07 / 69.99
-     - 72.73 / 73.86 / 73.98
-     - 66.03 / 65.83 / 65.74
+     - 70.14 / 70.02 / 69.94
+     - 72.72 / 73.81 / 73.93
+     - 65.98 / 65.77 / 65.67
      - deg
      - extracted core
      - signoff_run.csv
@@ -603,7 +632,7 @@ come from the stock OpenROAD flow on sky130_fd_sc_hd at its slow
      - schematic_core.csv
    * - residual_dc
      - <= 0.2
-     - 0.0129 to 0.0245 (8 samples)
+     - 0.013 to 0.0245 (8 samples)
      - not run
      - not run
      - mV
@@ -611,7 +640,7 @@ come from the stock OpenROAD flow on sky130_fd_sc_hd at its slow
      - signoff_run.csv
    * - residual_fdrive
      - <= 0.2
-     - 0.0005 to 0.0007 (8 samples)
+     - 0.0005 to 0.0024 (8 samples)
      - not run
      - not run
      - mV
@@ -643,16 +672,16 @@ come from the stock OpenROAD flow on sky130_fd_sc_hd at its slow
      - signoff_run.csv
    * - tau_resolution
      - <= 100
-     - 26.87
-     - 29.76
+     - 30.99
+     - 33.47
      - 31.99
      - ppm
      - model, block figures of the extracted core
      - signoff_run.csv
    * - tau_resolution_stretch
      - <= 40 (stretch)
-     - 26.87
-     - 29.76
+     - 30.99
+     - 33.47
      - 31.99
      - ppm
      - model, block figures of the extracted core
@@ -660,7 +689,7 @@ come from the stock OpenROAD flow on sky130_fd_sc_hd at its slow
    * - model_agreement
      - <= 0.07
      - 0.03125
-     - 0.03125
+     - 0
      - 0
      -
      - model and extracted core
@@ -708,7 +737,7 @@ come from the stock OpenROAD flow on sky130_fd_sc_hd at its slow
    * - front_noise
      - <= 40
      - 11.34 / 12.26 / 13.31
-     - 11.43 / 12.41 / 13.54
+     - 11.42 / 12.41 / 13.54
      - 11.52 / 12.49 / 13.64
      - nV/rtHz
      - extracted core
@@ -716,24 +745,24 @@ come from the stock OpenROAD flow on sky130_fd_sc_hd at its slow
    * - model_gm
      - <= 250 and >= 150
      - 195.6
-     - 199.3
-     - 195.9
+     - 199.5
+     - 195.8
      - uS
      - extracted core
      - signoff_run.csv
    * - model_noise
      - <= 20
-     - 11.52
-     - 10.62
-     - 12.87
+     - 11.53
+     - 10.61
+     - 12.88
      - nV/rtHz
      - extracted core
      - signoff_run.csv
    * - model_rout
      - >= 100
-     - 716.2
-     - 356.1
-     - 582.7
+     - 719.8
+     - 361.6
+     - 582.6
      - Mohm
      - extracted core
      - signoff_run.csv
@@ -749,7 +778,7 @@ come from the stock OpenROAD flow on sky130_fd_sc_hd at its slow
      - <= 0.5 and >= -0.5
      - 0.1783
      - 0.3911
-     - 0.0754
+     - 0.0753
      - mV
      - schematic core
      - signoff_run.csv
@@ -825,7 +854,7 @@ come from the stock OpenROAD flow on sky130_fd_sc_hd at its slow
      - ns
      - schematic
      - signoff_run.csv
-   * - phase_select_cosim
+   * - controller_cosim
      - <= 0
      - 0
      - 0
@@ -835,9 +864,9 @@ come from the stock OpenROAD flow on sky130_fd_sc_hd at its slow
      - signoff_run.csv
    * - output_resistance
      - >= 100
-     - 712.3 / 713.1 / 668.4
-     - 325.4 / 383 / 412.6
-     - 787.4 / 698.6 / 606
+     - 715.9 / 716.6 / 671.5
+     - 330.4 / 388.4 / 417.7
+     - 787.5 / 698.8 / 606.2
      - Mohm
      - extracted core
      - signoff_run.csv
@@ -851,9 +880,9 @@ come from the stock OpenROAD flow on sky130_fd_sc_hd at its slow
      - schematic_core.csv
    * - boost_phase_margin
      - >= 60
-     - 65.37 / 65.73 / 65.09
-     - 67.73 / 68.16 / 67.53
-     - 63.21 / 63.79 / 63.53
+     - 65.34 / 65.7 / 65.06
+     - 67.73 / 68.15 / 67.52
+     - 63.16 / 63.74 / 63.48
      - deg
      - extracted core
      - signoff_run.csv
@@ -883,9 +912,9 @@ come from the stock OpenROAD flow on sky130_fd_sc_hd at its slow
      - signoff_run.csv
    * - transient_points
      - <= 1000
-     - 623
-     - 623
      - 622
+     - 628
+     - 623
      -
      - extracted core
      - signoff_run.csv
@@ -907,7 +936,7 @@ come from the stock OpenROAD flow on sky130_fd_sc_hd at its slow
      - signoff_run.csv
    * - input_offset
      - <= 1
-     - 0.001885 to 0.9222 (8 samples)
+     - 0.0162 to 0.3129 (8 samples)
      - 0.001609 to 0.9235 (8 samples)
      - 0.009034 to 0.9018 (8 samples)
      - mV
@@ -915,7 +944,7 @@ come from the stock OpenROAD flow on sky130_fd_sc_hd at its slow
      - signoff_run.csv
    * - cm_phase_margin_mismatch
      - >= 55
-     - 69.42 to 70.48 (8 samples)
+     - 69.37 to 70.42 (8 samples)
      - 73.51 to 74.08 (8 samples)
      - 64.99 to 66.37 (8 samples)
      - deg
@@ -931,7 +960,7 @@ come from the stock OpenROAD flow on sky130_fd_sc_hd at its slow
      - schematic_core.csv
    * - boost_phase_margin_mismatch
      - >= 60
-     - 65.51 to 66.09 (8 samples)
+     - 65.02 to 65.97 (8 samples)
      - 67.96 to 68.49 (8 samples)
      - 63.51 to 64.55 (8 samples)
      - deg
@@ -939,9 +968,9 @@ come from the stock OpenROAD flow on sky130_fd_sc_hd at its slow
      - signoff_run.csv
    * - core_output_resistance
      - >= 100
-     - 712.9
-     - 325.3
-     - 605.8
+     - 716.4
+     - 330.3
+     - 606
      - Mohm
      - extracted core
      - core_run.csv

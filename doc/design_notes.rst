@@ -318,6 +318,12 @@ with charge-balance means within 0.0002 and 550 to 564 s a transient
 against 1,540 to 1,562 s, both runs sharing the eight cores with others
 (``doc/records/levers.txt``).
 
+Of Magic's 1,398 capacitors, 1,063 were couplings under 1 fF, 173 fF of the
+core's 6,006 fF. ``layout/merge.py`` moves each of them to ground at both of
+its nets and joins each net's capacitors to ground, 440 capacitors in all.
+An eight-period trial beside the merged netlist took 93.5 s against 104.6 s,
+with the same bits and integrator steps within 0.015 mV.
+
 Device bypass cut another 15% but moved the integrator steps by 0.3 mV,
 and a relative tolerance of 2e-3 or a voltage tolerance of 10 uV saved
 nothing, so neither is used. The time points are where the circuit needs
@@ -357,7 +363,24 @@ transient is now two periods long, half its former length.
 The model bench runs 63 conversions a corner: the 20 of the row, 40 more
 with other named seeds, two for the slope and a traced one. With Verilator's
 timing scheduler each took 15.5 s of CPU. The model is now built with a C++
-main that clocks the design itself, and a conversion takes under 3 s.
+main that clocks the design itself, 3.4 s a conversion through the public
+eval(), and about 2 s through the root's own eval, which skips a mutex and a
+message flush on every clock edge. That function is internal to the code
+that Verilator generates, so a Verilator that renames it fails at the link.
+
+3.15 CPU under contention
+-------------------------
+
+The first two sign-off runs with merged fingers and KLU took 13,763 and
+13,990 s of CPU, above the 12,000 s of 200 core-minutes, although the
+work had shrunk. One 40-period transient took 412 s of CPU alone, 550 s
+beside about eight other runs, and about 590 s in the sign-off, where
+signoff started one bench a core and the benches ran up to four ngspice
+processes each, sixteen at a time on eight cores. Each run's cache was
+shared with the others and lost at every switch. The runs inside a bench now
+go one at a time (``deck.WORKERS``), except the mismatch bench's four
+transients, which go two at a time so that the longest bench does not end
+the sign-off alone.
 
 4. Drawn core
 =============

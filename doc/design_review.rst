@@ -349,11 +349,13 @@ An open finding has its planned fix and stage.
        ppm against 29.5 ppm with 40).
      - moderate
      - Fixed in stage four. The model takes the density of the whole front
-       end, drive sources included, and the model bench prints a
-       40-conversion figure beside the row's 20. This status is to be
-       confirmed by the clean-clone CI run of stage four.
-     - tau_resolution and the model bench's tau_sigma_ppm with its
-       40-conversion figure (model).
+       end from one .noise of the readout in the four static states of DRV
+       and SNS, drive sources included (12.66, 11.85 and 13.99 nV/rtHz), and
+       the model bench prints a 40-conversion figure beside the row's 20
+       (30.99 and 34.06 ppm at tt). A run at scaled densities shows the
+       resolution following the noise.
+     - tau_resolution and tau_sigma_40_ppm (model bench, clean-clone CI run
+       of commit e249714), ``doc/records/model_noise_scaling.txt``.
    * - G5
      - One 40-period transient on the extracted core takes 1,038 to 1,070 s
        of CPU against 480 s. The core has 460 instances, one a drawn finger,
@@ -361,12 +363,14 @@ An open finding has its planned fix and stage.
        30-minute aim.
      - moderate
      - Fixed in stage four. The core is extracted with its parallel fingers
-       merged, ngspice runs with KLU, the trim steps through fewer states,
-       and CI runs within 200 core-minutes with its time and each bench's
-       CPU recorded. This status is to be confirmed by the clean-clone CI
-       run of stage four.
-     - Modulator bench (transient time and points) and the CI records of
-       time and CPU.
+       merged and couplings under 1 fF grounded, ngspice runs with KLU, the
+       trim takes two runs, the residual is read in the first period and
+       the runs inside a bench go one at a time. One transient takes 412 s
+       of CPU alone, and the clean-clone CI run took 1,726 s and 148.5
+       core-minutes.
+     - ``doc/records/transient_cpu.txt``, ``levers.txt`` (the same bits and
+       charge balance before and after), ``ci_time.txt`` and
+       ``ci_cpu.txt``.
    * - G6
      - F6 stands. At ss_cold and ff_hot one of the four mismatch signs needs
        a sense code beyond +-12% (TS1 at -21.9 and at 271).
@@ -391,9 +395,10 @@ status.
      - Open.
    * - The phase bench checks ``rtl/phase_select.sv``, which the controller
        has replaced in the product.
-     - Stage four moves the bench onto the controller (row
-       controller_cosim). This status is to be confirmed by the clean-clone
-       CI run of stage four.
+     - Fixed in stage four. The phase bench runs the controller in d_cosim
+       and checks every count of six periods (row controller_cosim, 0
+       failures at every corner in the clean-clone CI run of commit
+       e249714), and ``rtl/phase_select.sv`` was removed.
    * - Design notes 1.3 and 1.6 quoted superseded noise and booster
        figures, the power255, tight and seeds records predated the
        controller, and a comparator comment gave a 0.55 V common mode where
@@ -410,7 +415,9 @@ status.
        porting note cites the reference paper and project files only.
    * - ``make test`` installs pytest into the machine's Python with pip as
        root, and the bench targets take no core count.
-     - Open.
+     - Fixed in stage four. pytest runs from a virtual environment under
+       ``build/``, and ``make BENCH JOBS=N`` passes the core count to
+       signoff.
 
 6. Review of the plan for stages four and five
 ==============================================
@@ -468,12 +475,14 @@ gives each finding, its planned fix and the run that will cover it.
        Extracted finger by finger, five more blocks would add about 6,400 s
        a transient.
      - serious
-     - Merged extraction, which stage four brings to the core. It remains a
-       condition of drawing the five blocks in stage six, with fewer time
-       points a period and cheaper devices. CI within 200 core-minutes is
-       the gate, and the 480 s stays the target of transient_cpu.
-     - The core's merged extraction in the sign-off of stage four and the
-       CI records of time and CPU.
+     - Merged extraction, which stage four brings to the core, with KLU and
+       couplings under 1 fF grounded: the time points stayed at 622 a
+       period, and the cheaper devices and solver brought a transient on
+       the extracted core to 412 s alone, under the schematic's 496 s. It
+       remains a condition of drawing the five blocks in stage six, and CI
+       within 200 core-minutes is the gate.
+     - ``doc/records/transient_cpu.txt`` and ``ci_time.txt`` (clean-clone CI
+       run of commit e249714, 148.5 core-minutes).
    * - V5
      - The trim holds TDL at 128 and puts the whole transducer ratio on TDR,
        code 246 of 255 at every corner

@@ -71,10 +71,12 @@ def modulator_means(path):
             if not 0 <= number <= 1:
                 raise RecordError(f"{path.relative_to(ROOT)}: {line!r} lies outside 0 to 1")
             means[corner][SCALES[value.group(1)]] = number
+    # nominal tau runs in the modulator bench at tt alone
     for name in CORNERS:
-        if sorted(means.get(name, {})) != sorted(SCALES.values()):
+        wanted = sorted(SCALES.values()) if name == "tt" else [0.9, 1.1]
+        if sorted(means.get(name, {})) != wanted:
             raise RecordError(f"{path.relative_to(ROOT)}: the modulator {name} section lacks one of "
-                              f"mean_0p9, mean_1p0 and mean_1p1")
+                              f"mean_{', mean_'.join(f'{scale:.1f}'.replace('.', 'p') for scale in wanted)}")
     return run_name(path, head), means
 
 
