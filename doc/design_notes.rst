@@ -176,6 +176,9 @@ starts every signal without an edge at time zero, fails on any unknown output
 and on a missing inversion, and shows the unknown outputs when RST_N is
 released before that edge. Icarus 13 returned true from $isunknown on a
 concatenation of known bits, so the test reduces the bits with XOR instead.
+That test left with phase_select. The controller, which carries the same
+selection, has its own reset test (tests/rtl/thorel_ctrl_reset.sv, row
+ctrl_reset) and the phase bench in d_cosim.
 
 3. Simulation
 =============
@@ -266,7 +269,9 @@ fixed number of slots, shared by all runs on the machine through lock files
 in the system's temporary folder, so that together they use at most 80% of
 the memory (26 runs here). A run that is killed is reported with its signal.
 The total CPU time is unchanged, since the runs beyond eight only shared the
-cores.
+cores. The slots were removed once the runs inside a bench went one at a
+time (3.15), which holds the sign-off to about one run a core, 7 GB on
+eight cores.
 
 3.9 Step limit of the residual transient
 ----------------------------------------

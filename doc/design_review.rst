@@ -207,8 +207,9 @@ table gives each finding and the test or run that now covers it.
      - serious
      - One adc_bridge threshold at VDD/2, and RST_N held low across the
        first falling CMPCLK edge.
-     - tests/rtl/phase_select_reset.sv in ``make test``, the inverted
-       figures of the modulator bench, and the mismatch bench.
+     - tests/rtl/thorel_ctrl_reset.sv (ctrl_reset) and the phase bench on
+       the controller, which replaced phase_select and its reset test, the
+       inverted figures of the modulator bench, and the mismatch bench.
    * - F4
      - 2,690 accepted time points a drive period, against 1,000.
      - moderate

@@ -26,7 +26,7 @@ are:
   schematics,
 * PDK model: a parameter read from the SKY130 model files, not a simulation.
 
-The clean-clone CI run of commit 221bd6c is written as "CI 221bd6c"
+The clean-clone CI run of commit e249714 is written as "CI e249714"
 below. A value of the reference design is given only where its paper gives
 the number, and the tables say "not given" elsewhere.
 
@@ -86,11 +86,11 @@ stays small against the trim range. The resistor corners move the sheet
 resistance by much more than the 10% of mismatch in the specification, and
 the trim DACs must absorb both. The drive and sense trims reach -12.03% and
 +11.94% at tt, -12.02% and +11.93% at ss_cold, and -12.03% and +11.94% at
-ff_hot (sources bench, schematic, CI 221bd6c, ``doc/records/signoff_run.csv``).
+ff_hot (sources bench, schematic, CI e249714, ``doc/records/signoff_run.csv``).
 After trim at tt over eight mismatch samples, the residual at the
-transconductor input is 0.0129 to 0.0245 mV at DC and 0.0005 to 0.0007 mV
+transconductor input is 0.013 to 0.0245 mV at DC and 0.0005 to 0.0024 mV
 at f_drive (baseline bench, schematic blocks with the extracted core,
-CI 221bd6c). The reference design gives about 0.2 mV of ripple for its
+CI e249714). The reference design gives about 0.2 mV of ripple for its
 0.4% sense LSB (Section III-B), while the sense LSB here is 0.094%.
 
 At the resistor corners (27 C, sheet +15.4% and -12.7%) one of the four
@@ -103,8 +103,8 @@ The integrating capacitors are split in two antiparallel halves so that the
 bottom-plate parasitics load IP and IN equally. They float between IP and
 IN, so they set only the differential integrator. The two 1.8 pF capacitors
 to VSS set the dominant pole of the CM loop, whose phase margin is 65.7 to
-74.0 degrees over the three corners at -20, 27 and 85 C (cmloop bench,
-extracted core, CI 221bd6c). The integrator is not part of the drawn core
+73.9 degrees over the three corners at -20, 27 and 85 C (cmloop bench,
+extracted core, CI e249714). The integrator is not part of the drawn core
 and stays a schematic.
 
 2.2 Temperature coefficient and trim temperature
@@ -124,7 +124,7 @@ and the drift appears as DC that the reference commutator turns into ripple
 on the integrator. With 27 C codes the modulator still follows tau, with a
 span of 0.406 at ss_cold and at ff_hot, and the largest integrator swing is
 0.128 V at ss_cold and 0.296 V at ff_hot (modulator bench, extracted core,
-CI 221bd6c, ``doc/records/modulator.txt``). The reference design also trims
+CI e249714, ``doc/records/modulator.txt``). The reference design also trims
 once at room temperature and expects the residual of unequal temperature
 coefficients to stay small over its indoor range (Section III-B). The range
 here is -20 to 85 C, so the drift is carried by the integrator swing budget.
@@ -177,7 +177,7 @@ opposite. Cross-coupled NAND gates let a gate fall only after the other has
 risen, so both switches overlap and the cascode never loses its current.
 A steered sense current settles to 0.1% in 143.6 ns at tt, 164.5 ns at
 ss_cold and 139.3 ns at ff_hot, against 300 ns (sources bench, schematic,
-CI 221bd6c). The reference design places every switch either in series with
+CI e249714). The reference design places every switch either in series with
 a current source or in a sensing path without current (Section III-A), and
 Thorel keeps that rule. It gives no switch sizes.
 
@@ -238,10 +238,10 @@ nV/rtHz.
      - ff_hot
      - Source, run
    * - noise_in, chopper and transconductor
-     - 10.61, 11.51, 12.51
-     - 10.59, 11.52, 12.52
-     - 10.71, 11.71, 12.87
-     - extracted core, CI 221bd6c
+     - 10.61, 11.52, 12.51
+     - 10.59, 11.51, 12.52
+     - 10.72, 11.72, 12.88
+     - extracted core, CI e249714
    * - noise_in, chopper and transconductor
      - 10.59, 11.50, 12.50
      - 10.59, 11.50, 12.50
@@ -249,9 +249,9 @@ nV/rtHz.
      - schematic, ``doc/records/schematic_core.csv``
    * - front_noise, sources, bias, bridge, chopper and transconductor
      - 11.34, 12.26, 13.31
-     - 11.43, 12.41, 13.54
+     - 11.42, 12.41, 13.54
      - 11.52, 12.49, 13.64
-     - extracted core, CI 221bd6c
+     - extracted core, CI e249714
 
 The limit of noise_in is 20 nV/rtHz. The recorded spectrum at tt and 27 C
 falls from 12.93 nV/rtHz at 5 kHz to 11.43 nV/rtHz at 9.5 kHz and
@@ -308,4 +308,6 @@ output edge keeps each edge on its count (``doc/design_notes.rst``, sections
 5.2 to 5.4). With the controller the modulator at tt took 622 time points a drive
 period and 937 to 962 s of CPU a transient, against 922 points with the
 bench-made clocks, which also set breakpoints at the edges of the unused
-reference and of the plain sense clock.
+reference and of the plain sense clock. With the core's fingers merged and
+KLU the same transient takes 412 s of CPU alone
+(``doc/records/transient_cpu.txt``).
