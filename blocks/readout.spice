@@ -29,15 +29,15 @@ xcint   IP IN VSS  cint
 xcmp    VDD VSS IP IN CMPCLK BS  comparator
 
 * ---- Estimated wire loads ----
-cwxl    XL   VSS  200f
-cwxr    XR   VSS  200f
-cwtl    TL   VSS  50f
-cwtr    TR   VSS  50f
-cwip    IP   VSS  30f
-cwin    IN   VSS  30f
-cwvps   VPS  VSS  100f
-cwvpc   VPC  VSS  100f
-cwsns   SNS  VSS  100f
-cwdrv   DRV  VSS  100f
-cwref   REF  VSS  50f
+cwxl    XL   VSS  200f    $ pad, ESD and route to the wire
+cwxr    XR   VSS  200f    $ as cwxl
+cwtl    TL   VSS  50f     $ Kelvin pin route and poly end
+cwtr    TR   VSS  50f     $ as cwtl
+cwip    IP   VSS  30f     $ core to cint and comparator
+cwin    IN   VSS  30f     $ as cwip
+cwvps   VPS  VSS  100f    $ bias rail across five sources
+cwvpc   VPC  VSS  100f    $ cascode rail, as cwvps
+cwsns   SNS  VSS  100f    $ clock to three sources and chopper
+cwdrv   DRV  VSS  100f    $ clock to both drive sources
+cwref   REF  VSS  50f     $ clock to the commutator
 .ends readout

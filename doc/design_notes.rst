@@ -329,9 +329,10 @@ its nets and joins each net's capacitors to ground, 440 capacitors in all.
 An eight-period trial beside the merged netlist took 93.5 s against 104.6 s,
 with the same bits and integrator steps within 0.015 mV.
 
-Device bypass cut another 15% but moved the integrator steps by 0.3 mV,
+Device bypass cut another 15% but moved the integrator steps by 0.3 mV, a
+charge tolerance of 100 pC took 5% fewer points but moved them by 0.9 mV,
 and a relative tolerance of 2e-3 or a voltage tolerance of 10 uV saved
-nothing, so neither is used. The time points are where the circuit needs
+nothing, so none of them is used. The time points are where the circuit needs
 them: about 10 after each of the 30 sense edges of a period and about 140
 through the comparator's decision and reset.
 
@@ -386,6 +387,18 @@ shared with the others and lost at every switch. The runs inside a bench now
 go one at a time (``deck.WORKERS``), except the mismatch bench's four
 transients, which go two at a time so that the longest bench does not end
 the sign-off alone.
+
+3.16 Loop bits read from the waveforms
+--------------------------------------
+
+In the clean-clone CI run of commit e249714 (modulator bench, tt, tau x1.0,
+extracted core) the saved CMPCLK, BS, REF, SNS and IP - IN were read over
+all 40 periods. The bit that the bench printed, the comparator's decision
+before CMPCLK fell, BS at count 139.5 and the reference that REF followed at
+count 400 (low until REF1 rises at 414, high from REF0's rise at 371) gave
+the same 40 bits. REF rose at count 371 after every zero and at 414 after
+every one, and IP - IN fell through each REF-high half and peaked at each
+REF rise.
 
 4. Drawn core
 =============

@@ -86,8 +86,8 @@ def search(measure, first=None):
     source's current depends on its own code alone and the bridge is a
     resistor network, so the residual of any set of codes is the residual at
     the centre plus each code's own move. The neighbour check therefore
-    measures one step either way on each code and adds the moves, where every
-    combination would take nine times the states.
+    measures one step either way on each code (7 points) and adds the moves,
+    where measuring all 27 combinations would take about four times the states.
     """
     codes = dict(first or {name: MID for name in deck.CODE_NAMES})
 
@@ -111,13 +111,14 @@ def search(measure, first=None):
     codes["tdr"] = checked_code("TDR", codes["tdr"] - sum0 / slope)
 
     # neighbours: one step either way on each sense code, and the drive line
-    singles = [codes] + [{**codes, name: codes[name] + step} for name in names for step in (-1, 1)]
+    single_steps = [(name, step) for name in names for step in (-1, 1)]
+    singles = [codes] + [{**codes, name: codes[name] + step} for name, step in single_steps]
     line = [{**codes, "tdr": codes["tdr"] + step} for step in (-1, 0, 1)]
     found = measure([(point, 0, sns) for point in singles for sns in (1, 0)]
                     + [(point, 1, sns) for point in line for sns in (1, 0)])
     centre = found[0:2]
-    moves = {(name, step): [found[2 * index + state] - centre[state] for state in (0, 1)]
-             for index, (name, step) in enumerate(((name, step) for name in names for step in (-1, 1)), start=1)}
+    moves = {key: [found[2 * index + state] - centre[state] for state in (0, 1)]
+             for index, key in enumerate(single_steps, start=1)}
     grid = list(itertools.product((-1, 0, 1), repeat=3))
 
     def residuals(steps):
@@ -132,7 +133,8 @@ def search(measure, first=None):
     for name, step in zip(names, grid[best]):
         codes[name] += step
 
-    # drive line, read against the final sense codes by the same superposition
+    # drive line against the drive-off sum at the same sense codes, which the
+    # sense codes' moves leave unchanged
     first_line = 2 * len(singles)
     sums = [abs(found[first_line + 2 * index] + found[first_line + 2 * index + 1] - (centre[0] + centre[1]))
             for index in range(3)]
