@@ -86,11 +86,11 @@ clocks: rtl
 	    echo "# signoff sim $(RECORDS) $$bench --corner tt --schematic (schematic core, nominal tau, 40 periods)"; \
 	    cat build/records_clocks/spec/$$bench/tt/command.log; done; } > doc/records/clocks.txt
 
-# Integrator drift by cause on the schematic core
-drift: rtl
+# Integrator drift by cause on the extracted core
+drift: rtl layout extract
 	mkdir -p doc/records
-	{ echo "# signoff sim $(RECORDS) drift --corner tt,ss_cold,ff_hot --schematic (schematic core)"; \
-	  signoff sim $(RECORDS) drift --corner tt,ss_cold,ff_hot --schematic --out build/records_drift 2>&1; } \
+	{ echo "# signoff sim $(RECORDS) drift --corner tt,ss_cold,ff_hot (extracted core)"; \
+	  signoff sim $(RECORDS) drift --corner tt,ss_cold,ff_hot --out build/records_drift 2>&1; } \
 	  | tee doc/records/drift.txt
 
 # Noise shares of each device group, schematic names

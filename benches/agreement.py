@@ -27,11 +27,12 @@ from thorel import bitstream, deck, model, trim  # noqa: E402
 SEED = "agreement"
 
 POLY = """\
-ileft   0      TL     1m
-iright  0      TR     1m
+ileft   0      FL     1m
+iright  0      FR     1m
 vleft   XL     0      0
 vright  XR     0      0
-xpoly   TL XL TR XR 0 poly_res
+vgate   VG     0      {vdd}
+xpoly   FL TL XL FR TR XR 0 {taps} poly_res
 
 .control
 op
@@ -44,20 +45,24 @@ echo poly_right_ohm = $&right
 """
 
 
-def poly(header_text, netlist_text, folder):
-    """Rp1 and Rp2 of poly_res at the run's corner and temperature, in ohm."""
-    text = deck.run("\n".join(["Thorel agreement: poly_res at the corner", header_text, netlist_text, POLY]),
+def poly(header_text, netlist_text, folder, codes, vdd):
+    """Rp1 and Rp2 of poly_res at the run's corner and temperature and the trim's taps, in ohm."""
+    levels = deck.pin_levels(codes)
+    taps = " ".join("VG" if levels[f"{prefix}{tap}"] else "0"
+                    for prefix in deck.TAPS for tap in range(deck.TAP_COUNT))
+    text = deck.run("\n".join(["Thorel agreement: poly_res at the corner", header_text, netlist_text,
+                               POLY.format(vdd=vdd, taps=taps)]),
                     folder, "poly", minutes=10)
     return model_bench.printed(text, ("poly_left_ohm", "poly_right_ohm"), "the poly run")
 
 
-def blocks_at_corner(header_text, netlist_text, folder, vdd):
+def blocks_at_corner(header_text, netlist_text, folder, vdd, codes):
     """Block figures of the model bench and the poly resistance, at the corner."""
     folder.mkdir(parents=True, exist_ok=True)
     with concurrent.futures.ThreadPoolExecutor(deck.WORKERS) as pool:
         front = pool.submit(model_bench.front_end, header_text, netlist_text, folder)
         delay = pool.submit(model_bench.comparator_delay, header_text, netlist_text, folder, vdd)
-        resistors = pool.submit(poly, header_text, netlist_text, folder)
+        resistors = pool.submit(poly, header_text, netlist_text, folder, codes, vdd)
         blocks = front.result()
         blocks["cmp_delay_ns"] = delay.result()
         blocks["poly"] = resistors.result()
@@ -96,7 +101,7 @@ def main():
         netlist_text = deck.netlist(netlist_path)
         vdd = deck.supply(header_text)
 
-        blocks = blocks_at_corner(header_text, netlist_text, folder / "blocks", vdd)
+        blocks = blocks_at_corner(header_text, netlist_text, folder / "blocks", vdd, codes)
         circuit = modulator.one_run(header_text, netlist_text, codes, 1.0, folder, vdd, 0.0)
 
         traced = model_run(blocks, temp_c, codes, folder / "model")
@@ -109,7 +114,7 @@ def main():
         print(f"agreement failed: {error}", file=sys.stderr)
         return 1
 
-    print(f"codes = {' '.join(f'{name}={codes[name]}' for name in deck.CODE_NAMES)}")
+    print(f"codes = {' '.join(f'{name}={codes[name]}' for name in (*deck.CODE_NAMES, *deck.TAP_NAMES))}")
     print(f"gm_us = {blocks['gm_us']:.2f}")
     print(f"rout_mohm = {blocks['rout_mohm']:.1f}")
     print(f"cmp_delay_ns = {blocks['cmp_delay_ns']:.2f}")

@@ -9,9 +9,8 @@ Thorel common-mode loop gain
 
 * ---- Supplies and bias ------------------------------------------------------
 vdd     VDD    0      {vdd}
-vcm     VCM    0      0.9
-ibgm    IBGM   0      10u
-ibcm    IBCM   0      10u
+ibias   0      IBIAS  10u
+xbias   VDD 0 IBIAS VCM VPS VPC IBGM IBCM bias
 
 * ---- Clocks held ------------------------------------------------------------
 vsns    sns0   0      {vdd}
@@ -48,6 +47,7 @@ op
 echo ip_v = $&v(IP)
 echo in_v = $&v(IN)
 echo cmc_v = $&v(CMC)
+echo vcm_v = $&v(VCM)
 
 * voltage injection
 ac dec 20 1 1g

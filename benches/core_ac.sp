@@ -3,16 +3,16 @@ Thorel core effective Gm and output resistance
 * core_ac.sp  --  effective Gm and output resistance of the core
 * ============================================================================
 * Chopper in phase A and REF straight, the integrating capacitors as load.
-* The kit's cint is included here because the drawn core is the only cell of
-* its configuration.
+* cint and the bias block are included here because the drawn core is the
+* only cell of its configuration; the bias block feeds it as in the readout.
 
 .include blocks/cint.spice
+.include blocks/bias.spice
 
 * ---- Supplies and bias ------------------------------------------------------
 vdd     VDD    0      {vdd}
-vcm     VCM    0      0.9
-ibgm    IBGM   0      10u
-ibcm    IBCM   0      10u
+ibias   0      IBIAS  10u
+xbias   VDD 0 IBIAS VCM VPS VPC IBGM IBCM bias
 
 * ---- Clocks held ------------------------------------------------------------
 vsns    sns0   0      {vdd}

@@ -3,7 +3,7 @@ Thorel front-end noise at the transconductor input
 * front_noise.sp  --  noise of sources, bridge, chopper and transconductor
 * ============================================================================
 * .noise estimate at the transconductor input in each static sense state,
-* with the drive off and every trim code at mid-scale. The sense sources
+* with the drive off, every trim code at mid-scale and both taps at 110 ohm. The sense sources
 * reach the input unchopped at f_drive, so their flicker counts in full.
 
 .include blocks/readout.spice
@@ -61,6 +61,22 @@ vc_TS3_5 TS3_5 0 0
 vc_TS3_6 TS3_6 0 0
 vc_TS3_7 TS3_7 0 {vdd}
 
+* ---- Taps at 110 ohm ----
+vc_KL0 KL0 0 0
+vc_KL1 KL1 0 0
+vc_KL2 KL2 0 0
+vc_KL3 KL3 0 {vdd}
+vc_KL4 KL4 0 0
+vc_KL5 KL5 0 0
+vc_KL6 KL6 0 0
+vc_KR0 KR0 0 0
+vc_KR1 KR1 0 0
+vc_KR2 KR2 0 0
+vc_KR3 KR3 0 {vdd}
+vc_KR4 KR4 0 0
+vc_KR5 KR5 0 0
+vc_KR6 KR6 0 0
+
 * ---- Bridge, transducers as plain resistors ----
 * vsig adds to XL, so it moves TL - TR by the same amount in both states
 vsig    XL     xlt    dc 0 ac 1
@@ -68,7 +84,8 @@ rtl     xlt    0      110
 rtr     XR     0      110
 
 * ---- Readout ----
-xdut    VDD 0 IBIAS XL XR TL TR DRV SNS REF CMPCLK BS TDL0 TDL1 TDL2 TDL3 TDL4 TDL5 TDL6 TDL7 TDR0 TDR1 TDR2 TDR3 TDR4 TDR5 TDR6 TDR7 TS1_0 TS1_1 TS1_2 TS1_3 TS1_4 TS1_5 TS1_6 TS1_7 TS2_0 TS2_1 TS2_2 TS2_3 TS2_4 TS2_5 TS2_6 TS2_7 TS3_0 TS3_1 TS3_2 TS3_3 TS3_4 TS3_5 TS3_6 TS3_7  readout
+xdut    VDD 0 IBIAS XL XR TL TR DRV SNS REF CMPCLK BS TDL0 TDL1 TDL2 TDL3 TDL4 TDL5 TDL6 TDL7 TDR0 TDR1 TDR2 TDR3 TDR4 TDR5 TDR6 TDR7 TS1_0 TS1_1 TS1_2 TS1_3 TS1_4 TS1_5 TS1_6 TS1_7 TS2_0 TS2_1 TS2_2 TS2_3 TS2_4 TS2_5 TS2_6 TS2_7 TS3_0 TS3_1 TS3_2 TS3_3 TS3_4 TS3_5 TS3_6 TS3_7
++       KL0 KL1 KL2 KL3 KL4 KL5 KL6 KR0 KR1 KR2 KR3 KR4 KR5 KR6  readout
 
 .control
 option noopiter

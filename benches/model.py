@@ -3,8 +3,8 @@
 # ============================================================================
 """Block figures at the corner, then conversions of the real-number model and their tau spread.
 
-The F5 term is taken on the schematic core over two drive periods, because
-the extracted core needs about 15 minutes for four.
+The F5 term is taken on the extracted core at a zero integrator mean, from two
+three-period runs.
 """
 
 import argparse
@@ -20,7 +20,6 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
 from thorel import bitstream, deck, model  # noqa: E402
 
-CORE_PARTS = ("chopper", "gm_fc", "commutator", "cmfb")
 PERIODS = 17143
 TRACED_PERIODS = 2000
 CODE = 128
@@ -202,9 +201,7 @@ def state_name(drive, sense):
 
 
 def whole_front_deck(header_text, netlist_text, vdd):
-    codes = []
-    for prefix in deck.TRIMS:
-        codes += [f"vcode_{prefix}{bit} {prefix}{bit} 0 {vdd if (CODE >> bit) & 1 else 0}" for bit in range(8)]
+    codes = [f"vcode_{pin} {pin} 0 {vdd if level else 0}" for pin, level in deck.pin_levels(deck.mid_codes()).items()]
     states = []
     for drive, sense in NOISE_STATES:
         states += [f"* ---- DRV {drive}, SNS {sense} ----",
@@ -321,48 +318,60 @@ def comparator_delay(header_text, netlist_text, folder, vdd):
 # ----------------------------------------------------------------------------
 # F5 term
 # ----------------------------------------------------------------------------
-# The drift bench's base case over two periods: TL and TR behind 220 ohm with
-# the drive common mode, 0.87 mV of difference that follows SNS, REF0, every
-# clock. The integrator's change from count 100 of period 1 to count 100 of
-# period 3, less the charge that the commutated input explains.
-DRIFT_FROM = 1050 + 100
-DRIFT_TO = 3 * 1050 + 100
+# The drift bench's base case on the core of the cell netlist, which is the
+# extracted core unless the run asks for schematics. TL and TR sit behind
+# 220 ohm with the drive common mode and a difference of 0.87 mV that follows
+# SNS. Every clock runs, with REF0. The bias block is fed from a 10 uA IBIAS
+# and the comparator loads the integrator. The term is the integrator's change
+# from count 100 of period 1 to count 100 of period 3, less the charge that
+# the commutated input explains.
+#
+# That change falls as the integrator mean rises (0.95% of the mean a period
+# at tt), mostly because every REF edge swaps the commutator's output
+# capacitance between IP and IN. The model takes leak apart from the term, so
+# two runs preset to either side of zero are taken linearly to a zero mean.
+DRIFT_FROM  = 1050 + 100
+DRIFT_TO    = 3 * 1050 + 100
+
+# sense-node difference and drive common mode (DRV low, high) in V, tt
+DRIFT_INPUT = 0.87e-3
+DRIVE_CM    = (0.114, 0.39)
+
+# Preset current from 3 to 8 us of each run, which leaves the integrator's
+# mean near -15 mV and +13 mV at tt
+PRESETS     = {"low": 0.0, "high": 0.3e-6}
+MEANS_APART = 10e-3
 
 DRIFT = """\
-.param vin=0.87m cmlo=0.114 cmhi=0.39
+vdd     VDD    0      pwl(0 0 2u {vdd})
+ibias   0      IBIAS  pwl(0 0 2u 10u)
+xbias   VDD 0 IBIAS VCM VPS VPC IBGM IBCM bias
 
-vdd     VDD    0      pwl(0 0 2u {{vdd}})
-vcm     VCM    0      pwl(0 0 2u 0.9)
-ibgm    IBGM   0      pwl(0 0 2u 10u)
-ibcm    IBCM   0      pwl(0 0 2u 10u)
+{clocks}
+rtl     TLS    TL     220     $ poly resistor and transducer in series
+rtr     TRS    TR     220     $ as rtl
+rsns    sns_s  SNS    1k      $ dac_bridge output of the controller decks
+rref    ref_s  REF    1k      $ as rsns
+rcmp    cmp_s  CMPCLK 1k      $ as rsns
 
-vdrvcm  CMD    0      pulse({{cmlo}} {{cmhi}} 0 2n 2n 52.498u 105u)
-vtl     TLS    CMD    pulse({{-vin/2}} {{vin/2}} 0 2n 2n 3.498u 7u)
-vtr     TRS    CMD    pulse({{vin/2}} {{-vin/2}} 0 2n 2n 3.498u 7u)
-rtl     TLS    TL     220
-rtr     TRS    TR     220
+ipre    IN     IP     pwl(0 0 3u 0 3.01u {preset:.6g} 8u {preset:.6g} 8.01u 0)
 
-vsns    sns_s  0      pulse(0 {{vdd}} 0 2n 2n 3.498u 7u)
-rsns    sns_s  SNS    1k
-vref    ref_s  0      pulse(0 {{vdd}} 37.1u 2n 2n 52.498u 105u)
-rref    ref_s  REF    1k
-vcmp    cmp_s  0      pulse(0 {{vdd}} 13u 2n 2n 0.998u 105u)
-rcmp    cmp_s  CMPCLK 1k
-
-ipre    IN     IP     pwl(0 0 3u 0 3.01u 0.3u 8u 0.3u 8.01u 0)
-
-xcore   VDD 0 TL TR SNS REF IP IN VCM IBGM IBCM CMC CMC GATEN GATEN GATEP GATEP core_schematic
+xcore   VDD 0 TL TR SNS REF IP IN VCM IBGM IBCM CMC CMC GATEN GATEN GATEP GATEP core
 xcint   IP IN 0 cint
 xcmp    VDD 0 IP IN CMPCLK BS comparator
-cwtl    TL     0      50f
-cwtr    TR     0      50f
-cwip    IP     0      30f
-cwin    IN     0      30f
-cwsns   SNS    0      100f
-cwref   REF    0      50f
-cbs     BS     0      25f
+cwtl    TL     0      50f     $ Kelvin pin route and poly end, as readout
+cwtr    TR     0      50f     $ as cwtl
+cwip    IP     0      30f     $ core to cint and comparator, as readout
+cwin    IN     0      30f     $ as cwip
+cwsns   SNS    0      100f    $ clock to three sources and chopper, as readout
+cwref   REF    0      50f     $ clock to the commutator, as readout
+cwvps   VPS    0      100f    $ bias rail, as readout
+cwvpc   VPC    0      100f    $ cascode rail, as readout
+cbs     BS     0      25f     $ controller input and route
 
-.options rshunt=1e12 method=gear maxord=2 chgtol=1e-12 reltol=1e-3
+* reltol 1e-4: at 1e-3 the term sat 0.017 mV below a run at trap, chgtol 1e-14
+* and reltol 1e-4 at ss_cold
+.options acct rshunt=1e12 method=gear maxord=2 chgtol=1e-12 reltol=1e-4
 .save v(IP) v(IN) v(xcore.inp) v(xcore.inn) v(REF)
 .tran 20n {stop:.9g} 0 200n
 .control
@@ -373,29 +382,44 @@ set filetype=ascii
 """
 
 
-def schematic_core(folder):
-    """The core's schematic under its own name, so that it can sit beside the extracted core."""
-    parts = [deck.ROOT / f"blocks/{name}.spice" for name in CORE_PARTS]
-    source = deck.ROOT / "blocks/core.spice"
-    for path in (*parts, source):
-        if not path.is_file():
-            raise BenchError(f"missing {path}")
-    text, found = re.subn(r"(?mi)^\.subckt\s+core\s", ".subckt core_schematic ", source.read_text())
-    if found != 1:
-        raise BenchError(f"{source} has {found} .subckt core lines, expected one")
-    copy = pathlib.Path(folder) / "core_schematic.spice"
-    copy.parent.mkdir(parents=True, exist_ok=True)
-    copy.write_text(text)
-    return "\n".join(f".include {path}" for path in (*parts, copy))
+def clock(name, nodes, low, high, first, width, period, stop):
+    """A square wave from count first, width counts high every period counts, as a PWL source.
+
+    Every corner is written out, because ngspice's periodic pulse loses some
+    edge ends to rounding and then steps over the edge: one 20 ns step across
+    the REF edge at 142.1 us moved the term by 0.035 mV at tt.
+    """
+    corners = [] if first == 0 else [(0.0, low)]
+    start = first * deck.COUNT
+    while start < stop:
+        end = start + width * deck.COUNT
+        corners += [(start, low), (start + deck.EDGE, high), (end, high), (end + deck.EDGE, low)]
+        start += period * deck.COUNT
+    pairs = [f"{time:.9g} {level:.6g}" for time, level in corners]
+    lines = [" ".join(pairs[index:index + 6]) for index in range(0, len(pairs), 6)]
+    return "\n".join([f"{name:<7} {nodes:<13} pwl({lines[0]}", *(f"+ {line}" for line in lines[1:])]) + ")"
 
 
-def drift(header_text, netlist_text, folder, vdd):
-    """Integrator step a period and the commutated input charge a period, both in V and V s."""
-    raw = pathlib.Path(folder) / "drift.raw"
+def drift_clocks(vdd, stop):
+    low, high = DRIVE_CM
+    half = DRIFT_INPUT / 2
+    return "\n".join([
+        clock("vdrvcm", "CMD 0", low, high, 0, 525, 1050, stop),
+        clock("vtl", "TLS CMD", -half, half, 0, 35, 70, stop),
+        clock("vtr", "TRS CMD", half, -half, 0, 35, 70, stop),
+        clock("vsns", "sns_s 0", 0, vdd, 0, 35, 70, stop),
+        clock("vref", "ref_s 0", 0, vdd, 371, 525, 1050, stop),
+        clock("vcmp", "cmp_s 0", 0, vdd, 130, 10, 1050, stop)])
+
+
+def drift_run(header_text, netlist_text, folder, vdd, name, preset):
+    """Step, commutated input charge and integrator mean a period of one run, in V, V s and V."""
+    raw = pathlib.Path(folder) / f"drift_{name}.raw"
     stop = DRIFT_TO * deck.COUNT + 1e-6
-    deck.run("\n".join(["Thorel model bench: integrator drift, schematic core", header_text, netlist_text,
-                        schematic_core(folder), DRIFT.format(stop=stop)]),
-             folder, "drift", minutes=10, raw=raw)
+    text = deck.run("\n".join([f"Thorel model bench: integrator drift, preset {name}", header_text, netlist_text,
+                               DRIFT.format(vdd="{vdd}", clocks=drift_clocks(vdd, stop), preset=preset, stop=stop)]),
+                    folder, f"drift_{name}", minutes=10, raw=raw)
+    points, seconds = deck.run_statistics(text)
     waves = deck.read_raw(raw)
     try:
         times = waves["time"]
@@ -409,13 +433,40 @@ def drift(header_text, netlist_text, folder, vdd):
     step = (bitstream.level_at(times, output, end) - bitstream.level_at(times, output, start)) / periods
     commutated = [value if level > 0.5 * vdd else -value for value, level in zip(source, reference)]
     charge = bitstream.window_average(times, commutated, start, end) * (end - start) / periods
-    return step, charge
+    mean = bitstream.window_average(times, output, start, end)
+    return {"step": step, "charge": charge, "mean": mean, "points": points, "seconds": seconds}
+
+
+def drift_runs(header_text, netlist_text, folder, vdd):
+    return {name: drift_run(header_text, netlist_text, folder, vdd, name, preset)
+            for name, preset in PRESETS.items()}
+
+
+def zero_mean(runs):
+    """Step and charge a period taken linearly to a zero integrator mean."""
+    low, high = runs["low"], runs["high"]
+    apart = high["mean"] - low["mean"]
+    if abs(apart) < MEANS_APART:
+        raise BenchError(f"the drift runs' means are {apart * 1e3:.2f} mV apart, under {MEANS_APART * 1e3:g} mV")
+    share = -low["mean"] / apart
+    return tuple((1 - share) * low[key] + share * high[key] for key in ("step", "charge"))
+
+
+def drift(header_text, netlist_text, folder, vdd):
+    """Integrator step and commutated input charge a period at a zero integrator mean, in V and V s."""
+    return zero_mean(drift_runs(header_text, netlist_text, folder, vdd))
 
 
 def drift_term(blocks, step, charge):
     """Integrator step a period less what the commutated input charge explains, in mV."""
     gm_per_farad = blocks["gm_us"] * 1e-6 / (blocks["cint_pf"] * 1e-12)
     return (step - gm_per_farad * charge) * 1e3
+
+
+def drift_loss(blocks, runs):
+    """Share of the integrator mean that the unexplained change takes away a period, in percent."""
+    low, high = (drift_term(blocks, runs[name]["step"], runs[name]["charge"]) for name in ("low", "high"))
+    return -(high - low) / ((runs["high"]["mean"] - runs["low"]["mean"]) * 1e3) * 100
 
 
 # ----------------------------------------------------------------------------
@@ -503,15 +554,15 @@ def main(argv=None):
             front = pool.submit(front_end, header_text, netlist_text, folder)
             states = pool.submit(whole_front, header_text, netlist_text, folder, vdd)
             delay = pool.submit(comparator_delay, header_text, netlist_text, folder, vdd)
-            integrator = pool.submit(drift, header_text, netlist_text, folder, vdd)
+            integrator = pool.submit(drift_runs, header_text, netlist_text, folder, vdd)
             built = pool.submit(model.build, folder / "verilator", 1)
             blocks = front.result()
             blocks["states"] = states.result()
             blocks["cmp_delay_ns"] = delay.result()
-            step, charge = integrator.result()
+            drifts = integrator.result()
             binary = built.result()
         blocks["front_noise_nv"] = front_noise(blocks["states"], blocks["gain_mid"])
-        blocks["drift_mv"] = drift_term(blocks, step, charge)
+        blocks["drift_mv"] = drift_term(blocks, *zero_mean(drifts))
 
         runs, traced = conversions(binary, blocks, temp_c, folder)
         mean_low = runs["tau_low"]["ones"][0] / PERIODS
@@ -546,7 +597,12 @@ def main(argv=None):
     print(f"front_noise_nv = {blocks['front_noise_nv']:.3f}")
     print(f"cint_pf = {blocks['cint_pf']:.3f}")
     print(f"cmp_delay_ns = {blocks['cmp_delay_ns']:.2f}")
-    print(f"drift_step_mv = {step * 1e3:.4f}")
+    for name, run in drifts.items():
+        print(f"drift_{name}_mv = {drift_term(blocks, run['step'], run['charge']):.4f}")
+        print(f"drift_{name}_mean_mv = {run['mean'] * 1e3:.3f}")
+        print(f"drift_{name}_points = {run['points']}")
+        print(f"drift_{name}_cpu_s = {run['seconds']:.1f}")
+    print(f"drift_loss_pct = {drift_loss(blocks, drifts):.3f}")
     print(f"drift_mv = {blocks['drift_mv']:.4f}")
 
     # model conversions

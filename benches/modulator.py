@@ -17,7 +17,7 @@ import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
-from thorel import bitstream, deck, trim  # noqa: E402
+from thorel import bitstream, deck, trim, window  # noqa: E402
 
 SCALES = (0.9, 1.0, 1.1)
 # The rows of the nominal run (follow_typ, supply_power) are asked at tt
@@ -27,7 +27,7 @@ TYPICAL = "tt"
 PERIODS = bitstream.BITS_TOTAL
 KEPT_FROM = PERIODS - bitstream.BITS_KEPT
 SAVED = ("v(bs)", "v(ref)", "v(sns)", "v(cmpclk)", "v(drv)", "v(xdut.ip)", "v(xdut.in)", "i(vvdd)",
-         "v(ibias)", "v(xdut.vcm)")
+         "v(ibias)")
 # CMPCLK's first rising edge crosses mid-supply this long after its count
 # starts, within CLOCK_TOLERANCE
 CLOCK_CROSSING = bitstream.EDGE_CROSSING_S
@@ -67,7 +67,7 @@ def one_run(header_text, netlist_text, codes, scale, folder, vdd, mismatch, anal
                     minutes=240 if analog_clock else 115, raw=raw)
     waves = deck.read_raw(raw)
     try:
-        times, bs, ref, sns, cmpclk, drv, ip, inn, idd, ibias, vcm = (waves[key] for key in ("time", *SAVED))
+        times, bs, ref, sns, cmpclk, drv, ip, inn, idd, ibias = (waves[key] for key in ("time", *SAVED))
     except KeyError as error:
         raise deck.DeckError(f"the modulator run saved no {error}") from None
 
@@ -95,7 +95,7 @@ def one_run(header_text, netlist_text, codes, scale, folder, vdd, mismatch, anal
     window = (KEPT_FROM * deck.PERIOD, PERIODS * deck.PERIOD)
     power = (vdd * -bitstream.window_average(times, idd, *window)
              + bitstream.window_average(times, ibias, *window) * 10e-6)
-    common = bitstream.window_average(times, vcm, *window)
+    common = bitstream.window_average(times, [(p + n) / 2 for p, n in zip(ip, inn)], *window)
     swing = bitstream.largest_swing([level - common for level in bitstream.window_extremes(times, ip, *window)],
                                     [level - common for level in bitstream.window_extremes(times, inn, *window)])
     return {"bits": used, "mean": bitstream.mean_last(used), "charge_mean": charge_mean,
@@ -199,7 +199,9 @@ def main(argv=None):
     else:
         span = runs[-1]["mean"] - runs[0]["mean"]
     print(f"mean_span = {span:.5f}")
-    print(f"swing_v = {max(run['swing_v'] for run in runs):.4f}")
+    swing = max(run["swing_v"] for run in runs)
+    print(f"swing_v = {swing:.4f}")
+    print(f"swing_share = {swing / window.swing_v(os.environ.get('SIGNOFF_CORNER', TYPICAL)):.4f}")
     return 0
 
 

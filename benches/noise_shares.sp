@@ -7,9 +7,8 @@ Thorel noise shares of chopper and transconductor devices
 
 * ---- Supplies and bias ------------------------------------------------------
 vdd     VDD    0      {vdd}
-vcm     VCM    0      0.9
-ibgm    IBGM   0      10u
-ibcm    IBCM   0      10u
+ibias   0      IBIAS  10u
+xbias   VDD 0 IBIAS VCM VPS VPC IBGM IBCM bias
 
 * ---- Clocks held --------------------------------------------------------------
 vsns    sns0   0      {vdd}
@@ -144,10 +143,10 @@ let chopper_psd = chopper_psd + onoise.m.xcore.xchopper.xna1.msky130_fd_pr__nfet
 let chopper_psd = chopper_psd + onoise.m.xcore.xchopper.xna2.msky130_fd_pr__nfet_01v8^2
 let chopper_psd = chopper_psd + onoise.m.xcore.xchopper.xnb1.msky130_fd_pr__nfet_01v8^2
 let chopper_psd = chopper_psd + onoise.m.xcore.xchopper.xnb2.msky130_fd_pr__nfet_01v8^2
-let chopper_psd = chopper_psd + onoise.m.xcore.xchopper.xpa1.msky130_fd_pr__pfet_01v8^2
-let chopper_psd = chopper_psd + onoise.m.xcore.xchopper.xpa2.msky130_fd_pr__pfet_01v8^2
-let chopper_psd = chopper_psd + onoise.m.xcore.xchopper.xpb1.msky130_fd_pr__pfet_01v8^2
-let chopper_psd = chopper_psd + onoise.m.xcore.xchopper.xpb2.msky130_fd_pr__pfet_01v8^2
+let chopper_psd = chopper_psd + onoise.m.xcore.xchopper.xda1.msky130_fd_pr__nfet_01v8^2
+let chopper_psd = chopper_psd + onoise.m.xcore.xchopper.xda2.msky130_fd_pr__nfet_01v8^2
+let chopper_psd = chopper_psd + onoise.m.xcore.xchopper.xdb1.msky130_fd_pr__nfet_01v8^2
+let chopper_psd = chopper_psd + onoise.m.xcore.xchopper.xdb2.msky130_fd_pr__nfet_01v8^2
 let chopper_nv = sqrt(mean(chopper_psd / gain2)) * 1e9
 echo chopper_nv = $&chopper_nv
 

@@ -8,9 +8,8 @@ Thorel transconductor input offset
 
 * ---- Supplies and bias ------------------------------------------------------
 vdd     VDD    0      {vdd}
-vcm     VCM    0      0.9
-ibgm    IBGM   0      10u
-ibcm    IBCM   0      10u
+ibias   0      IBIAS  10u
+xbias   VDD 0 IBIAS VCM VPS VPC IBGM IBCM bias
 
 * ---- Clocks held ------------------------------------------------------------
 vsns    sns0   0      {vdd}

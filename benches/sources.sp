@@ -158,17 +158,26 @@ let sense_lo_pct = (i_s0/tran1.i_s128 - 1)*100
 echo "drive_lo_pct = $&drive_lo_pct"
 echo "sense_lo_pct = $&sense_lo_pct"
 
-* ---- Compliance, 0.6 V at the outputs ----
+* ---- Compliance, 0.6 V at the outputs, code 255 ----
+* The loads take the outputs to 0.6 V at the largest current, above the
+* 0.49 V that a sense node reaches.
+alter e_t6 gain=1
+alter e_t5 gain=1
+alter e_t4 gain=1
+alter e_t3 gain=1
+alter e_t2 gain=1
+alter e_t1 gain=1
+alter e_t0 gain=1
 alter e_t7 gain=1
-alter r_out 240
-alter r_a 1200
+alter r_out 214
+alter r_a 1071
 tran 2n 20u 0 10n
 meas tran i_d06 avg i(vm_out) from=17u to=20u
 meas tran i_s06 avg i(vm_a)   from=17u to=20u
 meas tran v_out06 avg v(out_l) from=17u to=20u
 meas tran v_a06   avg v(a_l)   from=17u to=20u
-let drive_comp_pct = (i_d06/tran1.i_d128 - 1)*100
-let sense_comp_pct = (i_s06/tran1.i_s128 - 1)*100
+let drive_comp_pct = (i_d06/tran3.i_d255 - 1)*100
+let sense_comp_pct = (i_s06/tran3.i_s255 - 1)*100
 echo "drive_comp_pct = $&drive_comp_pct"
 echo "sense_comp_pct = $&sense_comp_pct"
 echo "out_comp_v = $&v_out06"

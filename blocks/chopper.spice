@@ -4,29 +4,31 @@
 
 .subckt chopper VDD VSS TL TR INP INN SNS
 
-* ---- Transmission gates ----------------------------------------------------
-* The inputs sit at 0.11 to 0.49 V, so the NMOS sets the on-resistance
-* (about 0.2 kohm per gate for 2.5 nV/rtHz) and the PMOS only trims injection.
+* ---- Switches and dummies --------------------------------------------------
+* The inputs sit at 0.11 to 0.49 V, below the |Vth| of pfet_01v8, so only
+* NMOS can switch here. Each switch has a half-width NMOS dummy beside it on
+* the transconductor side, shorted and clocked in antiphase, which takes up
+* the half of the channel charge that the switch releases into INP or INN.
 
 * phase a, SNS high
 xna1    INP    pha    TL     VSS  sky130_fd_pr__nfet_01v8 w=6    l=0.15 nf=1
 + ad=1.74 as=1.74 pd=12.58 ps=12.58                                            $ switch noise versus injection
-xpa1    INP    phab   TL     VDD  sky130_fd_pr__pfet_01v8 w=3    l=0.15 nf=1
-+ ad=0.87 as=0.87 pd=6.58 ps=6.58                                              $ half width, cancels NMOS injection
+xda1    INP    phab   INP    VSS  sky130_fd_pr__nfet_01v8 w=3    l=0.15 nf=1
++ ad=0.87 as=0.87 pd=6.58 ps=6.58                                              $ half of xna1
 xna2    INN    pha    TR     VSS  sky130_fd_pr__nfet_01v8 w=6    l=0.15 nf=1
 + ad=1.74 as=1.74 pd=12.58 ps=12.58                                            $ matches xna1
-xpa2    INN    phab   TR     VDD  sky130_fd_pr__pfet_01v8 w=3    l=0.15 nf=1
-+ ad=0.87 as=0.87 pd=6.58 ps=6.58                                              $ matches xpa1
+xda2    INN    phab   INN    VSS  sky130_fd_pr__nfet_01v8 w=3    l=0.15 nf=1
++ ad=0.87 as=0.87 pd=6.58 ps=6.58                                              $ matches xda1
 
 * phase b, crossed
 xnb1    INN    phb    TL     VSS  sky130_fd_pr__nfet_01v8 w=6    l=0.15 nf=1
 + ad=1.74 as=1.74 pd=12.58 ps=12.58                                            $ matches xna1
-xpb1    INN    phbb   TL     VDD  sky130_fd_pr__pfet_01v8 w=3    l=0.15 nf=1
-+ ad=0.87 as=0.87 pd=6.58 ps=6.58                                              $ matches xpa1
+xdb1    INN    phbb   INN    VSS  sky130_fd_pr__nfet_01v8 w=3    l=0.15 nf=1
++ ad=0.87 as=0.87 pd=6.58 ps=6.58                                              $ matches xda1
 xnb2    INP    phb    TR     VSS  sky130_fd_pr__nfet_01v8 w=6    l=0.15 nf=1
 + ad=1.74 as=1.74 pd=12.58 ps=12.58                                            $ matches xna1
-xpb2    INP    phbb   TR     VDD  sky130_fd_pr__pfet_01v8 w=3    l=0.15 nf=1
-+ ad=0.87 as=0.87 pd=6.58 ps=6.58                                              $ matches xpa1
+xdb2    INP    phbb   INP    VSS  sky130_fd_pr__nfet_01v8 w=3    l=0.15 nf=1
++ ad=0.87 as=0.87 pd=6.58 ps=6.58                                              $ matches xda1
 
 * ---- Non-overlapping drivers -----------------------------------------------
 * input buffer
@@ -75,7 +77,7 @@ xndb2   db     db0    VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=1    nf=1
 xpdb2   db     db0    VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=1    nf=1
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42                                          $ L = 1 sets a few ns of dead time
 
-* PMOS gate drives
+* dummy gate drives
 xnpa    phab   pha    VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 nf=1
 + ad=0.145 as=0.145 pd=1.58 ps=1.58                                            $ minimum
 xppa    phab   pha    VDD    VDD  sky130_fd_pr__pfet_01v8 w=1    l=0.15 nf=1

@@ -7,7 +7,7 @@
 
 .subckt core VDD VSS TL TR SNS REF IP IN VCM IBGM IBCM CMFB CMC BOOSTN GATEN BOOSTP GATEP
 xchopper    VDD VSS TL   TR   INP  INN  SNS                                   chopper
-xgm         VDD VSS INP  INN  OUTP OUTN CMC  IBGM BOOSTN GATEN BOOSTP GATEP   gm_fc
+xgm         VDD VSS INP  INN  OUTP OUTN CMC  IBGM BOOSTN GATEN BOOSTP GATEP vbcp gm_fc
 xcommutator VDD VSS OUTP OUTN IP   IN   REF                                   commutator
-xcmfb       VDD VSS IP   IN   VCM  CMFB IBCM                                  cmfb
+xcmfb       VDD VSS IP   IN   VCM  CMFB IBCM vbcp                             cmfb
 .ends core

@@ -19,20 +19,34 @@ xmirout OUT    mirror VSS    VSS  sky130_fd_pr__nfet_01v8 w=8    l=16   nf=1
 + ad=2.32 as=2.32 pd=16.58 ps=16.58                               $ matches xmirin
 .ends gm_fc_booster
 
-.subckt gm_fc VDD VSS INP INN OUTP OUTN CMC IBGM BOOSTN GATEN BOOSTP GATEP
+.subckt gm_fc VDD VSS INP INN OUTP OUTN CMC IBGM BOOSTN GATEN BOOSTP GATEP VBCP
 
 * ---- Bias from IBGM --------------------------------------------------------
-xpb     IBGM   IBGM   VDD    VDD  sky130_fd_pr__pfet_01v8 w=24   l=2    nf=1
-+ ad=6.96 as=6.96 pd=48.58 ps=48.58                               $ 10 uA reference, Vov about 0.2 V
-xpn     vbn    IBGM   VDD    VDD  sky130_fd_pr__pfet_01v8 w=24   l=2    nf=1
-+ ad=6.96 as=6.96 pd=48.58 ps=48.58                               $ 10 uA to the sink replica
-xpc     vbcn   IBGM   VDD    VDD  sky130_fd_pr__pfet_01v8 w=24   l=2    nf=1
-+ ad=6.96 as=6.96 pd=48.58 ps=48.58                               $ 10 uA to the NMOS cascode bias
+* The reference, the replica feed and the tail each sit under a wide cascode
+* whose gate is IBGM, so all three see the same 0.2 to 0.3 V of drain voltage.
+* The fold branches carry the 5 uA difference of 30 uA and 25 uA, and a 1 %
+* error between these copies would move them by 6 %. Each percent of branch
+* error shifts the output common mode by about 6 mV, and these copies set most
+* of its spread under mismatch. They are therefore long (l = 6), and the
+* replica resistor is drawn as two units. xpc shares their size because its
+* current sets the fold nodes and with them the low edge of the output window.
+xpb     pbd    IBGM   VDD    VDD  sky130_fd_pr__pfet_01v8 w=72   l=6    nf=1
++ ad=20.88 as=20.88 pd=144.58 ps=144.58                           $ 10 uA reference, Vov about 0.2 V
+xpbc    IBGM   IBGM   pbd    VDD  sky130_fd_pr__pfet_01v8 w=80   l=0.35 nf=8
++ ad=11.6 as=14.5 pd=82.32 ps=102.9                               $ weak inversion, Vsg 0.2 V below xpb's
+xpn     pnd    IBGM   VDD    VDD  sky130_fd_pr__pfet_01v8 w=72   l=6    nf=1
++ ad=20.88 as=20.88 pd=144.58 ps=144.58                           $ 10 uA to the sink replica, largest CM term
+xpnc    vbn    IBGM   pnd    VDD  sky130_fd_pr__pfet_01v8 w=80   l=0.35 nf=8
++ ad=11.6 as=14.5 pd=82.32 ps=102.9                               $ matches xpbc
+xpc     vbcn   IBGM   VDD    VDD  sky130_fd_pr__pfet_01v8 w=72   l=6    nf=1
++ ad=20.88 as=20.88 pd=144.58 ps=144.58                           $ 10 uA to the NMOS cascode bias
 
 * sink replica
-xnr     vbn    vbn    srep   VSS  sky130_fd_pr__nfet_01v8 w=32   l=8    nf=1
+xnr     nrd    vbn    srep   VSS  sky130_fd_pr__nfet_01v8 w=32   l=8    nf=1
 + ad=9.28 as=9.28 pd=64.58 ps=64.58                               $ one third of a fold sink
-xrrep   srep   VSS    sky130_fd_pr__res_generic_po w=1   l=522    $ three times the sink resistor
+xnrc    vbn    vbcn   nrd    VSS  sky130_fd_pr__nfet_01v8 w=80   l=2    nf=1
++ ad=23.2 as=23.2 pd=160.58 ps=160.58                             $ as xnc, puts xnr's drain at fcrep like the sinks'
+xrrep   srep   VSS    sky130_fd_pr__res_generic_po w=1   l=1044 m=2 $ three times the sink resistor, in two units
 
 * fold reference
 xnc     vbcn   vbcn   fcrep  VSS  sky130_fd_pr__nfet_01v8 w=80   l=2    nf=1
@@ -41,18 +55,22 @@ xrcn    fcrep  VSS    sky130_fd_pr__res_generic_po w=0.5 l=417    $ booster targ
 
 * PMOS cascode gate
 xrcp    VDD    lrep   sky130_fd_pr__res_generic_po w=0.5 l=365    $ 0.35 V of load headroom
-xpcr    vbcp   vbcp   lrep   VDD  sky130_fd_pr__pfet_01v8 w=20   l=1    nf=1
+xpcr    VBCP   VBCP   lrep   VDD  sky130_fd_pr__pfet_01v8 w=20   l=1    nf=1
 + ad=5.8 as=5.8 pd=40.58 ps=40.58                                 $ twice the cascode at twice its current
-xnp     vbcp   vbn    sprep  VSS  sky130_fd_pr__nfet_01v8 w=32   l=8    nf=1
+xnp     VBCP   vbn    sprep  VSS  sky130_fd_pr__nfet_01v8 w=32   l=8    nf=1
 + ad=9.28 as=9.28 pd=64.58 ps=64.58                               $ 10 uA, copy of the sink replica
-xrnp    sprep  VSS    sky130_fd_pr__res_generic_po w=1   l=522    $ as xrrep
+xrnp    sprep  VSS    sky130_fd_pr__res_generic_po w=1   l=522    $ three times the sink resistor
 
 * ---- Input pair ------------------------------------------------------------
 * The pair, its degeneration and the fold sink resistors set the input offset
 * (sigma 0.32 mV). res_generic_po matches to only 12 %um in this PDK, so these
-* resistors are sized for area, not for value.
-xtail   tail   IBGM   VDD    VDD  sky130_fd_pr__pfet_01v8 w=24   l=2    nf=1 m=5
-+ ad=6.96 as=6.96 pd=48.58 ps=48.58                               $ 50 uA tail
+* resistors are sized for area, not for value. The tail cascode holds 50 uA
+* at any input common mode. At ss_cold with 0.42 V in, tail and cascode share
+* 0.35 V, and each keeps at least 0.05 V above its Vdsat.
+xtail   tailc  IBGM   VDD    VDD  sky130_fd_pr__pfet_01v8 w=72   l=6    nf=1 m=5
++ ad=20.88 as=20.88 pd=144.58 ps=144.58                           $ 50 uA tail, five units of xpb
+xtc     tail   IBGM   tailc  VDD  sky130_fd_pr__pfet_01v8 w=80   l=0.35 nf=8 m=5
++ ad=11.6 as=14.5 pd=82.32 ps=102.9                               $ five times xpbc
 xrdp    tail   sp     sky130_fd_pr__res_generic_po w=8.5 l=53     $ 0.3 kohm, 450 um2 for matching
 xrdn    tail   sn     sky130_fd_pr__res_generic_po w=8.5 l=53     $ matches xrdp
 xm1     foldn  INP    sp     tail sky130_fd_pr__pfet_01v8 w=2700 l=0.5  nf=120
@@ -62,10 +80,10 @@ xm2     foldp  INN    sn     tail sky130_fd_pr__pfet_01v8 w=2700 l=0.5  nf=120
 
 * ---- Fold sinks ------------------------------------------------------------
 * Each sink resistor is four parallel units of the replica's 1 um width. A
-* wider single resistor would shift against xrrep at the poly CD corners.
+* wider single resistor would shift against the replica at the poly CD corners.
 xs1     foldn  vbn    rsn    VSS  sky130_fd_pr__nfet_01v8 w=32   l=8    nf=1 m=3
 + ad=9.28 as=9.28 pd=64.58 ps=64.58                               $ 30 uA, pair plus branch
-xrs1a   rsn    VSS    sky130_fd_pr__res_generic_po w=1   l=696    $ four units of 4/3 xrrep, 0.25 V drop
+xrs1a   rsn    VSS    sky130_fd_pr__res_generic_po w=1   l=696    $ four in parallel, each 2/3 of an xrrep unit, 0.25 V drop
 xrs1b   rsn    VSS    sky130_fd_pr__res_generic_po w=1   l=696    $ as xrs1a
 xrs1c   rsn    VSS    sky130_fd_pr__res_generic_po w=1   l=696    $ as xrs1a
 xrs1d   rsn    VSS    sky130_fd_pr__res_generic_po w=1   l=696    $ as xrs1a
@@ -81,9 +99,9 @@ xc1     OUTN   GATEN  foldn  VSS  sky130_fd_pr__nfet_01v8 w=40   l=2    nf=1
 + ad=11.6 as=11.6 pd=80.58 ps=80.58                               $ 5 uA branch, gate from booster
 xc2     OUTP   GATEP  foldp  VSS  sky130_fd_pr__nfet_01v8 w=40   l=2    nf=1
 + ad=11.6 as=11.6 pd=80.58 ps=80.58                               $ matches xc1
-xc3     OUTN   vbcp   ldn    VDD  sky130_fd_pr__pfet_01v8 w=10   l=1    nf=1
+xc3     OUTN   VBCP   ldn    VDD  sky130_fd_pr__pfet_01v8 w=10   l=1    nf=1
 + ad=2.9 as=2.9 pd=20.58 ps=20.58                                 $ half of xpcr at half its current
-xc4     OUTP   vbcp   ldp    VDD  sky130_fd_pr__pfet_01v8 w=10   l=1    nf=1
+xc4     OUTP   VBCP   ldp    VDD  sky130_fd_pr__pfet_01v8 w=10   l=1    nf=1
 + ad=2.9 as=2.9 pd=20.58 ps=20.58                                 $ matches xc3
 xl1     ldn    CMC    VDD    VDD  sky130_fd_pr__pfet_01v8 w=24   l=8    nf=1
 + ad=6.96 as=6.96 pd=48.58 ps=48.58                               $ 5 uA load, gate from cmfb
@@ -93,7 +111,7 @@ xl2     ldp    CMC    VDD    VDD  sky130_fd_pr__pfet_01v8 w=24   l=8    nf=1
 * ---- Cascode boosters ------------------------------------------------------
 xbsink  boostbias vbn   boostsrc VSS sky130_fd_pr__nfet_01v8 w=32 l=8 nf=1
 + ad=9.28 as=9.28 pd=64.58 ps=64.58                               $ 10 uA, copy of the sink replica
-xbres   boostsrc  VSS   sky130_fd_pr__res_generic_po w=1 l=522    $ as xrrep
+xbres   boostsrc  VSS   sky130_fd_pr__res_generic_po w=1 l=522    $ as xrnp
 xbdiode boostbias boostbias VDD VDD sky130_fd_pr__pfet_01v8 w=100 l=1 nf=1
 + ad=29 as=29 pd=200.58 ps=200.58                                 $ weak inversion, booster tails need 0.1 V at ss_cold
 xboostn VDD VSS foldn  fcrep  BOOSTN boostbias  gm_fc_booster

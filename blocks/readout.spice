@@ -6,7 +6,8 @@
 * readout is drawn and extracted.
 
 .subckt readout VDD VSS IBIAS XL XR TL TR DRV SNS REF CMPCLK BS TDL0 TDL1 TDL2 TDL3 TDL4 TDL5 TDL6 TDL7 TDR0 TDR1 TDR2 TDR3 TDR4 TDR5 TDR6 TDR7 TS1_0 TS1_1 TS1_2 TS1_3 TS1_4 TS1_5 TS1_6 TS1_7 TS2_0 TS2_1 TS2_2 TS2_3 TS2_4 TS2_5 TS2_6 TS2_7 TS3_0 TS3_1 TS3_2 TS3_3 TS3_4 TS3_5 TS3_6 TS3_7
-+ lrp1=11.28 lrp2=11.28
++ KL0 KL1 KL2 KL3 KL4 KL5 KL6 KR0 KR1 KR2 KR3 KR4 KR5 KR6
++ body1=1 body2=1
 
 * ---- Bias ----
 xbias   VDD VSS IBIAS VCM VPS VPC IBGM IBCM  bias
@@ -16,12 +17,13 @@ xdrvl   VDD VSS VPS VPC XL VSS DRV TDL0 TDL1 TDL2 TDL3 TDL4 TDL5 TDL6 TDL7  isrc
 xdrvr   VDD VSS VPS VPC XR VSS DRV TDR0 TDR1 TDR2 TDR3 TDR4 TDR5 TDR6 TDR7  isrc_drive
 
 * ---- Sense sources, A when SNS is high ----
-xsns1   VDD VSS VPS VPC XL TL SNS TS1_0 TS1_1 TS1_2 TS1_3 TS1_4 TS1_5 TS1_6 TS1_7  isrc_sense
+xsns1   VDD VSS VPS VPC XL FL SNS TS1_0 TS1_1 TS1_2 TS1_3 TS1_4 TS1_5 TS1_6 TS1_7  isrc_sense
 xsns2   VDD VSS VPS VPC XL XR SNS TS2_0 TS2_1 TS2_2 TS2_3 TS2_4 TS2_5 TS2_6 TS2_7  isrc_sense
-xsns3   VDD VSS VPS VPC TR XR SNS TS3_0 TS3_1 TS3_2 TS3_3 TS3_4 TS3_5 TS3_6 TS3_7  isrc_sense
+xsns3   VDD VSS VPS VPC FR XR SNS TS3_0 TS3_1 TS3_2 TS3_3 TS3_4 TS3_5 TS3_6 TS3_7  isrc_sense
 
-* ---- Baseline cancellation ----
-xpoly   TL XL TR XR VSS  poly_res  lrp1={lrp1} lrp2={lrp2}
+* ---- Baseline cancellation, sensed at the chosen taps ----
+xpoly   FL TL XL FR TR XR VSS KL0 KL1 KL2 KL3 KL4 KL5 KL6 KR0 KR1 KR2 KR3 KR4 KR5 KR6
++       poly_res  body1={body1} body2={body2}
 
 * ---- Modulator ----
 xcore   VDD VSS TL TR SNS REF IP IN VCM IBGM IBCM CMC CMC GATEN GATEN GATEP GATEP  core
@@ -31,8 +33,10 @@ xcmp    VDD VSS IP IN CMPCLK BS  comparator
 * ---- Estimated wire loads ----
 cwxl    XL   VSS  200f    $ pad, ESD and route to the wire
 cwxr    XR   VSS  200f    $ as cwxl
-cwtl    TL   VSS  50f     $ Kelvin pin route and poly end
+cwtl    TL   VSS  50f     $ Kelvin pin route and tap switches
 cwtr    TR   VSS  50f     $ as cwtl
+cwfl    FL   VSS  30f     $ poly far end and source route
+cwfr    FR   VSS  30f     $ as cwfl
 cwip    IP   VSS  30f     $ core to cint and comparator
 cwin    IN   VSS  30f     $ as cwip
 cwvps   VPS  VSS  100f    $ bias rail across five sources

@@ -23,7 +23,7 @@ content. The target is 100 ppm of tau in a conversion of 1.8 s.
 The conversion controller divides a 10 MHz clock into every clock of the
 readout, selects the reference phase from the bitstream and counts ones
 over 17,143 drive periods. The drive and sense currents are trimmed once at
-27 C through eight-bit codes on pins. The design follows *A Phase-Domain
+27 C through eight-bit codes and a coarse baseline tap on pins. The design follows *A Phase-Domain
 Readout Circuit for a CMOS-Compatible Hot-Wire CO2 Sensor* (IEEE Journal of
 Solid-State Circuits, 2018), Section III, and the Thorel porting note
 records what SKY130 changed.
@@ -35,8 +35,8 @@ The signal path is shown below.
    IBIAS -> bias -+-> isrc_drive x2 (2.5 mA, DRV: transducer or dump) -+
                   +-> isrc_sense x3 (0.5 mA, SNS: top or mid node)   -+
                                                                        v
-          TL -[Rp1 poly 110 ohm]- XL -[Rt1 transducer]- VSS     bridge (poly_res + pads)
-          TR -[Rp2 poly 110 ohm]- XR -[Rt2 transducer]- VSS
+     FL -[Rp1 poly 132 ohm, taps to TL]- XL -[Rt1 transducer]- VSS   bridge (poly_res + pads)
+     FR -[Rp2 poly 132 ohm, taps to TR]- XR -[Rt2 transducer]- VSS
                     | TL, TR
                     v
      chopper (SNS) -> gm_fc -> commutator (REF) -> IP/IN -> comparator (CMPCLK) -> BS
@@ -67,6 +67,7 @@ CMPCLK                          input      comparator clock, high evaluates
 BS                              output     bitstream, valid from the end of CMPCLK
 TDL0..7, TDR0..7                input      drive trims, code 128 nominal
 TS1_0..7, TS2_0..7, TS3_0..7    input      sense trims, code 128 nominal
+KL0..6, KR0..6                  input      baseline taps, one-hot, tap 3 is 110 ohm
 ==============================  =========  ==========================================
 
 2.2 Conversion controller
@@ -217,18 +218,31 @@ so its tau resolution holds no spread of the start-up.
 
 The part is trimmed once, at 27 C, from its pins. Each trim DAC adds 0 to
 255 LSB of 0.094% to a fixed 88% of the nominal current, so code 128 is
-nominal and the range is +-12%. The steps are:
+nominal and the range is +-12%. Beside the DACs, each poly resistor has a
+coarse step: the resistor is drawn about 1.2 times 110 ohm long and fed at
+its far end, and one of seven Kelvin taps, at 0.85 to 1.15 of 110 ohm in 5%
+steps, is switched to TL or TR. A tap switch carries no current, so its
+resistance sets no gain. The steps are:
 
-1. Assert TRIM and set DRV = 0 through TRIM_DRV.
-2. With SNS = 1 and then SNS = 0, measure TL - TR at the Kelvin pins. Set
+1. Assert TRIM and set DRV = 0 through TRIM_DRV. Set every DAC to 128 and
+   both taps to 3 (110 ohm).
+2. With SNS = 1, measure TL - TR for each of KR0 to KR6 and keep the tap
+   with the smallest magnitude. With SNS = 0, do the same for KL0 to KL6.
+   Phase A senses only the right resistor and phase B only the left, so
+   the two choices are independent.
+3. With SNS = 1 and then SNS = 0, measure TL - TR at the Kelvin pins. Set
    TS1, TS2 and TS3 so that both differences are zero. Scaling all three
    sense currents together keeps the bridge balanced, so the codes nearest
    mid-scale on that line are taken.
-3. Measure the phase sum (TL - TR) at SNS = 1 plus (TL - TR) at SNS = 0,
-   with DRV = 1 and with DRV = 0. Set TDR so that the two sums are equal.
-   TDL stays at 128. The phase sum holds no heating term, so the drive trim
-   is free of the signal.
-4. Release TRIM and keep the codes at every temperature.
+4. Measure the phase sum (TL - TR) at SNS = 1 plus (TL - TR) at SNS = 0,
+   with DRV = 1 and with DRV = 0. Set TDR so that the two sums are equal,
+   with TDL = 256 - TDR, so that the correction is split across both drive
+   DACs and each keeps half its range. The phase sum holds no heating
+   term, so the drive trim is free of the signal.
+5. Release TRIM and keep the codes and taps at every temperature.
+
+Exactly one tap pin of each side must be high. With none high, the sense
+node floats.
 
 ``thorel/trim.py`` runs these steps through ngspice on the netlist of a
 bench and reports each code's distance to 0 and 255. It checks the codes

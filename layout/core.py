@@ -14,8 +14,9 @@ import klayout.db as db
 # Rows of devices stack bottom to top, each centred on the signal axis X0:
 #    1 chopper NMOS      2 chopper PMOS        3 commutator NMOS   4 commutator PMOS
 #    5 fold sinks (l=8)  6 cascodes, booster mirrors               7 CMFB NMOS
-#    8 poly resistors    9 PMOS l=2 mirrors   10 PMOS l=1 (boosters, cascodes)
-#   11 PMOS l=8 loads   12 to 14 input pair (own n-well at tail), ABBA, BAAB, ABBA
+#    8 poly resistors    9 PMOS l=6 mirrors   10 PMOS l=1 (boosters, cascodes)
+#   11 PMOS l=8 loads and the CMFB mirror
+#   12 to 14 input pair (own n-well at tail), ABBA, BAAB, ABBA
 # In each MOS row the source and drain columns run down on met1 to the channel
 # below and the gates run up to the channel above. Each channel holds one met2
 # track per net, in the order that CHANNELS lists. A net in more than one
@@ -359,11 +360,15 @@ def drivers_p(p, inp):
     ]
 
 
-# chopper switches: TL side left of the axis, TR side right, mirrored (a1 b1 | b2 a2)
-ch_sw_n = [M("ch_na1", "n", "INP", "ch_pha", "TL", 6, 0.15, 2), M("ch_nb1", "n", "INN", "ch_phb", "TL", 6, 0.15, 2),
-           M("ch_nb2", "n", "INP", "ch_phb", "TR", 6, 0.15, 2), M("ch_na2", "n", "INN", "ch_pha", "TR", 6, 0.15, 2)]
-ch_sw_p = [M("ch_pa1", "p", "INP", "ch_phab", "TL", 3, 0.15, 2), M("ch_pb1", "p", "INN", "ch_phbb", "TL", 3, 0.15, 2),
-           M("ch_pb2", "p", "INP", "ch_phbb", "TR", 3, 0.15, 2), M("ch_pa2", "p", "INN", "ch_phab", "TR", 3, 0.15, 2)]
+# chopper switches: TL side left of the axis, TR side right, mirrored (a1 b1 | b2 a2), each
+# with its shorted half-width dummy outside it, so that INP and INN see mirror images
+ch_sw_n = [M("ch_da1", "n", "INP", "ch_phab", "INP", 3, 0.15), M("ch_na1", "n", "INP", "ch_pha", "TL", 6, 0.15, 2),
+           M("ch_nb1", "n", "INN", "ch_phb", "TL", 6, 0.15, 2), M("ch_db1", "n", "INN", "ch_phbb", "INN", 3, 0.15),
+           M("ch_db2", "n", "INP", "ch_phbb", "INP", 3, 0.15), M("ch_nb2", "n", "INP", "ch_phb", "TR", 6, 0.15, 2),
+           M("ch_na2", "n", "INN", "ch_pha", "TR", 6, 0.15, 2), M("ch_da2", "n", "INN", "ch_phab", "INN", 3, 0.15)]
+# The chopper's PMOS row holds drivers alone. A gap centred on the axis keeps them left
+# of it, above their NMOS halves.
+CH_P_GAP = 11620
 # commutator switches: OUTP side left, OUTN side right (a1 b1 | b2 a2)
 cm_sw_n = [M("cm_na1", "n", "IP", "cm_pha", "OUTP", 2, 0.5), M("cm_nb1", "n", "IN", "cm_phb", "OUTP", 2, 0.5),
            M("cm_nb2", "n", "IP", "cm_phb", "OUTN", 2, 0.5), M("cm_na2", "n", "IN", "cm_pha", "OUTN", 2, 0.5)]
@@ -402,12 +407,12 @@ def booster(p, fold, out, side):
 
 
 ROWS = [
-    Row("chopper_n", "n", n_drv_ch + [Gap(2000)] + ch_sw_n, ("gap", 14), "VSS"),
-    Row("chopper_p", "p", p_drv_ch + [Gap(2000)] + ch_sw_p, ("gap", 14), "VDD"),
+    Row("chopper_n", "n", n_drv_ch + [Gap(2000)] + ch_sw_n, ("gap", 16), "VSS"),
+    Row("chopper_p", "p", p_drv_ch + [Gap(CH_P_GAP)], 12, "VDD"),
     Row("commutator_n", "n", cm_sw_n + [Gap(2000)] + n_drv_cm, ("gap", 1), "VSS"),
     Row("commutator_p", "p", cm_sw_p + [Gap(2000)] + p_drv_cm, ("gap", 1), "VDD"),
     Row("sinks", "n", [
-        M("xnr", "n", "vbn", "vbn", "srep", 32, 8, 2),
+        M("xnr", "n", "nrd", "vbn", "srep", 32, 8, 2),
         M("xs1", "n", "foldn", "vbn", "rsn", 96, 8, 6),
         M("xbsink", "n", "boostbias", "vbn", "boostsrc", 32, 8, 2),
         M("xs2", "n", "foldp", "vbn", "rsp", 96, 8, 6),
@@ -416,24 +421,28 @@ ROWS = [
         M("bn_mirin", "n", "bn_mirror", "bn_mirror", "VSS", 8, 16),
         M("bn_mirout", "n", "BOOSTN", "bn_mirror", "VSS", 8, 16),
         M("xc1", "n", "OUTN", "GATEN", "foldn", 40, 2, 4),
+        M("xnrc_a", "n", "vbn", "vbcn", "nrd", 40, 2, 4),
         M("xnc", "n", "vbcn", "vbcn", "fcrep", 80, 2, 8),
+        M("xnrc_b", "n", "vbn", "vbcn", "nrd", 40, 2, 4),
         M("xc2", "n", "OUTP", "GATEP", "foldp", 40, 2, 4),
         M("bp_mirout", "n", "BOOSTP", "bp_mirror", "VSS", 8, 16),
-        M("bp_mirin", "n", "bp_mirror", "bp_mirror", "VSS", 8, 16)], 3, "VSS"),
+        M("bp_mirin", "n", "bp_mirror", "bp_mirror", "VSS", 8, 16)], 4, "VSS"),
     Row("cmfb_n", "n", [
         M("xta1", "n", "sa1", "cf_vbn", "VSS", 16, 4, 2),
         M("xma1", "n", "VDD", "IP", "sa1", 16, 4, 2),
         M("xma2", "n", "CMFB", "VCM", "sa2", 16, 4, 2),
         M("xta2", "n", "sa2", "cf_vbn", "VSS", 16, 4, 2),
-        M("xnd", "n", "cf_vbn", "cf_vbn", "VSS", 58, 4, 8),
+        M("cf_xnr_a", "n", "cf_vbn", "VCM", "cf_ndr", 32, 4, 4),
+        M("xnd", "n", "cf_ndr", "cf_vbn", "VSS", 64, 4, 8),
+        M("cf_xnr_b", "n", "cf_vbn", "VCM", "cf_ndr", 32, 4, 4),
         M("xtb2", "n", "sb2", "cf_vbn", "VSS", 16, 4, 2),
         M("xmb2", "n", "CMFB", "VCM", "sb2", 16, 4, 2),
         M("xmb1", "n", "VDD", "IN", "sb1", 16, 4, 2),
-        M("xtb1", "n", "sb1", "cf_vbn", "VSS", 16, 4, 2)], 4, "VSS"),
+        M("xtb1", "n", "sb1", "cf_vbn", "VSS", 16, 4, 2)], 5, "VSS"),
     Row("resistors", "r", [
         R("xrda", "sa1", "sa2", 0.4, 1000),
         R("xrcn", "fcrep", "VSS", 0.5, 417),
-        R("xrrep", "srep", "VSS", 1, 522),
+        R("xrrep_a", "srep", "VSS", 1, 1044, 12),
         # sink units of both sides, centroids on the axis
         R("xrs1a", "rsn", "VSS", 1, 696),
         R("xrs2a", "rsp", "VSS", 1, 696),
@@ -447,24 +456,32 @@ ROWS = [
         R("xrs2d", "rsp", "VSS", 1, 696),
         R("xrs1d", "rsn", "VSS", 1, 696),
         R("xrnp", "sprep", "VSS", 1, 522),
+        R("xrrep_b", "srep", "VSS", 1, 1044, 12),
         R("xrcp", "VDD", "lrep", 0.5, 365),
         R("xrdb", "sb1", "sb2", 0.4, 1000)], 8),
     Row("mirrors_p", "p", [
-        M("cf_xpb", "p", "IBCM", "IBCM", "VDD", 24, 2, 2),
-        M("cf_xpm", "p", "cf_vbn", "IBCM", "VDD", 24, 2, 2),
-        M("xpb", "p", "IBGM", "IBGM", "VDD", 24, 2, 2),
-        M("xtail", "p", "tail", "IBGM", "VDD", 120, 2, 10),
-        M("xpn", "p", "vbn", "IBGM", "VDD", 24, 2, 2),
-        M("xpc", "p", "vbcn", "IBGM", "VDD", 24, 2, 2)], 3, "VDD"),
+        M("xpbc", "p", "IBGM", "IBGM", "pbd", 80, 0.35, 8),
+        M("xpb", "p", "pbd", "IBGM", "VDD", 72, 6, 3),
+        M("xtc_a", "p", "tail", "IBGM", "tailc", 200, 0.35, 20),
+        M("xtail", "p", "tailc", "IBGM", "VDD", 360, 6, 15),
+        M("xtc_b", "p", "tail", "IBGM", "tailc", 200, 0.35, 20),
+        M("xpn", "p", "pnd", "IBGM", "VDD", 72, 6, 3),
+        M("xpnc", "p", "vbn", "IBGM", "pnd", 80, 0.35, 8),
+        M("xpc", "p", "vbcn", "IBGM", "VDD", 72, 6, 3)], 3, "VDD"),
     Row("boosters_p", "p", booster("bn_", "foldn", "BOOSTN", "left") + [
         M("xc3", "p", "OUTN", "vbcp", "ldn", 10, 1),
         M("xbdiode", "p", "boostbias", "boostbias", "VDD", 100, 1, 10),
         M("xc4", "p", "OUTP", "vbcp", "ldp", 10, 1)] + booster("bp_", "foldp", "BOOSTP", "right"), 4, "VDD"),
     Row("loads_p", "p", [
+        M("cf_xpbc", "p", "IBCM", "IBCM", "cf_pbd", 80, 0.35, 8),
+        M("cf_xpb", "p", "cf_pbd", "IBCM", "VDD", 72, 6, 3),
+        M("cf_xpm", "p", "cf_pmd", "IBCM", "VDD", 72, 6, 3),
+        M("cf_xpmc", "p", "cf_vbn", "IBCM", "cf_pmd", 80, 0.35, 8),
         M("xpcr", "p", "vbcp", "vbcp", "lrep", 20, 1, 2),
         M("xl1", "p", "ldn", "CMC", "VDD", 24, 8, 2),
-        M("xpo", "p", "CMFB", "CMFB", "VDD", 24, 8, 2),
-        M("xl2", "p", "ldp", "CMC", "VDD", 24, 8, 2)], 2, "VDD"),
+        M("xpo", "p", "cf_pod", "CMFB", "VDD", 24, 8, 2),
+        M("xl2", "p", "ldp", "CMC", "VDD", 24, 8, 2),
+        M("xpoc", "p", "CMFB", "vbcp", "cf_pod", 10, 1)], 6, "VDD"),
     Row("pair_a", "p", pair_row(0, "ABBA"), 20, "tail"),
     Row("pair_b", "p", pair_row(1, "BAAB"), 20, "tail"),
     Row("pair_c", "p", pair_row(2, "ABBA"), 20, "tail"),
@@ -473,30 +490,33 @@ ROWS = [
 # Track order in each channel (channel k lies below row k; the last one lies above the top
 # row): "up" tracks take the gates of the row below, "down" tracks the sources, drains and
 # taps of the row above. Written out here; the script checks it against the rows.
+# In channel 0 the VSS track lies between the chopper's clocks and the signal tracks. TL
+# and TR end at the switches, so INP would otherwise face ch_phbb alone along the drivers
+# (1.4 fF against 0.2 fF on INN).
 CHANNELS = [
     ([],
-     ['VSS', 'ch_ckb', 'ch_ck', 'ch_pha', 'ch_phb', 'ch_da0', 'ch_da', 'ch_db0', 'ch_db', 'ch_phab', 'ch_phbb', 'TL', 'INP', 'INN', 'TR']),
-    (['SNS', 'ch_ckb', 'ch_db', 'ch_ck', 'ch_da', 'ch_pha', 'ch_da0', 'ch_phb', 'ch_db0'],
-     ['VDD', 'ch_ckb', 'ch_ck', 'ch_mra', 'ch_pha', 'ch_mrb', 'ch_phb', 'ch_da0', 'ch_da', 'ch_db0', 'ch_db', 'ch_phab', 'ch_phbb', 'TL', 'INP', 'INN', 'TR']),
+     ['ch_ckb', 'ch_ck', 'ch_pha', 'ch_phb', 'ch_da0', 'ch_da', 'ch_db0', 'ch_db', 'ch_phab', 'ch_phbb', 'VSS', 'TL', 'INP', 'INN', 'TR']),
     (['SNS', 'ch_ckb', 'ch_db', 'ch_ck', 'ch_da', 'ch_pha', 'ch_da0', 'ch_phb', 'ch_db0', 'ch_phab', 'ch_phbb'],
+     ['VDD', 'ch_ckb', 'ch_ck', 'ch_mra', 'ch_pha', 'ch_mrb', 'ch_phb', 'ch_da0', 'ch_da', 'ch_db0', 'ch_db', 'ch_phab', 'ch_phbb']),
+    (['SNS', 'ch_ckb', 'ch_db', 'ch_ck', 'ch_da', 'ch_pha', 'ch_da0', 'ch_phb', 'ch_db0'],
      ['OUTP', 'IP', 'IN', 'OUTN', 'VSS', 'cm_ckb', 'cm_ck', 'cm_pha', 'cm_phb', 'cm_da0', 'cm_da', 'cm_db0', 'cm_db', 'cm_phab', 'cm_phbb']),
     (['cm_pha', 'cm_phb', 'REF', 'cm_ckb', 'cm_db', 'cm_ck', 'cm_da', 'cm_da0', 'cm_db0'],
      ['OUTP', 'IP', 'IN', 'OUTN', 'VDD', 'cm_ckb', 'cm_ck', 'cm_mra', 'cm_pha', 'cm_mrb', 'cm_phb', 'cm_da0', 'cm_da', 'cm_db0', 'cm_db', 'cm_phab', 'cm_phbb']),
     (['cm_phab', 'cm_phbb', 'REF', 'cm_ckb', 'cm_db', 'cm_ck', 'cm_da', 'cm_pha', 'cm_da0', 'cm_phb', 'cm_db0'],
-     ['srep', 'vbn', 'rsn', 'foldn', 'boostsrc', 'boostbias', 'rsp', 'foldp', 'sprep', 'vbcp', 'VSS']),
+     ['srep', 'nrd', 'rsn', 'foldn', 'boostsrc', 'boostbias', 'rsp', 'foldp', 'sprep', 'vbcp', 'VSS']),
     (['vbn'],
-     ['VSS', 'bn_mirror', 'BOOSTN', 'foldn', 'OUTN', 'fcrep', 'vbcn', 'foldp', 'OUTP', 'BOOSTP', 'bp_mirror']),
+     ['VSS', 'bn_mirror', 'BOOSTN', 'foldn', 'OUTN', 'nrd', 'vbn', 'fcrep', 'vbcn', 'foldp', 'OUTP', 'BOOSTP', 'bp_mirror']),
     (['bn_mirror', 'GATEN', 'vbcn', 'GATEP', 'bp_mirror'],
-     ['VSS', 'sa1', 'VDD', 'sa2', 'CMFB', 'cf_vbn', 'sb2', 'sb1']),
+     ['VSS', 'sa1', 'VDD', 'sa2', 'CMFB', 'cf_ndr', 'cf_vbn', 'sb2', 'sb1']),
     (['cf_vbn', 'IP', 'VCM', 'IN'],
      ['sa1', 'sa2', 'fcrep', 'VSS', 'srep', 'rsn', 'tail', 'boostsrc', 'rsp', 'sprep', 'VDD', 'lrep', 'sb1', 'sb2']),
     (['sp', 'sn'],
-     ['VDD', 'IBCM', 'cf_vbn', 'IBGM', 'tail', 'vbn', 'vbcn']),
-    (['IBCM', 'IBGM'],
+     ['VDD', 'IBGM', 'pbd', 'tailc', 'tail', 'pnd', 'vbn', 'vbcn']),
+    (['IBGM'],
      ['VDD', 'bn_common', 'BOOSTN', 'bn_mirror', 'ldn', 'OUTN', 'boostbias', 'ldp', 'OUTP', 'bp_common', 'bp_mirror', 'BOOSTP']),
     (['boostbias', 'foldn', 'fcrep', 'vbcp', 'foldp'],
-     ['lrep', 'vbcp', 'VDD', 'ldn', 'CMFB', 'ldp']),
-    (['vbcp', 'CMC', 'CMFB'],
+     ['IBCM', 'cf_pbd', 'cf_pmd', 'cf_vbn', 'lrep', 'vbcp', 'VDD', 'ldn', 'cf_pod', 'CMFB', 'ldp']),
+    (['IBCM', 'vbcp', 'CMC', 'CMFB'],
      ['tail', 'sp', 'foldn', 'sn', 'foldp']),
     (['INP', 'INN'],
      ['tail', 'sp', 'foldn', 'sn', 'foldp']),
@@ -511,10 +531,10 @@ STRAPS = {
     'spine': [
         'VSS', 'GATEN', 'GATEP', 'BOOSTN', 'BOOSTP', 'CMFB', 'IBCM', 'IBGM', 'IN', 'INN', 'INP',
         'IP', 'OUTN', 'OUTP', 'VDD', 'bn_mirror', 'boostbias', 'boostsrc', 'bp_mirror',
-        'cf_vbn', 'fcrep', 'foldn', 'foldp', 'ldn', 'ldp', 'lrep', 'rsn', 'rsp', 'sa1', 'sa2',
+        'cf_vbn', 'fcrep', 'foldn', 'foldp', 'ldn', 'ldp', 'lrep', 'nrd', 'rsn', 'rsp', 'sa1', 'sa2',
         'sb1', 'sb2', 'sn', 'sp', 'sprep', 'srep', 'tail', 'vbcn', 'vbcp', 'vbn'],
     'chopper': [
-        'SNS', 'TL', 'TR', 'ch_ck', 'ch_ckb', 'ch_da', 'ch_da0', 'ch_db', 'ch_db0', 'ch_pha',
+        'SNS', 'ch_ck', 'ch_ckb', 'ch_da', 'ch_da0', 'ch_db', 'ch_db0', 'ch_pha',
         'ch_phab', 'ch_phb', 'ch_phbb'],
     'commutator': [
         'REF', 'cm_ck', 'cm_ckb', 'cm_da', 'cm_da0', 'cm_db', 'cm_db0', 'cm_pha', 'cm_phab',

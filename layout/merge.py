@@ -37,6 +37,19 @@ class MergeError(RuntimeError):
     """An extracted netlist that cannot be read."""
 
 
+SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+NUMBER = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[tgkmunpf])?", re.IGNORECASE)
+
+
+def number(text):
+    """A SPICE number, with its scale suffix (Magic writes ps=1.19136k)."""
+    found = NUMBER.fullmatch(text)
+    if not found:
+        raise ValueError(f"not a number: '{text}'")
+    value = float(found[1])
+    return value * SCALE[found[2].lower()] if found[2] else value
+
+
 def parse_device(line):
     """Name, four nets, model and sizes of one MOS line; None for any other line."""
     words = line.split()
@@ -48,7 +61,7 @@ def parse_device(line):
         if not equals:
             raise MergeError(f"unreadable size '{word}' in: {line.strip()}")
         try:
-            sizes[key.lower()] = float(value)
+            sizes[key.lower()] = number(value)
         except ValueError:
             raise MergeError(f"unreadable size '{word}' in: {line.strip()}") from None
     for key in ("w", "l"):
@@ -68,7 +81,7 @@ def parse_capacitor(line):
     if len(words) != 4:
         raise MergeError(f"unreadable capacitor: {line.strip()}")
     try:
-        value = float(words[3])
+        value = number(words[3])
     except ValueError:
         raise MergeError(f"unreadable capacitor: {line.strip()}") from None
     if not value >= 0:

@@ -90,3 +90,13 @@ def test_garbled_capacitor_fails():
 def test_no_subcircuit_fails():
     with pytest.raises(merge.MergeError, match="subckt"):
         merge.merge("X0 a b c d sky130_fd_pr__nfet_01v8 w=1 l=1\n")
+
+
+def test_scaled_sizes_read():
+    # Magic writes large perimeters with a scale suffix
+    text = NETLIST.replace("ps=22.86 w=22.5 l=0.5\nX1", "ps=1.19136k w=22.5 l=0.5\nX1")
+    assert merge.parse_device(text.splitlines()[2])["sizes"]["ps"] == pytest.approx(1191.36)
+    assert merge.number("2.5f") == pytest.approx(2.5e-15)
+    assert merge.number("1meg") == pytest.approx(1e6)
+    with pytest.raises(ValueError):
+        merge.number("1.2.3")

@@ -285,3 +285,31 @@ def test_noise_scales_option():
 def test_bridge_drifts_away_from_trim_temperature():
     assert model.bridge(27.0)["poly_left_ohm"] == pytest.approx(110.0)
     assert model.bridge(85.0)["poly_left_ohm"] == pytest.approx(110.0 * (1 + 0.89e-3 * 58))
+
+
+# ---- Drift runs ----
+
+def test_drift_clock_edges_written_out():
+    text = bench.clock("vref", "ref_s 0", 0, 1.8, 371, 525, 1050, 2.2 * 1050 * 100e-9)
+    numbers = [float(word) for word in text.replace("pwl(", " ").replace(")", " ").replace("+", " ").split()[3:]]
+    times, levels = numbers[0::2], numbers[1::2]
+    # a low start, then a rise at count 371 in each of the two periods begun
+    assert times[:2] == [0.0, pytest.approx(371 * 100e-9)]
+    rises = [time for time, level, before in zip(times[1:], levels[1:], levels) if level > before]
+    assert rises == [pytest.approx((371 + 1050 * k) * 100e-9 + 2e-9) for k in range(2)]
+    assert all(later >= earlier for earlier, later in zip(times, times[1:]))
+
+
+def test_zero_mean_known_answer():
+    runs = {"low": {"step": 1.0e-3, "charge": 2.0, "mean": -0.01},
+            "high": {"step": 0.4e-3, "charge": 4.0, "mean": 0.02}}
+    step, charge = bench.zero_mean(runs)
+    assert step == pytest.approx(0.8e-3) and charge == pytest.approx(2.0 + 2.0 / 3)
+    swapped = {"low": runs["high"], "high": runs["low"]}
+    assert bench.zero_mean(swapped) == pytest.approx((step, charge))
+
+
+def test_zero_mean_needs_apart_runs():
+    run = {"step": 1.0, "charge": 1.0, "mean": 0.01}
+    with pytest.raises(bench.BenchError):
+        bench.zero_mean({"low": run, "high": dict(run, mean=0.01 + bench.MEANS_APART / 2)})

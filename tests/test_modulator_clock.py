@@ -42,11 +42,11 @@ def test_no_edge_fails():
 
 
 def test_controller_deck_has_no_bench_clocks():
-    text = "\n".join(deck.readout_transient("t", "", "", {name: 128 for name in deck.CODE_NAMES}, 2,
+    text = "\n".join(deck.readout_transient("t", "", "", deck.mid_codes(), 2,
                                             "thorel_ctrl.vvp", logic="controller"))
     assert "thorel_ctrl.vvp" in text and "vsnsin" not in text and "d_nand" in text
 
 
 def test_unknown_logic_fails():
     with pytest.raises(deck.DeckError):
-        deck.readout_transient("t", "", "", {name: 128 for name in deck.CODE_NAMES}, 2, logic="nologic")
+        deck.readout_transient("t", "", "", deck.mid_codes(), 2, logic="nologic")

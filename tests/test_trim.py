@@ -7,15 +7,19 @@ from thorel import deck, trim
 
 
 def bridge(mismatch=0.0, poly=0.0, sheet=1.0):
-    """Static TL - TR of the ideal bridge of the readout, heat off."""
-    rt1, rt2, rp1, rp2 = 110.0, 110.0 * (1 + mismatch), 110.0 * sheet, 110.0 * sheet * (1 + poly)
+    """Static TL - TR of the ideal tapped bridge of the readout, heat off."""
+    rt1, rt2 = 110.0, 110.0 * (1 + mismatch)
 
     def current(nominal, code):
         return nominal * (0.88 + 0.00094 * code)
 
+    def tapped(tap):
+        return 110.0 * (0.85 + 0.05 * tap) * sheet
+
     def measure(points):
         found = []
         for codes, drv, sns in points:
+            rp1, rp2 = tapped(codes["kl"]), tapped(codes["kr"]) * (1 + poly)
             drive_l = drv * current(2.5e-3, codes["tdl"])
             drive_r = drv * current(2.5e-3, codes["tdr"])
             sense1, sense2, sense3 = (current(0.5e-3, codes[name]) for name in ("ts1", "ts2", "ts3"))
@@ -35,16 +39,28 @@ def bridge(mismatch=0.0, poly=0.0, sheet=1.0):
 
 def test_matched_bridge_stays_mid():
     result = trim.search(bridge())
-    assert result["codes"] == {"tdl": 128, "tdr": 128, "ts1": 128, "ts2": 128, "ts3": 128}
+    assert result["codes"] == {"tdl": 128, "tdr": 128, "ts1": 128, "ts2": 128, "ts3": 128, "kl": 3, "kr": 3}
     assert result["margin"] == 127
 
 
-@pytest.mark.parametrize("mismatch, expected", [(0.10, 31), (-0.10, 246)])
+@pytest.mark.parametrize("mismatch, expected", [(0.10, 77), (-0.10, 184)])
 def test_drive_code_follows_transducer(mismatch, expected):
-    # I_R (0.88 + 0.00094 c) = (0.88 + 0.00094 * 128) / (1 + mismatch)
-    result = trim.search(bridge(mismatch=mismatch))
-    assert abs(result["codes"]["tdr"] - expected) <= 1
-    assert result["drive_sum_mv"] < 0.2
+    # (0.88 + 0.00094 c) (1 + mismatch) = 0.88 + 0.00094 (256 - c), the split drive
+    measure = bridge(mismatch=mismatch)
+    result = trim.search(measure)
+    codes = result["codes"]
+    assert abs(codes["tdr"] - expected) <= 1
+    assert codes["tdl"] == 256 - codes["tdr"]
+
+    # a TDR step moves both DACs, 0.19% of 0.28 V in each of the two phases of the
+    # sum, about 1.05 mV; the code found is the best of its neighbours
+    def phase_sum(tdr):
+        found = measure([(trim.drive_split(codes, tdr), drv, sns) for drv in (1, 0) for sns in (1, 0)])
+        return abs(found[0] + found[1] - found[2] - found[3])
+
+    assert phase_sum(codes["tdr"]) <= min(phase_sum(codes["tdr"] - 1), phase_sum(codes["tdr"] + 1))
+    assert result["drive_sum_mv"] == pytest.approx(phase_sum(codes["tdr"]) * 1e3)
+    assert result["drive_sum_mv"] < 0.53
 
 
 @pytest.mark.parametrize("mismatch, poly", [(0.1, 0.1), (0.1, -0.1), (-0.1, 0.1), (-0.1, -0.1)])
@@ -55,19 +71,21 @@ def test_residual_below_an_lsb(mismatch, poly):
     assert max(map(abs, checks)) < 0.15e-3
 
 
-def test_poly_high_lowers_third_source():
+def test_taps_follow_poly():
+    # right strip 10% long: 0.90 x 1.1 is nearest 1; 10% short: 1.10 x 0.9
     high = trim.search(bridge(poly=0.1))["codes"]
     low = trim.search(bridge(poly=-0.1))["codes"]
-    assert high["ts3"] - high["ts1"] < 0 < low["ts3"] - low["ts1"]
+    assert (high["kl"], high["kr"]) == (3, 1)
+    assert (low["kl"], low["kr"]) == (3, 5)
 
 
 # ---- Failures ----
 
 def test_out_of_range_fails():
-    with pytest.raises(trim.TrimError, match="stuck at 0"):
-        trim.search(bridge(mismatch=0.2))
     with pytest.raises(trim.TrimError, match="stuck at 255"):
-        trim.search(bridge(mismatch=-0.2))
+        trim.search(bridge(mismatch=0.4))
+    with pytest.raises(trim.TrimError, match="stuck at 0"):
+        trim.search(bridge(mismatch=-0.3))
 
 
 def test_dead_netlist_fails():
@@ -99,10 +117,11 @@ def test_garbled_output_fails(tmp_path, monkeypatch):
 # ---- Margin, both orders ----
 
 def test_margin_both_orders():
-    assert trim.margin({"a": 10, "b": 240}) == 10
-    assert trim.margin({"a": 240, "b": 10}) == 10
-    assert trim.margin({"a": 20, "b": 250}) == 5
-    assert trim.margin({"a": 250, "b": 20}) == 5
+    codes = deck.mid_codes()
+    assert trim.margin({**codes, "tdl": 10, "tdr": 240}) == 10
+    assert trim.margin({**codes, "tdl": 240, "tdr": 10}) == 10
+    assert trim.margin({**codes, "ts1": 20, "ts3": 250}) == 5
+    assert trim.margin({**codes, "ts1": 250, "ts3": 20}) == 5
 
 
 def test_header_temperature(tmp_path):
@@ -115,14 +134,15 @@ def test_header_temperature(tmp_path):
 
 # ---- Resistor corners ----
 
-@pytest.mark.parametrize("sheet, mismatch, poly", [(1.154, 0.1, 0.1), (1.154, -0.1, -0.1), (0.873, -0.1, 0.1)])
+@pytest.mark.parametrize("sheet", [1.0, 1.154, 0.873])
+@pytest.mark.parametrize("mismatch, poly", [(0.1, 0.1), (0.1, -0.1), (-0.1, 0.1), (-0.1, -0.1)])
 def test_resistor_corner_within_range(sheet, mismatch, poly):
+    # the sign that F6 left untrimmed needs the ends of the tap range
     result = trim.search(bridge(mismatch, poly, sheet))
     assert max(map(abs, bridge(mismatch, poly, sheet)([(result["codes"], 0, 1), (result["codes"], 0, 0)]))) < 0.15e-3
+    assert result["margin"] >= 22
 
 
-@pytest.mark.parametrize("sheet, mismatch, poly", [(1.154, -0.1, 0.1), (0.873, 0.1, -0.1)])
-def test_resistor_corner_beyond_range(sheet, mismatch, poly):
-    # sense currents 0.934 : 1.235 : 1 at poly +15.4%, a ratio of 1.32 against 1.12 / 0.88
-    with pytest.raises(trim.TrimError, match="beyond the trim range"):
-        trim.search(bridge(mismatch, poly, sheet))
+def test_margin_ignores_taps():
+    codes = {**deck.mid_codes(), "ts2": 200, "kl": 0}
+    assert trim.margin(codes) == 55

@@ -222,7 +222,7 @@ def follow(mean_low, mean_nominal, mean_high):
 
 
 def largest_swing(ip_excursions, in_excursions):
-    """Largest |IP - VCM| or |IN - VCM| over the run."""
+    """Largest excursion of IP or IN from a common mode over the run."""
     values = [abs(value) for value in (*ip_excursions, *in_excursions)]
     if not values:
         raise BitstreamError("no output samples")

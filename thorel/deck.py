@@ -13,6 +13,12 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 
 TRIMS = ("TDL", "TDR", "TS1_", "TS2_", "TS3_")
 CODE_NAMES = ("tdl", "tdr", "ts1", "ts2", "ts3")
+MID = 128
+# Coarse baseline taps, one-hot pins: tap 3 of 0 to 6 is 110 ohm
+TAPS = ("KL", "KR")
+TAP_NAMES = ("kl", "kr")
+TAP_COUNT = 7
+MID_TAP = 3
 
 
 # ngspice loses the timestep at the end of the supply ramp without a shunt on
@@ -82,20 +88,35 @@ def pins():
     names = ["VDD", "0", "IBIAS", "XL", "XR", "TL", "TR", "DRV", "SNS", "REF", "CMPCLK", "BS"]
     for prefix in TRIMS:
         names += [f"{prefix}{bit}" for bit in range(8)]
+    for prefix in TAPS:
+        names += [f"{prefix}{tap}" for tap in range(TAP_COUNT)]
     return " ".join(names)
 
 
-def code_sources(codes, vdd_node="vdd_src"):
-    """Each trim bit through 1 kohm to the supply or to ground."""
-    lines = []
+def mid_codes():
+    """Every DAC at mid-scale and both taps at 110 ohm."""
+    return {**{name: MID for name in CODE_NAMES}, **{name: MID_TAP for name in TAP_NAMES}}
+
+
+def pin_levels(codes):
+    """{pin: 0 or 1} of every trim and tap pin for a set of codes."""
+    levels = {}
     for prefix, name in zip(TRIMS, CODE_NAMES):
         code = codes[name]
         if not 0 <= code <= 255 or int(code) != code:
             raise DeckError(f"code {name} = {code} is not 0 to 255")
-        for bit in range(8):
-            level = vdd_node if (int(code) >> bit) & 1 else "0"
-            lines.append(f"rcode_{prefix}{bit} {prefix}{bit} {level} 1k")
-    return "\n".join(lines)
+        levels.update({f"{prefix}{bit}": (int(code) >> bit) & 1 for bit in range(8)})
+    for prefix, name in zip(TAPS, TAP_NAMES):
+        tap = codes[name]
+        if not 0 <= tap < TAP_COUNT or int(tap) != tap:
+            raise DeckError(f"tap {name} = {tap} is not 0 to {TAP_COUNT - 1}")
+        levels.update({f"{prefix}{index}": int(index == tap) for index in range(TAP_COUNT)})
+    return levels
+
+
+def code_sources(codes, vdd_node="vdd_src"):
+    """Each trim and tap pin through 1 kohm to the supply or to ground."""
+    return "\n".join(f"rcode_{pin} {pin} {vdd_node if level else '0'} 1k" for pin, level in pin_levels(codes).items())
 
 
 def transducers(tau_scale=1.0, mismatch=0.0, heat=1):
@@ -103,8 +124,9 @@ def transducers(tau_scale=1.0, mismatch=0.0, heat=1):
             f"xtr XR 0 transducer r0={110 * (1 + mismatch):.6g} tau_scale={tau_scale} heat={heat}")
 
 
-def poly_lengths(poly_mismatch=0.0, design=11.28):
-    return f"lrp1={design} lrp2={design * (1 + poly_mismatch):.6g}"
+def poly_lengths(poly_mismatch=0.0):
+    """Strip length scales of poly_res, the right one longer by the mismatch."""
+    return f"body1=1 body2={1 + poly_mismatch:.6g}"
 
 
 # ---- Running ----

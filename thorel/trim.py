@@ -1,12 +1,15 @@
 # ============================================================================
 # trim.py  --  trim DAC search through ngspice
 # ============================================================================
-"""Finds the five trim codes of the readout from its pins, as a tester would.
+"""Finds the two taps and five trim codes of the readout from its pins, as a tester would.
 
-The sense DACs null TL - TR in the two static sense states with the drive off,
-then the right drive DAC nulls the change of the phase sum (TL - TR)A + (TL - TR)B
-between DRV = 1 and DRV = 0, which holds no heating term. TDL stays at mid-scale,
-because one equation fixes one drive code.
+With every DAC at mid-scale and the drive off, the right tap is the one that
+brings TL - TR nearest zero with SNS = 1, and the left tap the same with
+SNS = 0, since each state senses one resistor only. The sense DACs then null
+TL - TR in both states, and the drive DACs null the change of the phase sum
+(TL - TR)A + (TL - TR)B between DRV = 1 and DRV = 0, which holds no heating
+term. One equation fixes one drive correction, so it is split evenly across
+both drive DACs, TDL = 256 - TDR, which leaves each half its range.
 """
 
 import argparse
@@ -17,7 +20,7 @@ import sys
 
 from thorel import deck
 
-MID = 128
+MID = deck.MID
 PROBE_STEP = 32
 TRIM_TEMP = 27
 
@@ -74,8 +77,22 @@ def checked_code(name, value):
 
 
 def margin(codes):
-    """Distance of the nearest code to either end of the DAC."""
-    return min(min(code, 255 - code) for code in codes.values())
+    """Distance of the nearest DAC code to either end of its range."""
+    return min(min(codes[name], 255 - codes[name]) for name in deck.CODE_NAMES)
+
+
+def drive_split(codes, tdr):
+    """Codes with the drive correction split across both drive DACs."""
+    return {**codes, "tdr": tdr, "tdl": 2 * MID - tdr}
+
+
+def taps(measure, codes):
+    """Left and right taps that null their static states best at the given codes."""
+    right = [{**codes, "kr": tap} for tap in range(deck.TAP_COUNT)]
+    left = [{**codes, "kl": tap} for tap in range(deck.TAP_COUNT)]
+    found = measure([(point, 0, 1) for point in right] + [(point, 0, 0) for point in left])
+    return {"kl": min(range(deck.TAP_COUNT), key=lambda tap: abs(found[deck.TAP_COUNT + tap])),
+            "kr": min(range(deck.TAP_COUNT), key=lambda tap: abs(found[tap]))}
 
 
 def search(measure, first=None):
@@ -89,12 +106,13 @@ def search(measure, first=None):
     measures one step either way on each code (7 points) and adds the moves,
     where measuring all 27 combinations would take about four times the states.
     """
-    codes = dict(first or {name: MID for name in deck.CODE_NAMES})
+    codes = dict(first or deck.mid_codes())
+    codes.update(taps(measure, codes))
 
     # sense probes, drive off; drive probes at the same codes
     names = ("ts1", "ts2", "ts3")
     probes = [codes] + [{**codes, name: codes[name] + PROBE_STEP} for name in names]
-    drive_probes = [codes, {**codes, "tdr": codes["tdr"] + PROBE_STEP}]
+    drive_probes = [codes, drive_split(codes, codes["tdr"] + PROBE_STEP)]
     found = measure([(probe, 0, sns) for probe in probes for sns in (1, 0)]
                     + [(probe, 1, sns) for probe in drive_probes for sns in (1, 0)])
     pairs = [tuple(found[2 * index:2 * index + 2]) for index in range(4)]
@@ -108,12 +126,12 @@ def search(measure, first=None):
     slope = (sum1 - sum0) / PROBE_STEP
     if abs(slope) < 1e-12:
         raise TrimError("the drive code does not move the residual; is the netlist wired?")
-    codes["tdr"] = checked_code("TDR", codes["tdr"] - sum0 / slope)
+    codes = drive_split(codes, checked_code("TDR", codes["tdr"] - sum0 / slope))
 
     # neighbours: one step either way on each sense code, and the drive line
     single_steps = [(name, step) for name in names for step in (-1, 1)]
     singles = [codes] + [{**codes, name: codes[name] + step} for name, step in single_steps]
-    line = [{**codes, "tdr": codes["tdr"] + step} for step in (-1, 0, 1)]
+    line = [drive_split(codes, codes["tdr"] + step) for step in (-1, 0, 1)]
     found = measure([(point, 0, sns) for point in singles for sns in (1, 0)]
                     + [(point, 1, sns) for point in line for sns in (1, 0)])
     centre = found[0:2]
@@ -139,10 +157,10 @@ def search(measure, first=None):
     sums = [abs(found[first_line + 2 * index] + found[first_line + 2 * index + 1] - (centre[0] + centre[1]))
             for index in range(3)]
     best_line = min(range(3), key=sums.__getitem__)
-    codes["tdr"] = line[best_line]["tdr"]
+    codes = drive_split(codes, line[best_line]["tdr"])
 
-    for name, code in codes.items():
-        checked_code(name.upper(), code)
+    for name in deck.CODE_NAMES:
+        checked_code(name.upper(), codes[name])
     return {"codes": codes, "margin": margin(codes),
             "sense_a_mv": sense_a * 1e3, "sense_b_mv": sense_b * 1e3, "drive_sum_mv": sums[best_line] * 1e3}
 
@@ -182,10 +200,9 @@ def static_deck(header_text, netlist_text, mismatch, poly_mismatch, points):
              "vref REF 0 0",
              "vclk CMPCLK 0 0",
              "cbs BS 0 5f"]
-    for prefix, name in zip(deck.TRIMS, deck.CODE_NAMES):
-        for bit in range(8):
-            levels = [(codes[name] >> bit) & 1 for codes, _, _ in points]
-            lines.append(f"vcode_{prefix}{bit} {prefix}{bit} 0 pwl({staircase(levels)})")
+    pins = [deck.pin_levels(codes) for codes, _, _ in points]
+    for pin in pins[0]:
+        lines.append(f"vcode_{pin} {pin} 0 pwl({staircase([levels[pin] for levels in pins])})")
     lines += [f"xdut {deck.pins()} readout {deck.poly_lengths(poly_mismatch)}",
               deck.transducers(mismatch=mismatch, heat=0)]
     for index, end in enumerate(ends):
@@ -233,7 +250,7 @@ def main(argv=None):
         print(f"trim failed: {error}", file=sys.stderr)
         return 1
     for name, code in result["codes"].items():
-        print(f"code_{name} = {code}")
+        print(f"{'tap' if name in deck.TAP_NAMES else 'code'}_{name} = {code}")
     print(f"code_margin = {result['margin']}")
     if args.out:
         pathlib.Path(args.out).write_text(json.dumps(result, indent=1))

@@ -281,6 +281,7 @@ The readout's pins are listed below.
 | BS | output | bitstream, valid from the end of CMPCLK |
 | TDL0..7, TDR0..7 | input | drive trims, code 128 nominal |
 | TS1_0..7, TS2_0..7, TS3_0..7 | input | sense trims, code 128 nominal |
+| KL0..6, KR0..6 | input | baseline taps, one-hot, tap 3 is 110 ohm |
 
 ## 5. Layout
 
