@@ -18,7 +18,7 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
 from thorel import deck, window  # noqa: E402
 
-LEVELS = (0.3, 1.6, 0.02)
+LEVELS = (0.36, 1.56, 0.04)
 SENSE_CM = 0.3
 
 

@@ -113,6 +113,108 @@ the schematic and 0.002 to 0.92 mV on the extracted core (offset bench, eight
 samples, tt), the input noise falls to 10.6 to 12.9 nV/rtHz, Gm rises to 186
 to 211 uS, and the core grows from 192 x 289 um to 211 x 403 um.
 
+1.8 Coarse baseline taps
+------------------------
+
+At ss_cold and ff_hot one of the four signs of 10% transducer and poly
+mismatch needed a sense code beyond the +-12% DACs (1.2). Taps inside the
+110 ohm resistor cannot serve, because a tap can only shorten the sensed
+part and the ff_hot sign needs it about 15% longer. Each poly resistor is now
+one 5 um strip about 1.2 times 110 ohm long, fed at its far end (FL, FR), with
+seven Kelvin taps at 0.85 to 1.15 of 110 ohm in 5.5 ohm steps. One NMOS switch
+(8/0.15 um, about 90 ohm) joins the chosen tap to TL or TR, and it carries no
+current because the chopper and the Kelvin pin draw none. The contact arrays
+are the kit's mrcp1 contact resistor: 28 licons at each end (5.2 ohm at tt,
+7.6 ohm with the resistors high, 2.2 ohm low) and two at each tap. The
+near-end array lies in the sensed part, so the taps are placed from the near
+end's terminal with 5.2 ohm counted in. A bridge model of the trim with these
+arrays gives taps at both ends of the range in the twelve corner and sign
+cases and sense codes no closer than 50 codes to either end
+(``tests/test_trim.py``). The sense sources Is1 and Is3 now enter at FL and
+FR, and poly_res has the ports FL TL XL FR TR XR VSS and the one-hot tap pins
+KL0 to KL6 and KR0 to KR6, which readout brings out.
+
+1.9 Drive trim split across both DACs
+-------------------------------------
+
+The trim held TDL at 128 and put the whole transducer ratio on TDR, code 246
+of 255 at 10% mismatch. TDR and TDL now move together, TDL = 256 - TDR, so
+each DAC carries half the correction (TDR 77 and 184 at +-10%). A step of
+TDR then moves the current ratio by two LSB, and the phase sum that the trim
+nulls is left within about 0.5 mV, against 0.26 mV with TDR alone. The phase
+sum does not reach the integrator at f_drive (the chopper moves it to
+f_sense), and the residual_fdrive figures stay under 0.01 mV.
+
+1.10 CMFB diode current and exact mirrors
+-----------------------------------------
+
+The CMFB output diode carried 2 x 2.75 uA against the 5 uA output branch it
+copies, so the integrator settled 43 mV above VCM at tt and 78 mV at ff_hot
+(cmloop, extracted core). The CMFB tails now carry 2.5 uA each. Sizing alone
+left 15 to 25 mV across corners, because the mirrors ran at different drain
+voltages, so the tail reference now closes around a copy of a sensing
+device, the diode around a copy of the load cascode, and the gm_fc bias
+mirrors all sit under cascodes. The outputs then settle within 8 mV of VCM
+at every corner: -4.0, -7.9 and +0.4 mV at tt, ss_cold and ff_hot (cmloop
+operating point, extracted core, working tree of the stage).
+
+1.11 NMOS dummies in the chopper
+--------------------------------
+
+The chopper's inputs sit at 0.11 to 0.49 V, below the 1.0 to 1.1 V threshold
+of pfet_01v8, so its PMOS switches never conducted and cancelled none of the
+NMOS channel charge. Each switch now has a half-width NMOS dummy on the
+transconductor side, shorted and clocked in antiphase, drawn mirrored about
+the signal axis. The charge left on INP at a phase-a edge fell from -5.47 fC
+to +0.04 fC at a 0.114 V input and from -4.37 fC to +0.18 fC at 0.39 V (tt,
+1 pF load). A VSS track now separates the chopper clocks from INP and INN in
+the layout, where INP had seen 1.4 fF to one clock against 0.2 fF on INN; the
+two now match within 0.05 fF. The drift bench's chopper term did not fall
+(extracted core, ss_cold, -0.143 to -0.187 mV), so that term is not charge
+injection.
+
+1.12 Tail cascode after all
+---------------------------
+
+Note 2.3 kept the plain PMOS tail because a cascode seemed to leave no
+headroom. The extracted core showed the drift of 2.3 at 0.586 mV a period at
+ss_cold, over the +-0.5 mV of model_drift. The tail, the sink reference and
+the cascode reference now each sit under a wide PMOS cascode (80/0.35 um per
+10 uA) whose gate is IBGM, so all three see the same 0.2 to 0.3 V of drain
+voltage. At ss_cold with the sense nodes at 0.42 V the tail keeps 0.051 V
+above its saturation voltage and the cascode 0.106 V. Gm now moves by +0.11%
+between input common modes of 0.114 and 0.39 V at tt (-0.19% before), -0.08%
+at ss_cold to 0.42 V (-0.64%) and +0.23% at ff_hot to 0.49 V (-0.11%); the
+rest comes from the input pair itself. The tail current moves by under
+0.2%.
+
+1.13 Integrator window under mismatch
+-------------------------------------
+
+The window where each output's Rout holds 100 Mohm is swept on the extracted
+core fed by the bias block, with the CM loop opened at CMC after it has
+settled and both outputs forced together (benches/window.py, 3.17). The
+outputs' common mode comes from the closed-loop operating point of the same
+sample, and the swing allowance of each corner (0.12, 0.13 and 0.26 V at tt,
+ss_cold and ff_hot, a fifth above the modulator's largest excursion) is set
+against both edges. With the repairs of 1.10 to 1.12 alone, ss_cold failed
+its low side: 3 sigma below the mean the outputs came within 10.8 mV of the
+edge at 0.566 to 0.582 V, against 50 mV, with a common-mode sigma of 38 mV
+(eight samples, extracted core, -20 C). Growing the CMFB pair, the remedy
+that the review named, would not have helped. A linear sensitivity of the
+output common mode to each device's mismatch (extracted core, ss_cold) put
+36 mV on the 10 uA PMOS feed to the sink replica, 17 mV on the replica
+resistor and 15 mV on the tail, against 0.2 mV on the CMFB's sensing pairs:
+each 1% of error in the 5 uA fold branch moves the common mode by about
+6 mV, and a higher CMFB gain over the same linear range does not lower that.
+The gm_fc bias mirrors (reference, sink feed, cascode feed and tail) grew
+from 24/2 to 72/6 um units, the replica resistor became two 1/1044 um units,
+and the CMFB's IBCM mirror grew the same way under its own cascodes. The
+common-mode sigma fell to 11.2, 13.8 and 9.3 mV at tt, ss_cold and ff_hot
+(eight samples; the linear estimate, which no draw moves, is 14.3, 17.9 and
+11.9 mV), and the core grew from 212 x 405 um to 246 x 430 um.
+
+
 2. Modulator
 ============
 
@@ -161,6 +263,10 @@ drive state from the drift bench (gm_drv_pct). With the resized pair of 1.7
 the drift bench gives 0.16% and +0.16 mV a period at tt, 0.48% and +0.36 mV
 at ss_cold, and 0.01% and +0.05 mV at ff_hot (schematic, REF0,
 doc/records/drift.txt), which moves the bitstream mean by 0.01 or less.
+
+The extracted core later gave 0.586 mV a period at ss_cold, over the
++-0.5 mV of model_drift, and the tail did have room for a cascode (1.12).
+The model now takes the term from the extracted core (3.18).
 
 2.4 The logic saw two edges a clock edge
 ----------------------------------------
@@ -399,6 +505,69 @@ count 400 (low until REF1 rises at 414, high from REF0's rise at 371) gave
 the same 40 bits. REF rose at count 371 after every zero and at 414 after
 every one, and IP - IN fell through each REF-high half and peaked at each
 REF rise.
+
+3.17 Window sweep from DC slopes
+--------------------------------
+
+The first window bench moved the CMFB's reference and took Rout from an AC
+run at 0.01 Hz at each step. On the extracted core each step's operating
+point needed gmin stepping from zero, and an AC run computes its own, so a
+sample of 66 levels took 80 to 110 s of CPU, about 2,000 s for the 24
+samples of the rows. The bench now sweeps the forced outputs with one DC
+analysis, which continues from point to point, and takes each output's
+conductance from the difference of its current between neighbouring
+levels, placed midway between them. A central difference spreads the fall
+of Rout, several decades in 40 mV, over two steps: at 40 mV steps it put the
+low edge at ss_cold 22 mV higher than at 20 mV steps. With the midway
+difference the 40 mV sweep puts the edges within 6 mV of the 20 mV central
+one, on the narrow side (eight samples, ss_cold), at about 15 s a sample.
+Moving the reference also stopped at the CMFB's own range near 1.3 V
+before Rout fell, which forcing the outputs avoids.
+
+3.18 Drift on the extracted core
+--------------------------------
+
+The drift bench on the finger-by-finger extracted core timed out at 30
+minutes at tt and ff_hot. Its time points did not change with the netlist
+(4,286 against 4,292 a run); the 3.8 times more devices and 1.6 times more
+couplings set the cost, 52 s a run against 8.5 s on the merged netlist with
+small couplings grounded. Its nine runs came to 590 to 780 s a corner on a
+quiet machine. The model bench now takes the term from the extracted core
+fed by the bias block, in two runs of about 18 s each. Two faults of the
+old measurement were found. A periodic pulse source lost some edge ends to
+rounding, and ngspice stepped over the REF edge at 142.1 us in one 20 ns
+step, which moved the term by 0.035 mV; every clock is now a PWL with each
+corner written out. The term also falls by about 0.95% of the integrator's
+mean each period, mostly charge that the commutator's output capacitance
+swaps at each REF edge, so a run preset to -16 mV and one to +11 mV gave
+0.48 and 0.22 mV at tt. The bench now runs both and takes the term at zero
+mean; the model adds its own leak. At reltol 1e-4 the term is within
+0.005 mV of a run at chgtol 1e-14 and the trapezoidal rule.
+
+3.19 CPU of the sign-off with the taps and the window
+------------------------------------------------------
+
+The first clean-clone CI run with the repairs of 1.8 to 1.13 (commit
+bfa6659) passed, but took 13,731 s of CPU (228.9 core-minutes) and 2,588 s
+on eight cores, over the 12,000 s of 200 core-minutes. The residual bench
+grew from 1,358 to 3,241 s: its trim had a third static run for the taps,
+and the corner rows add three runs of the four signs to the eight samples.
+The window bench added 773 s. Each transient took 476 to 590 s of analysis
+time, against 330 s for the same deck alone on the machine. The trim now
+reads all seven taps of each side in every static state, which gives the
+tap choice from the first run, as the taps carry no current; the codes and
+residuals were the same as with the separate run at tt (four signs). The
+window bench sweeps at 40 mV (3.17). The sign-off leaves two cores free on
+machines with more than four.
+
+3.20 Scaled sizes in Magic's netlist
+------------------------------------
+
+A first sizing of the tail cascode gave a lumped perimeter over 1,000 um,
+which Magic writes with a scale suffix (ps=1.19136k), and layout/merge.py
+stopped on it. The merger now reads SPICE scale suffixes
+(``tests/test_merge.py``).
+
 
 4. Drawn core
 =============

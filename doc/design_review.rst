@@ -316,32 +316,39 @@ An open finding has its planned fix and stage.
        bias block gives 0.848 V at ss_cold, where Rout stays at 100 Mohm or
        more only from 0.565 to 1.13 V.
      - moderate
-     - Open, stage five. The CMFB diode current equals the branch current,
-       every bench takes VCM from the bias block, and a row holds the
-       outputs with their swing and 3 sigma of the extracted core's
-       mismatch inside that window with 50 mV to spare, at every corner.
-     - The integrator-window row of V3, not built yet.
+     - Fixed in stage five. The CMFB tails carry 2.5 uA each, so the diode
+       carries the branch current, and its mirrors run at matched drain
+       voltages: the outputs settle within 8 mV of VCM at every corner
+       (design notes 1.10). Every bench takes VCM and the core's currents
+       from the bias block. The gm_fc and CMFB bias mirrors grew, which
+       brought the common-mode sigma at ss_cold from 38 to 14 mV (1.13).
+     - integrator_window_low and integrator_window_high (window bench, 3
+       sigma of 8 samples at every corner, extracted core) and
+       integrator_swing (modulator bench), {WINDOW}.
    * - G2
      - The model takes its integrator drift from the schematic core. The
        extracted core gave 0.586 mV a period at ss_cold against the +-0.5 mV
        of model_drift, and its tt and ff_hot runs timed out. Gm follows the
        drive's common mode through the plain PMOS tail.
      - moderate
-     - Open, stage five. The model takes the drift of the extracted core at
-       every corner from a bench fast enough for CI, and the row is met on
-       that figure or stays pending with it. Reducing the cause in the
-       circuit is preferred.
-     - model_drift, today on the schematic core (model bench).
+     - Fixed in stage five. The tail and the bias mirrors sit under PMOS
+       cascodes (design notes 1.12), and the model bench takes the term from
+       the extracted core fed by the bias block, at a zero integrator mean,
+       in two runs of about 18 s a corner (3.18).
+     - model_drift (model bench, extracted core), {DRIFT}.
    * - G3
      - The chopper's inputs sit at 0.11 to 0.49 V, so its PMOS switches,
        with a threshold of 1.0 to 1.1 V, never conduct and cannot cancel
        the NMOS channel charge of about 6.7 fC an edge.
      - moderate
-     - Open, stage five. Half-size NMOS dummies, shorted and clocked in
-       antiphase, on each side of the transconductor input, drawn
-       symmetrically.
-     - The chopper term (chop_mv) of the drift bench on the extracted core,
-       planned.
+     - Fixed in stage five. Half-width NMOS dummies, shorted and clocked in
+       antiphase, replace the PMOS switches and are drawn mirrored about the
+       signal axis (design notes 1.11). The charge left on INP at an edge
+       fell from -5.47 to +0.04 fC at 0.114 V. The drift bench's chopper
+       term did not fall (-0.143 to -0.187 mV at ss_cold), so it is not
+       charge injection.
+     - core.toml (DRC, LVS of the drawn dummies) and the chopper term of
+       ``make drift``.
    * - G4
      - The model takes the noise density of the core alone (11.52 nV/rtHz
        at tt), while the front end is 11.34 to 13.64 nV/rtHz and the drive
@@ -376,11 +383,10 @@ An open finding has its planned fix and stage.
      - F6 stands. At ss_cold and ff_hot one of the four mismatch signs needs
        a sense code beyond +-12% (TS1 at -21.9 and at 271).
      - moderate
-     - Open, stage five. A coarse baseline step beside the specification's
-       DACs, from Kelvin taps on the poly resistors chosen by switches that
-       carry no current (V1).
-     - ``make baseline_corners`` (``doc/records/baseline_corners.txt``) and
-       residual_resistor_corners in ``signoff/pending``.
+     - Fixed in stage five with the taps of V1 (design notes 1.8). Every
+       sign trims at every corner.
+     - corner_residual_dc and corner_residual_fdrive (baseline bench at
+       every corner, 27 C), {CORNER}.
 
 The smaller findings of the same review are listed below with their
 status.
@@ -393,7 +399,9 @@ status.
      - Status
    * - The compliance case of ``benches/sources.sp`` sets only T7, so code
        255 is never simulated at 0.6 V of compliance.
-     - Open.
+     - Fixed in stage five. The case sets every bit and loads each output
+       to 0.6 V at code 255, and rows drive_compliance and sense_compliance
+       judge it at every corner, {COMPLIANCE}.
    * - The phase bench checks ``rtl/phase_select.sv``, which the controller
        has replaced in the product.
      - Fixed in stage four. The phase bench runs the controller in d_cosim
@@ -443,33 +451,39 @@ gives each finding, its planned fix and the run that will cover it.
        needs a tap at about 1.15 of 110 ohm and the ss_cold sign about
        0.85.
      - serious
-     - Open, stage five. Each resistor is drawn about 1.2 times 110 ohm long
-       and fed at its far end, with taps from 0.85 to 1.15 of 110 ohm in
-       steps of about 5%. Nulling each static state at code 128 picks both
-       taps, and the fine DACs then need at most 7.3% in all twelve corner
-       and sign cases.
-     - The baseline bench at every corner and mismatch sign, planned.
+     - Fixed in stage five. Each resistor is one 5 um strip 1.2 times
+       110 ohm long, fed at its far end, with seven taps at 0.85 to 1.15 of
+       110 ohm in 5.5 ohm steps and one NMOS switch a tap to TL or TR. The
+       trim picks each tap by nulling its static state at code 128
+       (design notes 1.8, datasheet 4.4).
+     - corner_residual_dc, corner_residual_fdrive and code_margin (baseline
+       bench at every corner), {CORNER}; the twelve corner and sign cases of
+       the bridge model in ``tests/test_trim.py``.
    * - V2
      - Capacitance-only extraction adds no contact resistance. A contact
        array at a 5 um end is about 11 ohm, so a tap joined through two
        arrays can see over 20 ohm, a fifth of Rp, and the tap range would be
        sized wrong.
      - moderate
-     - Open, stage five. The schematic models each contact array of the
-       poly resistors as a resistor of its computed value, and the tap
-       range is sized with them.
-     - The baseline bench with the contact resistors, planned.
+     - Fixed in stage five. Each contact array of poly_res is the kit's
+       mrcp1 contact resistor with its licon count (28 at each end, 5.2 ohm
+       at tt, 2.2 to 7.6 ohm at the resistor corners; two at each tap), and
+       the taps are placed with the near-end array counted in.
+     - The baseline bench, which simulates poly_res with them at every
+       corner.
    * - V3
      - At ss_cold the window is 0.232 V a side after 50 mV spare. A row that
        asks only that 8 samples hold sees about 1.7 sigma, and samples run
        at the typical corner unless a row names its corners, so the
        schematic's 58 mV sigma would pass where 3 sigma fails.
      - serious
-     - Open, stage five. The row is judged as 3 sigma about the mean, at
-       every corner, on the extracted core, by a bench that runs its samples
-       at each corner. If sigma on the extracted core exceeds about 47 mV at
-       any corner, the CMFB pair and mirror grow.
-     - The integrator-window row, planned.
+     - Fixed in stage five. The rows are judged as 3 sigma about the mean
+       of 8 samples at every corner, on the extracted core. The sigma was
+       38 mV at ss_cold, under the 47 mV named here, and the row still
+       failed, because the window's low edge sat 10 to 20 mV higher than
+       assumed. The spread came from the gm_fc bias mirrors, not from the
+       CMFB pair (design notes 1.13), and they grew.
+     - integrator_window_low and integrator_window_high, {WINDOW}.
    * - V4
      - The all-schematic readout took 495.7 s a transient at 622 points a
        period (``doc/records/clocks.txt``), above the 480 s target.
@@ -490,6 +504,7 @@ gives each finding, its planned fix and the run that will cover it.
        (``doc/records/baseline_corners.txt``). A supply strap of 1 ohm at
        2.8 mA would move the current by more than the 0.8% left.
      - moderate
-     - Open, stage five. The drive correction is split across both DACs
-       (TDL = 256 - TDR), and the trim prints its code margin as a row.
-     - The code-margin row, planned.
+     - Fixed in stage five. TDL = 256 - TDR, so each DAC carries half the
+       correction (TDR 77 and 184 at +-10%, design notes 1.9).
+     - code_margin (baseline bench at every corner, at least 22 codes),
+       {MARGIN}.

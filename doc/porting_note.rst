@@ -94,10 +94,12 @@ CI e249714). The reference design gives about 0.2 mV of ripple for its
 0.4% sense LSB (Section III-B), while the sense LSB here is 0.094%.
 
 At the resistor corners (27 C, sheet +15.4% and -12.7%) one of the four
-signs of transducer and poly mismatch needs a sense DAC code beyond the
-+-12% range, so its trim stops (baseline_trimmed run at ss_cold and ff_hot,
-``doc/records/baseline_corners.txt``). The other three signs trim to
-0.0237 mV of DC or less. This case is listed in ``signoff/pending``.
+signs of transducer and poly mismatch needed a sense DAC code beyond the
++-12% range (``doc/records/baseline_corners.txt``, made before the taps).
+The reference design has no such step. Each poly resistor is therefore
+drawn 1.2 times 110 ohm long with seven Kelvin taps at 0.85 to 1.15 of
+110 ohm, and the trim picks one a side before the fine codes, so every sign
+trims at every corner ({CORNER}).
 
 The integrating capacitors are split in two antiparallel halves so that the
 bottom-plate parasitics load IP and IN equally. They float between IP and

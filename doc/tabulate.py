@@ -21,14 +21,13 @@ NETLISTS = {"configured": "logic in d_cosim"}
 # Benches that simulate the core, whose figures come from its extracted
 # netlist in a run whose value file says so on its first line
 CORE_BENCHES = {"noise", "cmloop", "boost", "front_noise", "offset", "drift", "baseline", "modulator",
-                "mismatch", "core_ac", "model", "agreement"}
+                "mismatch", "core_ac", "model", "agreement", "window"}
 EXTRACTED = "extracted core"
 # Rows whose figure comes from something other than the netlist of the run
 ROW_SOURCES = {"tau_resolution": "model, block figures of the extracted core",
                "tau_resolution_stretch": "model, block figures of the extracted core",
                "model_agreement": "model and extracted core",
                "model_cmp_delay": "schematic",
-               "model_drift": "schematic core",
                "ctrl_bench": "logic, Verilator",
                "ctrl_reset": "logic, Icarus",
                "flow_violations": "stock OpenROAD flow",

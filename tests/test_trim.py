@@ -107,7 +107,7 @@ def test_garbled_output_fails(tmp_path, monkeypatch):
     header.write_text(".temp 85\n.param vdd=1.8\n")
     cells = tmp_path / "cells.spice"
     cells.write_text("* cells\n")
-    monkeypatch.setattr(deck, "run", lambda *args, **kwargs: "tl_0 = 1e-3\ntr_0 = 2e-3\ntl_1 = garbled\n")
+    monkeypatch.setattr(deck, "run", lambda *args, **kwargs: "l0_0 = 1e-3\nr0_0 = 2e-3\nl1_0 = garbled\n")
     with pytest.raises((trim.TrimError, ValueError)):
         trim.trim(header, cells, tmp_path)
 
@@ -146,3 +146,36 @@ def test_resistor_corner_within_range(sheet, mismatch, poly):
 def test_margin_ignores_taps():
     codes = {**deck.mid_codes(), "ts2": 200, "kl": 0}
     assert trim.margin(codes) == 55
+
+
+# ---- Tap voltages of a static run ----
+
+def tap_log(states, garble=None):
+    lines = [f"{side}{tap}_{index} = {0.1 * (side == 'l') + 0.001 * tap + 0.01 * index:.6f}"
+             for index in range(states) for side in "lr" for tap in range(deck.TAP_COUNT)]
+    if garble is not None:
+        lines[garble] = lines[garble].split("=")[0] + "= x"
+    return "\n".join(lines)
+
+
+def test_tap_voltages_known_answer():
+    left, right = trim.tap_voltages(tap_log(2), 2)[1]
+    assert left[3] == pytest.approx(0.113) and right[6] == pytest.approx(0.016)
+
+
+def test_tap_voltages_either_order():
+    text = tap_log(2)
+    assert trim.tap_voltages("\n".join(reversed(text.splitlines())), 2) == trim.tap_voltages(text, 2)
+
+
+def test_tap_voltages_garbled_or_short():
+    with pytest.raises((trim.TrimError, ValueError)):
+        trim.tap_voltages(tap_log(2, garble=5), 2)
+    with pytest.raises(trim.TrimError):
+        trim.tap_voltages(tap_log(1), 2)
+
+
+def test_state_ignores_taps():
+    codes = deck.mid_codes()
+    assert trim.state_key(codes, 0, 1) == trim.state_key({**codes, "kl": 0, "kr": 6}, 0, 1)
+    assert trim.state_key(codes, 0, 1) != trim.state_key({**codes, "ts1": 129}, 0, 1)

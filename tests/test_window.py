@@ -1,7 +1,6 @@
 # ============================================================================
 # test_window.py  --  integrator window from a sweep of the outputs
 # ============================================================================
-import math
 import pathlib
 
 import pytest
@@ -10,26 +9,26 @@ from thorel import window
 
 CASE = pathlib.Path(__file__).parent / "cases" / "window_sweep.txt"
 LEVELS = 21
-# log-Rout share of a 50 mV step from 1 Gohm to the conductance of half 1 uA/V
-SHARE = math.log(10) / math.log(1e9 * (1e-6 + 1e-9) / 2)
+# log-Rout share of a 50 mV step from 1 Gohm to 1 Mohm
+SHARE = 1 / 3
 
 
 def test_known_window():
     sweep = window.points(CASE.read_text(), LEVELS)
     result = window.margins(sweep, 0.9, 0.88, 0.12)
     # IN's edges are the inner ones
-    assert result["window_low_v"] == pytest.approx(0.60 - SHARE * 0.05)
-    assert result["window_high_v"] == pytest.approx(1.20 + SHARE * 0.05)
+    assert result["window_low_v"] == pytest.approx(0.575 - SHARE * 0.05)
+    assert result["window_high_v"] == pytest.approx(1.225 + SHARE * 0.05)
     assert result["margin_low_mv"] == pytest.approx(result["margin_high_mv"])
-    assert result["margin_low_mv"] == pytest.approx((0.9 - 0.12 - 0.60 + SHARE * 0.05) * 1e3)
+    assert result["margin_low_mv"] == pytest.approx((0.9 - 0.12 - 0.575 + SHARE * 0.05) * 1e3)
     assert result["cm_error_mv"] == pytest.approx(20.0)
 
 
-def test_inner_levels_only():
+def test_midway_levels():
     sweep = window.points(CASE.read_text(), LEVELS)
-    assert len(sweep) == LEVELS - 2
-    assert sweep[0][0] == pytest.approx(0.45) and sweep[-1][0] == pytest.approx(1.35)
-    assert sweep[10][1] == pytest.approx(1e9)
+    assert len(sweep) == LEVELS - 1
+    assert sweep[0][0] == pytest.approx(0.425) and sweep[-1][0] == pytest.approx(1.375)
+    assert sweep[0][1] == pytest.approx(1e6) and sweep[10][1] == pytest.approx(1e9)
 
 
 def test_either_order():

@@ -86,11 +86,14 @@ def drive_split(codes, tdr):
     return {**codes, "tdr": tdr, "tdl": 2 * MID - tdr}
 
 
-def taps(measure, codes):
-    """Left and right taps that null their static states best at the given codes."""
-    right = [{**codes, "kr": tap} for tap in range(deck.TAP_COUNT)]
-    left = [{**codes, "kl": tap} for tap in range(deck.TAP_COUNT)]
-    found = measure([(point, 0, 1) for point in right] + [(point, 0, 0) for point in left])
+def tap_points(codes):
+    """Each right tap with SNS = 1 and each left tap with SNS = 0, drive off."""
+    return ([({**codes, "kr": tap}, 0, 1) for tap in range(deck.TAP_COUNT)]
+            + [({**codes, "kl": tap}, 0, 0) for tap in range(deck.TAP_COUNT)])
+
+
+def taps(found):
+    """Left and right taps that null their static states best, from the residuals of tap_points."""
     return {"kl": min(range(deck.TAP_COUNT), key=lambda tap: abs(found[deck.TAP_COUNT + tap])),
             "kr": min(range(deck.TAP_COUNT), key=lambda tap: abs(found[tap]))}
 
@@ -107,14 +110,20 @@ def search(measure, first=None):
     where measuring all 27 combinations would take about four times the states.
     """
     codes = dict(first or deck.mid_codes())
-    codes.update(taps(measure, codes))
-
-    # sense probes, drive off; drive probes at the same codes
     names = ("ts1", "ts2", "ts3")
-    probes = [codes] + [{**codes, name: codes[name] + PROBE_STEP} for name in names]
-    drive_probes = [codes, drive_split(codes, codes["tdr"] + PROBE_STEP)]
-    found = measure([(probe, 0, sns) for probe in probes for sns in (1, 0)]
-                    + [(probe, 1, sns) for probe in drive_probes for sns in (1, 0)])
+
+    def probe_points(codes):
+        """Sense probes with the drive off, then drive probes at the same codes."""
+        probes = [codes] + [{**codes, name: codes[name] + PROBE_STEP} for name in names]
+        drive_probes = [codes, drive_split(codes, codes["tdr"] + PROBE_STEP)]
+        return ([(probe, 0, sns) for probe in probes for sns in (1, 0)]
+                + [(probe, 1, sns) for probe in drive_probes for sns in (1, 0)])
+
+    # taps at mid-scale codes, asked together with the probes so that a
+    # measure that reads every tap at once can take both from one run
+    found = measure(tap_points(codes) + probe_points(codes))
+    codes.update(taps(found))
+    found = measure(probe_points(codes))
     pairs = [tuple(found[2 * index:2 * index + 2]) for index in range(4)]
     shifts = centred(pairs[0], pairs[1:], PROBE_STEP)
     for name, shift in zip(names, shifts):
@@ -178,10 +187,12 @@ OPTIONS = deck.OPTIONS.replace("chgtol=1e-11", "chgtol=1e-10")
 
 
 def static_deck(header_text, netlist_text, mismatch, poly_mismatch, points):
-    """One transient that steps through the static states; TL - TR is read at the end of each.
+    """One transient that steps through the static states; every tap is read at the end of each.
 
     Stepping in one run is faster than an operating point per state, whose
-    convergence the open-loop integrator slows down.
+    convergence the open-loop integrator slows down. A tester reads TL - TR
+    for one tap at a time; no tap carries current, so the chosen tap's
+    voltage is the pin's, and one state gives every tap's residual.
     """
     ends = [SETTLE + HOLD * (index + 1) for index in range(len(points))]
 
@@ -206,10 +217,26 @@ def static_deck(header_text, netlist_text, mismatch, poly_mismatch, points):
     lines += [f"xdut {deck.pins()} readout {deck.poly_lengths(poly_mismatch)}",
               deck.transducers(mismatch=mismatch, heat=0)]
     for index, end in enumerate(ends):
-        lines += [f".meas tran tl_{index} find v(tl) at={end - EDGE:.9g}",
-                  f".meas tran tr_{index} find v(tr) at={end - EDGE:.9g}"]
-    lines += [".save v(tl) v(tr)", f".tran 50n {ends[-1]:.9g} 0 1u", ".end"]
+        for tap in range(deck.TAP_COUNT):
+            lines += [f".meas tran l{tap}_{index} find v(xdut.xpoly.t1{tap}) at={end - EDGE:.9g}",
+                      f".meas tran r{tap}_{index} find v(xdut.xpoly.t2{tap}) at={end - EDGE:.9g}"]
+    taps = " ".join(f"v(xdut.xpoly.t{side}{tap})" for side in (1, 2) for tap in range(deck.TAP_COUNT))
+    lines += [f".save {taps}", f".tran 50n {ends[-1]:.9g} 0 1u", ".end"]
     return "\n".join(lines)
+
+
+def state_key(codes, drv, sns):
+    """The electrical state of a point: its DAC codes and clocks, not its taps."""
+    return tuple(codes[name] for name in deck.CODE_NAMES), drv, sns
+
+
+def tap_voltages(log, count):
+    """(left taps, right taps) of each state of a static run, in V."""
+    columns = {(side, tap): deck.values(log, f"{side}{tap}") for side in "lr" for tap in range(deck.TAP_COUNT)}
+    if any(len(values) != count for values in columns.values()):
+        raise TrimError(f"a static run printed tap voltages for fewer than its {count} states")
+    return [([columns[("l", tap)][index] for tap in range(deck.TAP_COUNT)],
+             [columns[("r", tap)][index] for tap in range(deck.TAP_COUNT)]) for index in range(count)]
 
 
 def trim(header_path, netlist_path, folder, mismatch=0.0, poly_mismatch=0.0, name="trim"):
@@ -220,16 +247,24 @@ def trim(header_path, netlist_path, folder, mismatch=0.0, poly_mismatch=0.0, nam
     except deck.DeckError as error:
         raise TrimError(str(error)) from None
     runs = itertools.count()
+    known = {}
 
     def measure(points):
-        text = static_deck(header_text, netlist_text, mismatch, poly_mismatch, points)
-        try:
-            log = deck.run(text, folder, f"{name}{next(runs)}")
-            found = [left - right for left, right in zip(deck.values(log, "tl"), deck.values(log, "tr"), strict=True)]
-        except (deck.DeckError, ValueError) as error:
-            raise TrimError(str(error)) from None
-        if len(found) != len(points):
-            raise TrimError(f"{len(found)} of {len(points)} operating points printed a residual")
+        states = list(dict.fromkeys(state_key(codes, drv, sns) for codes, drv, sns in points))
+        new = [state for state in states if state not in known]
+        if new:
+            # taps stay at mid-scale; every tap is read
+            points_run = [({**deck.mid_codes(), **dict(zip(deck.CODE_NAMES, dacs))}, drv, sns) for dacs, drv, sns in new]
+            text = static_deck(header_text, netlist_text, mismatch, poly_mismatch, points_run)
+            try:
+                log = deck.run(text, folder, f"{name}{next(runs)}")
+                known.update(zip(new, tap_voltages(log, len(new)), strict=True))
+            except (deck.DeckError, ValueError) as error:
+                raise TrimError(str(error)) from None
+        found = []
+        for codes, drv, sns in points:
+            left, right = known[state_key(codes, drv, sns)]
+            found.append(left[codes["kl"]] - right[codes["kr"]])
         return found
 
     return search(measure)

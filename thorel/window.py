@@ -48,10 +48,12 @@ def read_sweep(path):
 
 
 def points(text, count):
-    """(level, Rout of IP, Rout of IN) at each inner level of a sweep of count levels.
+    """(level, Rout of IP, Rout of IN) midway between the neighbouring levels of a sweep of count levels.
 
     The sweep holds a header line, then the level and the current of each
-    forcing source; a conductance is the central difference of a current.
+    forcing source; a conductance is the difference of a current between
+    neighbouring levels, which a central difference would spread over two
+    steps where Rout falls by decades.
     """
     rows = []
     for line in text.splitlines()[1:]:
@@ -68,10 +70,10 @@ def points(text, count):
     if len({row[0] for row in rows}) != count:
         raise WindowError("the sweep repeats a level")
     found = []
-    for below, here, above in zip(rows, rows[1:], rows[2:]):
+    for below, above in zip(rows, rows[1:]):
         span = above[0] - below[0]
         conductances = [-(above[side] - below[side]) / span for side in (1, 2)]
-        found.append((here[0], *(math.inf if value <= 0 else 1 / value for value in conductances)))
+        found.append(((below[0] + above[0]) / 2, *(math.inf if value <= 0 else 1 / value for value in conductances)))
     return found
 
 
