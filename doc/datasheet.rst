@@ -154,11 +154,11 @@ The bitstream mean of a conversion is
 
 Near the calibration point the mean is linear in ln tau with the slope
 
-   S = d mu / d ln tau = 2.050 at tt, 2.039 at ss_cold and ff_hot,
+   S = d mu / d ln tau = 2.021 at tt, 2.036 at ss_cold and 2.080 at ff_hot,
 
 which the model bench takes from two noise-free model conversions at
 0.99 and 1.01 tau (model, ``doc/records/model.txt``, clean-clone CI run of
-commit e249714). The time constant is then
+commit d863d65). The time constant is then
 
    tau = tau_cal exp((mu - mu_cal) / S),
 
@@ -167,12 +167,12 @@ less than 1 ppm for changes of tau up to 0.1%. The part is calibrated at
 one point, with one conversion in one gas of known composition, whose time
 constant tau_cal and mean mu_cal = ONES_cal / N give the pair. The relation
 from tau to CO2 content belongs to the transducer and is not part of this
-datasheet. One count of ONES is 1 / (N S) = 28.5 ppm of tau at tt.
+datasheet. One count of ONES is 1 / (N S) = 28.9 ppm of tau at tt.
 
-As an example, the model at tt and nominal tau gives ONES_cal = 11,595 in
-the conversion of seed alder, so mu_cal = 0.676369 at tau_cal = 17.000 us.
-A later conversion that counts ONES = 11,650 has mu = 0.679578, so
-(mu - mu_cal) / S = 0.003208 / 2.050 = 0.001565 and tau = 17.027 us, 1,566
+As an example, the model at tt and nominal tau gives ONES_cal = 11,660 in
+the conversion of seed alder, so mu_cal = 0.680161 at tau_cal = 17.000 us.
+A later conversion that counts ONES = 11,715 has mu = 0.683369, so
+(mu - mu_cal) / S = 0.003208 / 2.021 = 0.001587 and tau = 17.027 us, 1,589
 ppm above the calibration point.
 
 S is not calibrated per part. Over +-10% of tau the 40-period means of the
@@ -199,7 +199,7 @@ unchopped and presets it (design notes, section 5.5).
 
 The loop settling was read from the 40-bit streams of the modulator and
 mismatch benches (extracted core, ``doc/records/modulator.txt``, clean-clone
-CI run of commit e249714, and the transistor streams of the agreement bench
+CI run of commit d863d65, and the transistor streams of the agreement bench
 at nominal tau in ``doc/records/model.txt``). The matched streams enter their steady pattern
 by period 5 at 0.9 and 1.0 tau at every corner, and by periods 4, 12 and 14
 at 1.1 tau at ff_hot, tt and ss_cold. With the right transducer 10% high or
@@ -265,7 +265,7 @@ the simulated corners, tt, ss_cold (ss, 1.7 V, -20 C, resistors and
 capacitors high) and ff_hot (ff, 1.9 V, 85 C, resistors and capacitors
 low), and over -20, 27 and 85 C where the row says so. They are simulated
 extremes, not tested limits. Every value comes from the clean-clone CI run
-of commit e249714 (``signoff run signoff/thorel.toml``) unless its row names
+of commit d863d65 (``signoff run signoff/thorel.toml``) unless its row names
 another run, and the last column gives its source and the record in
 ``doc/records/`` whose first line names that run.
 
@@ -283,7 +283,7 @@ another run, and the last column gives its source and the record in
    * - Supply power
      - nominal tau, trim codes 128 (the tt trim)
      -
-     - 12.02
+     - 12.03
      -
      - mW
      - extracted core, modulator bench, ``signoff_run.csv``
@@ -404,37 +404,37 @@ another run, and the last column gives its source and the record in
      - 5 to 15 kHz average, .noise in one chopper phase, -20 to 85 C
      - 10.59
      - 11.51
-     - 12.87
+     - 12.84
      - nV/rtHz
      - extracted core, noise bench, ``signoff_run.csv``
    * - Input noise, front end, drive off
      - as above, with sense sources, bias, poly resistors and transducers
-     - 11.34
-     - 12.26
-     - 13.64
+     - 11.50
+     - 12.47
+     - 13.92
      - nV/rtHz
      - extracted core, front_noise bench, ``signoff_run.csv``
    * - Input noise, whole front end
      - drive sources added, power average of the four states of DRV and
        SNS, each corner's own temperature
-     - 11.85
-     - 12.66
-     - 13.99
+     - 12.09
+     - 12.87
+     - 14.16
      - nV/rtHz
      - extracted core, model bench (front_noise_nv), ``model.txt``
    * - Tau resolution
      - standard deviation of 20 conversions, block figures and whole
        front-end noise of each corner
-     -
-     - 30.99
-     - 33.47
+     - 27.72
+     - 37.57
+     - 37.57
      - ppm
      - model, model bench, ``model.txt``
    * - Tau resolution, 40 conversions
      - as above, 40 other named seeds
-     - 29.12
-     - 34.06
-     - 34.26
+     - 29.88
+     - 32.67
+     - 32.67
      - ppm
      - model, model bench (tau_sigma_40_ppm), ``model.txt``
    * - Conversion time
@@ -478,13 +478,16 @@ controller is timed with one 100 ns clock in the stock OpenROAD flow, with
 
 The noise rows are .noise estimates with the chopper and commutator held in
 one phase, since ngspice has no periodic noise analysis. The model takes the
-whole front end's density, drive sources included, which is 9 to 12% above
-the core's own (11.53, 10.61 and 12.88 nV/rtHz at the three corners). The
+whole front end's density, drive sources included, which is 10 to 14% above
+the core's own (11.51, 10.59 and 12.84 nV/rtHz at the three corners). The
 drive sources add about 0.8 nV/rtHz in the states where they heat. The
 resolution follows the density: with it scaled by 0, 0.5, 1 and 2, 60
-conversions at tt gave 0, 18.1, 32.9 and 61.9 ppm (model,
-``doc/records/model_noise_scaling.txt``), so the spread of ones (sigma_ones
-of 1.02 to 1.20) is noise and not the count's own step.
+conversions at tt gave 0, 18.1, 32.9 and 61.9 ppm in a run before the taps
+and the core repairs of stage five (model,
+``doc/records/model_noise_scaling.txt``), so the spread of ones is noise
+and not the count's own step. Twenty conversions spread by about one count,
+so the 20-conversion figure moves by several ppm between runs (37.57 ppm at
+tt against 32.67 ppm over 40 conversions in the same run).
 
 6. Typical performance
 ======================
@@ -492,31 +495,40 @@ of 1.02 to 1.20) is noise and not the count's own step.
 The whole-modulator benches run the conversion controller in d_cosim from
 a digital 10 MHz clock. The means of the last 32 of 40 bits are listed
 below (modulator and mismatch benches, extracted core, clean-clone CI run
-of commit e249714, ``doc/records/modulator.txt``), with the charge balance
+of commit d863d65, ``doc/records/modulator.txt``), with the charge balance
 Q0 / (Q0 - Q1) of the integrator steps over the same periods. At ss_cold and
 ff_hot nominal tau runs in the agreement bench (``doc/records/model.txt``).
 
 ======================  ========  ========  ========  ======  =====================
 Corner, transducers     tau x0.9  tau x1.0  tau x1.1  Span    Charge balance
 ======================  ========  ========  ========  ======  =====================
-tt, matched             0.469     0.688     0.875     0.406   0.470, 0.686, 0.886
-ss_cold, matched        0.469     0.656     0.875     0.406   0.464, 0.679, 0.880
-ff_hot, matched         0.500     0.688     0.906     0.406   0.496, 0.706, 0.908
-tt, right 10% high      0.469               0.875     0.406   0.467, 0.885
-tt, right 10% low       0.500               0.906     0.406   0.478, 0.893
+tt, matched             0.469     0.656     0.875     0.406   0.469, 0.682, 0.879
+ss_cold, matched        0.531     0.719     0.938     0.406   0.508, 0.732, 0.934
+ff_hot, matched         0.469     0.688     0.875     0.406   0.473, 0.687, 0.885
+tt, right 10% high      0.469               0.875     0.406   0.469, 0.884
+tt, right 10% low       0.469               0.875     0.406   0.469, 0.879
 ======================  ========  ========  ========  ======  =====================
 
-The bitstream and charge-balance means agree to within 0.023. The largest
-integrator swing was 0.136 V at tt, 0.128 V at ss_cold and 0.296 V at
-ff_hot. The model's mean at nominal tau over whole conversions is 0.676 at
-tt, 0.683 at ss_cold and 0.674 at ff_hot (``doc/records/model.txt``).
+The bitstream and charge-balance means agree to within 0.026. The largest
+excursion of an integrator output from the outputs' common mode was 0.103 V
+at tt, 0.109 V at ss_cold and 0.241 V at ff_hot. The model's mean at nominal
+tau over whole conversions is 0.680 at tt, 0.683 at ss_cold and 0.679 at
+ff_hot (``doc/records/model.txt``).
 
-The residual rows sample tt only. At ss_cold and ff_hot, at the 27 C test
-temperature, one of the four signs of transducer and poly mismatch needs a
-sense code beyond the DAC range and its trim stops, while the other three
-trim to 0.0237 mV of DC or less (extracted core,
-``doc/records/baseline_corners.txt``). This is listed as unmet in
-``signoff/pending``.
+Every one of the four signs of 10% transducer and poly mismatch trims at
+every corner, at the 27 C test temperature on the corner's process, with the
+coarse taps of Section 4.4: the residual is at most 0.0255, 0.0187 and
+0.0228 mV of DC and 0.0006, 0.0081 and 0.0006 mV at f_drive at tt, ss_cold
+and ff_hot, and every DAC stays at least 71, 52 and 45 codes from either end
+(baseline bench, extracted core, ``doc/records/signoff_run.csv``).
+
+The integrator outputs settle 1.4 mV below, 4.8 mV below and 2.2 mV above
+VCM at tt, ss_cold and ff_hot, with a sigma of 11.2, 13.8 and 9.3 mV over
+eight mismatch samples. Each output's Rout is at least 100 Mohm from 0.51 to
+1.29 V at tt, 0.57 to 1.23 V at ss_cold and 0.49 to 1.35 V at ff_hot, and 3
+sigma below the mean the outputs, with the modulator's swing allowance,
+keep at least 99.0 mV from either edge (window bench, extracted core fed by
+the bias block, ``doc/records/signoff_run.csv``).
 
 The figures below are drawn by ``doc/plots.py`` (``make figures``) from the
 recorded files named in each caption.
@@ -525,7 +537,7 @@ recorded files named in each caption.
    :width: 700
 
    Bitstream mean against tau at tt, ss_cold and ff_hot (modulator bench,
-   extracted core, clean-clone CI run of commit e249714,
+   extracted core, clean-clone CI run of commit d863d65,
    ``doc/records/modulator.txt``, controller in d_cosim). At ss_cold and
    ff_hot the bench runs tau x0.9 and x1.1 alone. The
    dashed curve is the ideal square-wave loop with linear heating from
@@ -553,21 +565,21 @@ recorded files named in each caption.
 
 The core (chopper, transconductor with its boosters and compensation
 capacitors, commutator and CM feedback) is drawn by ``layout/core.py`` as
-one cell of 211 x 403 um. The input pair is placed in three rows, ABBA,
+one cell of 246 x 430 um. The input pair is placed in three rows, ABBA,
 BAAB and ABBA, with dummies, and every loop that a bench opens leaves the
 cell as a port pair that readout joins. The core passed DRC in KLayout and
-Magic and matched in LVS in the clean-clone CI run of commit e249714
+Magic and matched in LVS in the clean-clone CI run of commit d863d65
 (``signoff run signoff/core.toml``). Every bench simulates its merged
-extraction, in which Magic's 460 transistor fingers are 107 devices of the
-summed width and the couplings under 1 fF sit at ground, 440 capacitors
-that hold all of the core's 6.0 pF. The other blocks are not drawn yet.
+extraction, in which Magic's 555 transistor fingers are 115 devices of the
+summed width and the couplings under 1 fF sit at ground. The other blocks
+are not drawn yet.
 
 .. figure:: core_layout.png
    :width: 450
 
    Layout of the core (extracted layout's GDS), rendered by
    ``layout/plot.py`` through ``make plot`` from the GDS that ``make
-   layout`` draws with ``layout/core.py`` on the tree of commit 9425f3d. The
+   layout`` draws with ``layout/core.py`` on the tree of commit bfa6659. The
    bar at the lower left is 50 um.
 
 Appendix A. Sign-off rows
@@ -580,7 +592,7 @@ at -20 / 27 / 85 C. The last column names the value file in
 ``doc/records/``, and each file's first line names its run:
 
 * ``signoff_run.csv``: ``signoff run signoff/thorel.toml`` in the
-  clean-clone CI run of commit e249714,
+  clean-clone CI run of commit d863d65,
 * ``core_run.csv``: ``signoff run signoff/core.toml`` in the same run,
 * ``schematic_core.csv``: the noise and CM loop benches on the schematic
   core,
@@ -593,7 +605,7 @@ other block as a schematic. "Schematic" means schematic blocks only. The
 tau resolution comes from the model, whose block figures (Gm and Rout of the
 extracted core, the noise of the whole front end with the extracted core)
 come from the same corner, its comparator delay from
-the schematic comparator and its integrator drift from the schematic core.
+the schematic comparator and its integrator drift from the extracted core.
 The controller rows run once in Verilator and Icarus, and the flow rows
 come from the stock OpenROAD flow on sky130_fd_sc_hd at its slow
 (ss_100C_1v60) and fast (ff_n40C_1v95) Liberty corners with a 5% derate.
@@ -614,9 +626,9 @@ come from the stock OpenROAD flow on sky130_fd_sc_hd at its slow
      - Record
    * - noise_in
      - <= 20
-     - 10.61 / 11.52 / 12.51
-     - 10.59 / 11.51 / 12.52
-     - 10.72 / 11.72 / 12.88
+     - 10.61 / 11.51 / 12.51
+     - 10.59 / 11.52 / 12.53
+     - 10.69 / 11.68 / 12.84
      - nV/rtHz
      - extracted core
      - signoff_run.csv
@@ -630,9 +642,9 @@ come from the stock OpenROAD flow on sky130_fd_sc_hd at its slow
      - schematic_core.csv
    * - cm_phase_margin
      - >= 55
-     - 70.14 / 70.02 / 69.94
-     - 72.72 / 73.81 / 73.93
-     - 65.98 / 65.77 / 65.67
+     - 70.65 / 69.62 / 69.94
+     - 73.65 / 73.48 / 73.33
+     - 66.08 / 65.27 / 66.11
      - deg
      - extracted core
      - signoff_run.csv
@@ -646,7 +658,7 @@ come from the stock OpenROAD flow on sky130_fd_sc_hd at its slow
      - schematic_core.csv
    * - residual_dc
      - <= 0.2
-     - 0.013 to 0.0245 (8 samples)
+     - 0.008 to 0.0284 (8 samples)
      - not run
      - not run
      - mV
@@ -654,7 +666,7 @@ come from the stock OpenROAD flow on sky130_fd_sc_hd at its slow
      - signoff_run.csv
    * - residual_fdrive
      - <= 0.2
-     - 0.0005 to 0.0024 (8 samples)
+     - 0.0005 to 0.0009 (8 samples)
      - not run
      - not run
      - mV
@@ -678,7 +690,7 @@ come from the stock OpenROAD flow on sky130_fd_sc_hd at its slow
      - signoff_run.csv
    * - supply_power
      - <= 14.5
-     - 12.02
+     - 12.03
      - not asked
      - not asked
      - mW
@@ -686,24 +698,24 @@ come from the stock OpenROAD flow on sky130_fd_sc_hd at its slow
      - signoff_run.csv
    * - tau_resolution
      - <= 100
-     - 30.99
-     - 33.47
-     - 31.99
+     - 37.57
+     - 34.13
+     - 27.72
      - ppm
      - model, block figures of the extracted core
      - signoff_run.csv
    * - tau_resolution_stretch
      - <= 40 (stretch)
-     - 30.99
-     - 33.47
-     - 31.99
+     - 37.57
+     - 34.13
+     - 27.72
      - ppm
      - model, block figures of the extracted core
      - signoff_run.csv
    * - model_agreement
      - <= 0.07
-     - 0.03125
      - 0
+     - 0.03125
      - 0
      -
      - model and extracted core
@@ -750,33 +762,33 @@ come from the stock OpenROAD flow on sky130_fd_sc_hd at its slow
      - signoff_run.csv
    * - front_noise
      - <= 40
-     - 11.34 / 12.26 / 13.31
-     - 11.42 / 12.41 / 13.54
-     - 11.52 / 12.49 / 13.64
+     - 11.5 / 12.47 / 13.57
+     - 11.66 / 12.71 / 13.92
+     - 11.6 / 12.61 / 13.81
      - nV/rtHz
      - extracted core
      - signoff_run.csv
    * - model_gm
      - <= 250 and >= 150
-     - 195.6
-     - 199.5
-     - 195.8
+     - 196.4
+     - 200.9
+     - 196.1
      - uS
      - extracted core
      - signoff_run.csv
    * - model_noise
      - <= 20
-     - 11.53
-     - 10.61
-     - 12.88
+     - 11.51
+     - 10.59
+     - 12.84
      - nV/rtHz
      - extracted core
      - signoff_run.csv
    * - model_rout
      - >= 100
-     - 719.8
-     - 361.6
-     - 582.6
+     - 707.9
+     - 345.9
+     - 552.7
      - Mohm
      - extracted core
      - signoff_run.csv
@@ -790,11 +802,11 @@ come from the stock OpenROAD flow on sky130_fd_sc_hd at its slow
      - signoff_run.csv
    * - model_drift
      - <= 0.5 and >= -0.5
-     - 0.1783
-     - 0.3911
-     - 0.0753
+     - 0.3404
+     - 0.3912
+     - 0.3369
      - mV
-     - schematic core
+     - extracted core
      - signoff_run.csv
    * - drive_trim_low
      - <= -11.9 and >= -13
@@ -844,6 +856,22 @@ come from the stock OpenROAD flow on sky130_fd_sc_hd at its slow
      - %
      - schematic
      - signoff_run.csv
+   * - drive_compliance
+     - >= -0.141
+     - -0.007863
+     - -0.02517
+     - -0.00585
+     - %
+     - schematic
+     - signoff_run.csv
+   * - sense_compliance
+     - >= -0.141
+     - -0.01321
+     - -0.09701
+     - -0.009897
+     - %
+     - schematic
+     - signoff_run.csv
    * - sense_settling
      - <= 300
      - 143.6
@@ -878,9 +906,9 @@ come from the stock OpenROAD flow on sky130_fd_sc_hd at its slow
      - signoff_run.csv
    * - output_resistance
      - >= 100
-     - 715.9 / 716.6 / 671.5
-     - 330.4 / 388.4 / 417.7
-     - 787.5 / 698.8 / 606.2
+     - 706.6 / 707.9 / 668.5
+     - 345.9 / 408.1 / 445.5
+     - 753.7 / 656.5 / 552.7
      - Mohm
      - extracted core
      - signoff_run.csv
@@ -894,9 +922,9 @@ come from the stock OpenROAD flow on sky130_fd_sc_hd at its slow
      - schematic_core.csv
    * - boost_phase_margin
      - >= 60
-     - 65.34 / 65.7 / 65.06
-     - 67.73 / 68.15 / 67.52
-     - 63.16 / 63.74 / 63.48
+     - 65.66 / 65.97 / 65.33
+     - 68.28 / 68.45 / 67.88
+     - 63.36 / 63.94 / 63.79
      - deg
      - extracted core
      - signoff_run.csv
@@ -926,9 +954,9 @@ come from the stock OpenROAD flow on sky130_fd_sc_hd at its slow
      - signoff_run.csv
    * - transient_points
      - <= 1000
-     - 622
-     - 628
      - 623
+     - 623
+     - 625
      -
      - extracted core
      - signoff_run.csv
@@ -948,9 +976,33 @@ come from the stock OpenROAD flow on sky130_fd_sc_hd at its slow
      -
      - extracted core
      - signoff_run.csv
+   * - corner_residual_dc
+     - <= 0.2
+     - 0.0255
+     - 0.0187
+     - 0.0228
+     - mV
+     - extracted core
+     - signoff_run.csv
+   * - corner_residual_fdrive
+     - <= 0.2
+     - 0.0006
+     - 0.0081
+     - 0.0006
+     - mV
+     - extracted core
+     - signoff_run.csv
+   * - code_margin
+     - >= 22
+     - 71
+     - 52
+     - 45
+     -
+     - extracted core
+     - signoff_run.csv
    * - input_offset
      - <= 1
-     - 0.0162 to 0.3129 (8 samples)
+     - 0.01259 to 0.1189 (8 samples)
      - 0.001609 to 0.9235 (8 samples)
      - 0.009034 to 0.9018 (8 samples)
      - mV
@@ -958,7 +1010,7 @@ come from the stock OpenROAD flow on sky130_fd_sc_hd at its slow
      - signoff_run.csv
    * - cm_phase_margin_mismatch
      - >= 55
-     - 69.37 to 70.42 (8 samples)
+     - 69.35 to 69.87 (8 samples)
      - 73.51 to 74.08 (8 samples)
      - 64.99 to 66.37 (8 samples)
      - deg
@@ -974,17 +1026,41 @@ come from the stock OpenROAD flow on sky130_fd_sc_hd at its slow
      - schematic_core.csv
    * - boost_phase_margin_mismatch
      - >= 60
-     - 65.02 to 65.97 (8 samples)
+     - 65.71 to 66.38 (8 samples)
      - 67.96 to 68.49 (8 samples)
      - 63.51 to 64.55 (8 samples)
      - deg
      - extracted core
      - signoff_run.csv
+   * - integrator_window_low
+     - >= 50
+     - 228.5 to 309.4 (3sigma of 8 samples)
+     - 99 to 190.2 (3sigma of 8 samples)
+     - 165.4 to 228.3 (3sigma of 8 samples)
+     - mV
+     - extracted core
+     - signoff_run.csv
+   * - integrator_window_high
+     - >= 50
+     - 247.7 to 298.5 (3sigma of 8 samples)
+     - 221.3 to 281 (3sigma of 8 samples)
+     - 122.7 to 162 (3sigma of 8 samples)
+     - mV
+     - extracted core
+     - signoff_run.csv
+   * - integrator_swing
+     - <= 1
+     - 0.8588
+     - 0.8405
+     - 0.926
+     -
+     - extracted core
+     - signoff_run.csv
    * - core_output_resistance
      - >= 100
-     - 716.4
-     - 330.3
-     - 606
+     - 707.7
+     - 345.8
+     - 552.5
      - Mohm
      - extracted core
      - core_run.csv

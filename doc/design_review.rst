@@ -298,7 +298,6 @@ The readout was reviewed after it landed with SIGNOFF PASS on both
 configurations, from its netlists and waveforms, three short benches on the
 schematic core with mismatch samples, and the model with its noise scaled.
 The table gives each finding, its status and the test or run that covers it.
-An open finding has its planned fix and stage.
 
 .. list-table::
    :header-rows: 1
@@ -324,7 +323,7 @@ An open finding has its planned fix and stage.
        brought the common-mode sigma at ss_cold from 38 to 14 mV (1.13).
      - integrator_window_low and integrator_window_high (window bench, 3
        sigma of 8 samples at every corner, extracted core) and
-       integrator_swing (modulator bench), {WINDOW}.
+       integrator_swing (modulator bench), met at every corner in the clean-clone CI run of commit d863d65: 3 sigma below the mean the outputs keep 228.5, 99.0 and 165.4 mV from the low edge and 247.7, 221.3 and 122.7 mV from the high edge at tt, ss_cold and ff_hot, and the swing is 0.86 to 0.93 of its allowance.
    * - G2
      - The model takes its integrator drift from the schematic core. The
        extracted core gave 0.586 mV a period at ss_cold against the +-0.5 mV
@@ -335,7 +334,7 @@ An open finding has its planned fix and stage.
        cascodes (design notes 1.12), and the model bench takes the term from
        the extracted core fed by the bias block, at a zero integrator mean,
        in two runs of about 18 s a corner (3.18).
-     - model_drift (model bench, extracted core), {DRIFT}.
+     - model_drift (model bench, extracted core), 0.340, 0.391 and 0.337 mV a period at tt, ss_cold and ff_hot in the clean-clone CI run of commit d863d65.
    * - G3
      - The chopper's inputs sit at 0.11 to 0.49 V, so its PMOS switches,
        with a threshold of 1.0 to 1.1 V, never conduct and cannot cancel
@@ -386,7 +385,7 @@ An open finding has its planned fix and stage.
      - Fixed in stage five with the taps of V1 (design notes 1.8). Every
        sign trims at every corner.
      - corner_residual_dc and corner_residual_fdrive (baseline bench at
-       every corner, 27 C), {CORNER}.
+       every corner, 27 C), 0.0255, 0.0187 and 0.0228 mV of DC and at most 0.0081 mV at f_drive at tt, ss_cold and ff_hot in the clean-clone CI run of commit d863d65.
 
 The smaller findings of the same review are listed below with their
 status.
@@ -401,7 +400,7 @@ status.
        255 is never simulated at 0.6 V of compliance.
      - Fixed in stage five. The case sets every bit and loads each output
        to 0.6 V at code 255, and rows drive_compliance and sense_compliance
-       judge it at every corner, {COMPLIANCE}.
+       judge it at every corner, -0.025 and -0.097% at worst, at ss_cold, in the clean-clone CI run of commit d863d65.
    * - The phase bench checks ``rtl/phase_select.sv``, which the controller
        has replaced in the product.
      - Fixed in stage four. The phase bench runs the controller in d_cosim
@@ -433,7 +432,7 @@ status.
 
 The repairs of G1 to G6 and the plan to draw five more blocks were read
 against the landed records, with a small model of the bridge. The table
-gives each finding, its planned fix and the run that will cover it.
+gives each finding, its fix and the run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -457,7 +456,7 @@ gives each finding, its planned fix and the run that will cover it.
        trim picks each tap by nulling its static state at code 128
        (design notes 1.8, datasheet 4.4).
      - corner_residual_dc, corner_residual_fdrive and code_margin (baseline
-       bench at every corner), {CORNER}; the twelve corner and sign cases of
+       bench at every corner), 0.0255, 0.0187 and 0.0228 mV of DC and at most 0.0081 mV at f_drive at tt, ss_cold and ff_hot in the clean-clone CI run of commit d863d65; the twelve corner and sign cases of
        the bridge model in ``tests/test_trim.py``.
    * - V2
      - Capacitance-only extraction adds no contact resistance. A contact
@@ -483,7 +482,7 @@ gives each finding, its planned fix and the run that will cover it.
        failed, because the window's low edge sat 10 to 20 mV higher than
        assumed. The spread came from the gm_fc bias mirrors, not from the
        CMFB pair (design notes 1.13), and they grew.
-     - integrator_window_low and integrator_window_high, {WINDOW}.
+     - integrator_window_low and integrator_window_high, met at every corner in the clean-clone CI run of commit d863d65: 3 sigma below the mean the outputs keep 228.5, 99.0 and 165.4 mV from the low edge and 247.7, 221.3 and 122.7 mV from the high edge at tt, ss_cold and ff_hot, and the swing is 0.86 to 0.93 of its allowance.
    * - V4
      - The all-schematic readout took 495.7 s a transient at 622 points a
        period (``doc/records/clocks.txt``), above the 480 s target.
@@ -507,4 +506,4 @@ gives each finding, its planned fix and the run that will cover it.
      - Fixed in stage five. TDL = 256 - TDR, so each DAC carries half the
        correction (TDR 77 and 184 at +-10%, design notes 1.9).
      - code_margin (baseline bench at every corner, at least 22 codes),
-       {MARGIN}.
+       71, 52 and 45 codes at tt, ss_cold and ff_hot in the clean-clone CI run of commit d863d65.

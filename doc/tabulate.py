@@ -65,17 +65,26 @@ def read(paths, benches):
                 netlist = record["netlist"]
                 if extracted and benches.get(record["row"]) in CORE_BENCHES:
                     netlist = EXTRACTED
-                values[(record["row"], record["where"], netlist)] = float(record["value"])
+                where = record["where"]
+                # a statistic row prints both ends of its band under one place
+                while (record["row"], where, netlist) in values and "sigma" in where:
+                    where += " "
+                values[(record["row"], where, netlist)] = float(record["value"])
                 files[(record["row"], netlist)] = pathlib.Path(path).name
     return values
 
 
 def cell(values, row, corner, netlist):
     found = sorted((where, value) for (name, where, source), value in values.items()
-                   if name == row and source == netlist and (where == corner or where.startswith(corner + " ")))
+                   if name == row and source == netlist
+                   and (where == corner or where.startswith(corner + " ") or where.startswith(corner + ",")))
     if not found:
         return "not run"
     numbers = [value for _, value in found]
+    # a statistic row gives the two ends of its band; the lower one is judged against a lower limit
+    bands = [where.split(", ", 1)[1].strip() for where, _ in found if "sigma" in where]
+    if bands:
+        return f"{min(numbers):.4g} to {max(numbers):.4g} ({bands[0]})"
     samples = [where for where, _ in found if "sample" in where]
     text = " / ".join(f"{value:.4g}" for value in numbers) if len(numbers) <= 3 else f"{min(numbers):.4g} to {max(numbers):.4g}"
     return text + (f" ({len(samples)} samples)" if samples else "")
