@@ -170,8 +170,10 @@ to +0.04 fC at a 0.114 V input and from -4.37 fC to +0.18 fC at 0.39 V (tt,
 1 pF load). A VSS track now separates the chopper clocks from INP and INN in
 the layout, where INP had seen 1.4 fF to one clock against 0.2 fF on INN; the
 two now match within 0.05 fF. The drift bench's chopper term did not fall
-(extracted core, ss_cold, -0.143 to -0.187 mV), so that term is not charge
-injection.
+with the dummies alone (extracted core, ss_cold, -0.143 to -0.187 mV) and
+is -0.118 mV on the final layout (-0.113 and -0.096 mV at tt and ff_hot,
+``make drift``), so it follows the coupling around the pair rather than
+the switches' charge.
 
 1.12 Tail cascode after all
 ---------------------------

@@ -344,10 +344,12 @@ The table gives each finding, its status and the test or run that covers it.
        antiphase, replace the PMOS switches and are drawn mirrored about the
        signal axis (design notes 1.11). The charge left on INP at an edge
        fell from -5.47 to +0.04 fC at 0.114 V. The drift bench's chopper
-       term did not fall (-0.143 to -0.187 mV at ss_cold), so it is not
-       charge injection.
+       term on the extracted core is -0.113, -0.118 and -0.096 mV at tt,
+       ss_cold and ff_hot, against -0.143 mV at ss_cold before; it moved
+       with the layout around the pair (-0.187 mV on an intermediate
+       layout), so coupling rather than the switches' charge sets it.
      - core.toml (DRC, LVS of the drawn dummies) and the chopper term of
-       ``make drift``.
+       ``make drift`` (``doc/records/drift.txt``).
    * - G4
      - The model takes the noise density of the core alone (11.52 nV/rtHz
        at tt), while the front end is 11.34 to 13.64 nV/rtHz and the drive
