@@ -111,6 +111,10 @@ let gm_bias_psd = gm_bias_psd + onoise.m.xcore.xgm.xpn.msky130_fd_pr__pfet_01v8^
 let gm_bias_psd = gm_bias_psd + onoise.m.xcore.xgm.xpc.msky130_fd_pr__pfet_01v8^2
 let gm_bias_psd = gm_bias_psd + onoise.m.xcore.xgm.xpcr.msky130_fd_pr__pfet_01v8^2
 let gm_bias_psd = gm_bias_psd + onoise.m.xcore.xgm.xtail.msky130_fd_pr__pfet_01v8^2
+let gm_bias_psd = gm_bias_psd + onoise.m.xcore.xgm.xpbc.msky130_fd_pr__pfet_01v8^2
+let gm_bias_psd = gm_bias_psd + onoise.m.xcore.xgm.xpnc.msky130_fd_pr__pfet_01v8^2
+let gm_bias_psd = gm_bias_psd + onoise.m.xcore.xgm.xtc.msky130_fd_pr__pfet_01v8^2
+let gm_bias_psd = gm_bias_psd + onoise.m.xcore.xgm.xnrc.msky130_fd_pr__nfet_01v8^2
 let gm_bias_psd = gm_bias_psd + onoise.m.xcore.xgm.xnr.msky130_fd_pr__nfet_01v8^2
 let gm_bias_psd = gm_bias_psd + onoise.m.xcore.xgm.xnc.msky130_fd_pr__nfet_01v8^2
 let gm_bias_psd = gm_bias_psd + onoise.m.xcore.xgm.xnp.msky130_fd_pr__nfet_01v8^2
@@ -161,6 +165,10 @@ let cmfb_psd = cmfb_psd + onoise.m.xcore.xcmfb.xtb1.msky130_fd_pr__nfet_01v8^2
 let cmfb_psd = cmfb_psd + onoise.m.xcore.xcmfb.xtb2.msky130_fd_pr__nfet_01v8^2
 let cmfb_psd = cmfb_psd + onoise.m.xcore.xcmfb.xnd.msky130_fd_pr__nfet_01v8^2
 let cmfb_psd = cmfb_psd + onoise.m.xcore.xcmfb.xpo.msky130_fd_pr__pfet_01v8^2
+let cmfb_psd = cmfb_psd + onoise.m.xcore.xcmfb.xpbc.msky130_fd_pr__pfet_01v8^2
+let cmfb_psd = cmfb_psd + onoise.m.xcore.xcmfb.xpmc.msky130_fd_pr__pfet_01v8^2
+let cmfb_psd = cmfb_psd + onoise.m.xcore.xcmfb.xnr.msky130_fd_pr__nfet_01v8^2
+let cmfb_psd = cmfb_psd + onoise.m.xcore.xcmfb.xpoc.msky130_fd_pr__pfet_01v8^2
 let cmfb_psd = cmfb_psd + onoise.m.xcore.xcmfb.xpb.msky130_fd_pr__pfet_01v8^2
 let cmfb_psd = cmfb_psd + onoise.m.xcore.xcmfb.xpm.msky130_fd_pr__pfet_01v8^2
 let cmfb_psd = cmfb_psd + onoise_r.xcore.xcmfb.xrda.rsky130_fd_pr__res_generic_po^2
