@@ -82,7 +82,7 @@ superseded. In the clean-clone CI run of commit 221bd6c Rout is 325 to 787
 Mohm (output_resistance) and the booster loops have 63.2 to 68.2 degrees of
 phase margin (boost_phase_margin), both on the extracted core over the
 three corners at -20, 27 and 85 C (``doc/records/signoff_run.csv``). The
-boosters' share of the input noise is 1.52 nV/rtHz at tt and 3.98 nV/rtHz at
+boosters' share of the input noise is 1.41 nV/rtHz at tt and 3.76 nV/rtHz at
 ff_hot (schematic core, ``doc/records/noise_shares.txt``). The cost is output
 range. The sweep that measured it was removed from the booster bench (4.3),
 so no current record holds the range, and the largest swing of the modulator
@@ -263,8 +263,9 @@ add under 0.015 mV. There is no headroom for a tail cascode, and 4 um mirrors
 only halve the term, so it is left in the circuit and the model takes Gm per
 drive state from the drift bench (gm_drv_pct). With the resized pair of 1.7
 the drift bench gives 0.16% and +0.16 mV a period at tt, 0.48% and +0.36 mV
-at ss_cold, and 0.01% and +0.05 mV at ff_hot (schematic, REF0,
-doc/records/drift.txt), which moves the bitstream mean by 0.01 or less.
+at ss_cold, and 0.01% and +0.05 mV at ff_hot (schematic, REF0, in a
+record since rerun on the extracted core), which moves the bitstream mean
+by 0.01 or less.
 
 The extracted core later gave 0.586 mV a period at ss_cold, over the
 +-0.5 mV of model_drift, and the tail did have room for a cascode (1.12).

@@ -263,10 +263,10 @@ that is shared through their common bias cancels in the bridge, because the
 gains of Is1, Is2 and Is3 add to zero, so front_noise lies only 0.73 to
 1.02 nV/rtHz above noise_in. The share of each device group at tt and
 27 C on the schematic core (``make shares``,
-``doc/records/noise_shares.txt``) is 8.21 nV/rtHz for the input pair, 5.61
-for the fold-sink resistors, 4.06 for the degeneration, 3.21 for the top
-loads, 2.09 for the chopper and 1.52 for the cascode boosters, out of 11.50
-nV/rtHz in all. At ff_hot and 85 C the boosters rise to 3.98 nV/rtHz.
+``doc/records/noise_shares.txt``) is 8.20 nV/rtHz for the input pair, 5.63
+for the fold-sink resistors, 4.06 for the degeneration, 3.24 for the top
+loads, 2.09 for the chopper and 1.41 for the cascode boosters, out of 11.50
+nV/rtHz in all. At ff_hot and 85 C the boosters rise to 3.76 nV/rtHz.
 
 5. Clock division
 =================
