@@ -23,6 +23,9 @@ vtr     TR     0      0.3
 * ---- Core, both booster loops opened ----------------------------------------
 xcore   VDD 0 TL TR SNS REF IP IN VCM IBGM IBCM CMC CMC BOOSTN GATEN BOOSTP GATEP core
 xcint   IP IN 0 cint
+xcmp    VDD 0 IP IN CMPCLK BS comparator
+vclk    CMPCLK 0      0
+cbs     BS     0      5f
 
 * double injection, OUTN side
 vinjn   GATEN  BOOSTN dc 0 ac 1

@@ -3,11 +3,13 @@ Thorel core effective Gm and output resistance
 * core_ac.sp  --  effective Gm and output resistance of the core
 * ============================================================================
 * Chopper in phase A and REF straight, the integrating capacitors as load.
-* cint and the bias block are included here because the drawn core is the
-* only cell of its configuration; the bias block feeds it as in the readout.
+* cint, the comparator and the bias block are included here because the
+* drawn core is the only cell of its configuration; the bias block feeds it
+* and the integrator and comparator load it, as in the readout.
 
 .include blocks/cint.spice
 .include blocks/bias.spice
+.include blocks/comparator.spice
 
 * ---- Supplies and bias ------------------------------------------------------
 vdd     VDD    0      {vdd}
@@ -27,6 +29,9 @@ vtr     TR     0      dc 0.3
 * ---- Device under test ------------------------------------------------------
 xcore   VDD 0 TL TR SNS REF IP IN VCM IBGM IBCM CMC CMC GATEN GATEN GATEP GATEP core
 xcint   IP IN 0 cint
+xcmp    VDD 0 IP IN CMPCLK BS comparator
+vclk    CMPCLK 0      0
+cbs     BS     0      5f
 
 * ---- Capacitance of the integrator alone ------------------------------------
 xcref   CP     CN     0      cint

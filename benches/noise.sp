@@ -22,6 +22,9 @@ vtr     TR     0      dc 0.3
 * ---- Device under test ----------------------------------------------------------
 xcore   VDD 0 TL TR SNS REF IP IN VCM IBGM IBCM CMC CMC GATEN GATEN GATEP GATEP core
 xcint   IP IN 0 cint
+xcmp    VDD 0 IP IN CMPCLK BS comparator
+vclk    CMPCLK 0      0
+cbs     BS     0      5f
 
 * estimated wire loads
 cwtl    TL     0      20f

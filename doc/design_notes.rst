@@ -608,6 +608,17 @@ the swing at 100 Mohm. On the extracted core every point of that sweep needed
 gmin stepping, and the bench took more than 10 minutes a run. The sweep was
 removed, and the swing is read from the modulator's swing_v figure instead.
 
+4.4 Bias block in the drawn core's bench
+----------------------------------------
+
+With VCM and the currents taken from the bias block, core_ac first listed
+bias as a cell of signoff/core.toml, whose kind judges rows on drawn cells
+only, and core_output_resistance failed as "met on the schematic". The
+bench now includes the bias block, cint and the comparator as plain
+subcircuits, as it already included cint, and signoff notes their devices
+as in no layout. The noise, boost and core_ac benches also gained the
+comparator as the integrator's load; their figures moved by under 0.1%.
+
 5. Model and controller
 =======================
 
