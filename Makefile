@@ -29,7 +29,7 @@ build/thorel_ctrl.vvp: rtl/thorel_ctrl.sv
 # ---- Layout ----
 layout: build/gds/core.gds
 
-build/gds/core.gds: layout/core.py
+build/gds/core.gds: layout/core.py layout/draw.py
 	mkdir -p build/gds
 	@$(KLAYOUT_PY) -c "import klayout.db" 2>/dev/null || \
 	  $(KLAYOUT_PY) -m pip install --quiet --disable-pip-version-check klayout
