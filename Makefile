@@ -27,7 +27,9 @@ build/thorel_ctrl.vvp: rtl/thorel_ctrl.sv
 	iverilog -g2012 -s thorel_ctrl_cosim -o $@ $<
 
 # ---- Layout ----
-layout: build/gds/core.gds
+DRAWN := poly_res cint comparator isrc_sense isrc_drive
+
+layout: build/gds/core.gds $(DRAWN:%=build/gds/%.gds)
 
 build/gds/core.gds: layout/core.py layout/draw.py
 	mkdir -p build/gds
@@ -35,17 +37,29 @@ build/gds/core.gds: layout/core.py layout/draw.py
 	  $(KLAYOUT_PY) -m pip install --quiet --disable-pip-version-check klayout
 	$(KLAYOUT_PY) layout/core.py $@
 
+build/gds/%.gds: layout/%.py layout/draw.py
+	mkdir -p build/gds
+	@$(KLAYOUT_PY) -c "import klayout.db" 2>/dev/null || \
+	  $(KLAYOUT_PY) -m pip install --quiet --disable-pip-version-check klayout
+	$(KLAYOUT_PY) layout/$*.py $@
+
 # Magic's extraction through signoff, then parallel fingers merged into one
 # device each, the netlist that the configurations sign off on
-extract: build/extracted/core_merged.spice
+extract: build/extracted/core_merged.spice $(DRAWN:%=build/extracted/%_merged.spice)
 
 build/extracted/core_merged.spice: build/gds/core.gds layout/merge.py blocks/core.spice blocks/chopper.spice \
                                    blocks/gm_fc.spice blocks/commutator.spice blocks/cmfb.spice
 	signoff extract layout/extract.toml core
 	$(PYTHON) layout/merge.py build/extracted/core.spice $@
 
-plot: build/gds/core.gds
+build/extracted/%_merged.spice: build/gds/%.gds layout/merge.py blocks/%.spice
+	signoff extract layout/extract.toml $*
+	$(PYTHON) layout/merge.py build/extracted/$*.spice $@
+
+plot: build/gds/core.gds $(DRAWN:%=build/gds/%.gds)
 	$(KLAYOUT_PY) layout/plot.py build/gds/core.gds doc/core_layout.png core 900
+	for cell in $(DRAWN); do \
+	  $(KLAYOUT_PY) layout/plot.py build/gds/$$cell.gds doc/$${cell}_layout.png $$cell 900 || exit 1; done
 
 # ---- Tests ----
 # pytest is installed on first use into a virtual environment under build,
