@@ -52,9 +52,12 @@ build/extracted/core_merged.spice: build/gds/core.gds layout/merge.py blocks/cor
 	signoff extract layout/extract.toml core
 	$(PYTHON) layout/merge.py build/extracted/core.spice $@
 
+# The poly strips keep the schematic's length parameters for the poly mismatch
+MERGE_poly_res := --scale 'body1=XL,FL,t1*' --scale 'body2=XR,FR,t2*'
+
 build/extracted/%_merged.spice: build/gds/%.gds layout/merge.py blocks/%.spice
 	signoff extract layout/extract.toml $*
-	$(PYTHON) layout/merge.py build/extracted/$*.spice $@
+	$(PYTHON) layout/merge.py build/extracted/$*.spice $@ $(MERGE_$*)
 
 plot: build/gds/core.gds $(DRAWN:%=build/gds/%.gds)
 	$(KLAYOUT_PY) layout/plot.py build/gds/core.gds doc/core_layout.png core 900

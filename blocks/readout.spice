@@ -33,12 +33,6 @@ xcmp    VDD VSS IP IN CMPCLK BS  comparator
 * ---- Estimated wire loads ----
 cwxl    XL   VSS  200f    $ pad, ESD and route to the wire
 cwxr    XR   VSS  200f    $ as cwxl
-cwtl    TL   VSS  50f     $ Kelvin pin route and tap switches
-cwtr    TR   VSS  50f     $ as cwtl
-cwfl    FL   VSS  30f     $ poly far end and source route
-cwfr    FR   VSS  30f     $ as cwfl
-cwip    IP   VSS  30f     $ core to cint and comparator
-cwin    IN   VSS  30f     $ as cwip
 cwvps   VPS  VSS  100f    $ bias rail across five sources
 cwvpc   VPC  VSS  100f    $ cascode rail, as cwvps
 cwsns   SNS  VSS  100f    $ clock to three sources and chopper

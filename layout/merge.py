@@ -4,6 +4,7 @@
 """Writes Magic's extracted netlist again with each set of parallel fingers as one device.
 
     python layout/merge.py build/extracted/core.spice build/extracted/core_merged.spice
+    python layout/merge.py IN OUT --scale body1=XL,FL,t1* --scale body2=XR,FR,t2*
 
 Fingers in parallel (same model, gate, bulk, length and finger width, and the
 same pair of source and drain nets in either order) become one instance of
@@ -13,6 +14,12 @@ capacitor under COUPLING_FLOOR is moved to ground at both of its nets, and
 each net's capacitors to ground become one, so every net keeps at least the
 capacitance that Magic gave it. Every resistor and net is kept. The output
 is generated.
+
+With --scale PARAM=NAME,..., every poly resistor that touches a net whose
+name (before Magic's __ piece suffix) is one of the names, or starts with a
+name that ends in * (t1* for t10 to t16), gets l={L*PARAM},
+and the subcircuit takes PARAM=1: the schematic's length parameters survive
+extraction. A resistor that no --scale claims, or that two claim, fails.
 """
 
 import collections
@@ -21,6 +28,8 @@ import re
 import sys
 
 MOS = re.compile(r"sky130_fd_pr__[np]fet_\w+")
+POLY = "sky130_fd_pr__res_generic_po"
+DEVICE = re.compile(r"sky130_fd_pr__\w+")
 CAPACITOR = re.compile(r"C\w*")
 GROUND = "VSS"
 # Under 1 fF a coupling moves an integrator step by under 0.03 mV in 47 mV,
@@ -150,8 +159,8 @@ def merge(text):
             groups[key] = []
             kept.append(key)
         groups[key].append(device)
-    if not groups:
-        raise MergeError("no MOS device found")
+    if not groups and not any(isinstance(item, str) and item[:1] in "Xx" and DEVICE.search(item) for item in kept):
+        raise MergeError("no device found")
     ground = [f"Cg{index} {net} {GROUND} {value:.6g}" for index, (net, value) in enumerate(grounded.items())]
     out = []
     for item in kept:
@@ -165,13 +174,71 @@ def merge(text):
     return "\n".join(out) + "\n", fingers, len(groups)
 
 
+def base_name(net):
+    return net.split("__", 1)[0]
+
+
+def claims(name, net):
+    """A --scale name claims a net by its whole name, or a name ending in * by its start."""
+    base = base_name(net)
+    return base.startswith(name[:-1]) if name.endswith("*") else base == name
+
+
+def scale_lengths(text, scales):
+    """Poly resistor lengths as expressions of their --scale parameter; scales = {param: [names]}."""
+    if not scales:
+        return text
+    out = []
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0].lower() == ".subckt":
+            line += "".join(f" {param}=1" for param in scales)
+        elif len(words) >= 4 and words[0][:1] in "Xx" and words[3] == POLY:
+            owners = [param for param, names in scales.items()
+                      if any(claims(name, net) for name in names for net in words[1:3])]
+            if len(owners) != 1:
+                raise MergeError(f"{len(owners)} --scale parameters claim: {line.strip()}")
+            sizes = []
+            for word in words[4:]:
+                key, _, value = word.partition("=")
+                if key.lower() == "l":
+                    try:
+                        word = f"l={{{number(value):.6g}*{owners[0]}}}"
+                    except ValueError:
+                        raise MergeError(f"unreadable size '{word}' in: {line.strip()}") from None
+                sizes.append(word)
+            if not any(word.startswith("l={") for word in sizes):
+                raise MergeError(f"no l in: {line.strip()}")
+            line = " ".join(words[:4] + sizes)
+        out.append(line)
+    return "\n".join(out) + "\n"
+
+
+def parse_scales(words):
+    scales = {}
+    for word in words:
+        param, equals, names = word.partition("=")
+        if not equals or not param.isidentifier() or not names:
+            raise MergeError(f"unreadable --scale '{word}'")
+        scales[param] = names.split(",")
+    return scales
+
+
 def main(argv):
-    if len(argv) != 3:
-        print("usage: merge.py EXTRACTED MERGED", file=sys.stderr)
+    args, scale_words = [], []
+    words = iter(argv[1:])
+    for word in words:
+        if word == "--scale":
+            scale_words.append(next(words, ""))
+        else:
+            args.append(word)
+    if len(args) != 2:
+        print("usage: merge.py EXTRACTED MERGED [--scale PARAM=NAME,...]...", file=sys.stderr)
         return 2
-    source, target = map(pathlib.Path, argv[1:])
+    source, target = map(pathlib.Path, args)
     try:
         text, fingers, devices = merge(source.read_text())
+        text = scale_lengths(text, parse_scales(scale_words))
     except (OSError, MergeError) as error:
         print(f"merge failed: {error}", file=sys.stderr)
         return 1

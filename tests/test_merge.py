@@ -100,3 +100,62 @@ def test_scaled_sizes_read():
     assert merge.number("1meg") == pytest.approx(1e6)
     with pytest.raises(ValueError):
         merge.number("1.2.3")
+
+
+# ---- Length parameters of poly strips ----
+
+STRIPS = """\
+* poly_res, extracted by Magic
+.subckt poly_res XL XR VSS
+X0 t10__label3xt1 XL__label0xt0 sky130_fd_pr__res_generic_po w=5 l=17.74
+X1 XR__label1xt0 t20__label4xt2 sky130_fd_pr__res_generic_po w=5 l=17.74
+X2 t11 t10 sky130_fd_pr__res_generic_po w=5 l=0.95
+X3 t10 KL0 t11 VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15
+Rw0 XL XL__label0xt0 0.25
+.ends poly_res
+"""
+SCALES = {"body1": ["XL", "t1*"], "body2": ["XR", "t2*"]}
+
+
+def test_strip_lengths_take_their_parameter():
+    text = merge.scale_lengths(STRIPS, SCALES)
+    lines = text.splitlines()
+    assert lines[1] == ".subckt poly_res XL XR VSS body1=1 body2=1"
+    assert lines[2].endswith("w=5 l={17.74*body1}")
+    assert lines[3].endswith("w=5 l={17.74*body2}")
+    assert lines[4].endswith("w=5 l={0.95*body1}")
+    assert "Rw0 XL XL__label0xt0 0.25" in lines
+
+
+@pytest.mark.parametrize("order", [("body1", "body2"), ("body2", "body1")])
+def test_strip_parameters_in_either_order(order):
+    text = merge.scale_lengths(STRIPS, {name: SCALES[name] for name in order})
+    assert "l={17.74*body2}" in text.splitlines()[3]
+
+
+def test_unclaimed_strip_fails():
+    with pytest.raises(merge.MergeError, match="0 --scale"):
+        merge.scale_lengths(STRIPS, {"body1": ["XL", "t1*"]})
+
+
+def test_strip_claimed_twice_fails():
+    with pytest.raises(merge.MergeError, match="2 --scale"):
+        merge.scale_lengths(STRIPS, {"body1": ["XL", "t1*"], "body2": ["XR", "t*"]})
+
+
+def test_garbled_scale_fails():
+    with pytest.raises(merge.MergeError, match="unreadable --scale"):
+        merge.parse_scales(["body1"])
+
+
+def test_capacitor_array_without_mos_passes():
+    text, fingers, count = merge.merge(".subckt cint IP IN VSS\n"
+                                       "X0 IP IN sky130_fd_pr__cap_mim_m3_1 l=30 w=30\n"
+                                       "C0 IP VSS 2e-15\n.ends cint\n")
+    assert (fingers, count) == (0, 0)
+    assert "X0 IP IN sky130_fd_pr__cap_mim_m3_1 l=30 w=30" in text
+
+
+def test_netlist_without_devices_fails():
+    with pytest.raises(merge.MergeError, match="no device"):
+        merge.merge(".subckt empty A VSS\nC0 A VSS 1e-15\n.ends empty\n")
