@@ -16,10 +16,10 @@ xm0   tail CMPCLK VSS  VSS  sky130_fd_pr__nfet_01v8 w=8   l=0.15 nf=2
 + ad=1.16  as=2.32  pd=8.58  ps=17.16                                          $ wide enough to decide at 0.55 V, the lowest bench common mode
 
 * input pair
-xm1   xp   IP     tail VSS  sky130_fd_pr__nfet_01v8 w=8   l=0.5  nf=2
-+ ad=1.16  as=2.32  pd=8.58  ps=17.16                                          $ area 4 um2 for a few mV of offset, small Cgd for kickback
-xm2   xn   IN     tail VSS  sky130_fd_pr__nfet_01v8 w=8   l=0.5  nf=2
-+ ad=1.16  as=2.32  pd=8.58  ps=17.16                                          $ matches xm1
+xm1   xp   IP     tail VSS  sky130_fd_pr__nfet_01v8 w=32  l=0.5  nf=8
++ ad=5.76  as=11.52 pd=34.88 ps=69.76                                          $ area 16 um2 for a 3 sigma offset near 6 mV (4 um2 gave 12 mV)
+xm2   xn   IN     tail VSS  sky130_fd_pr__nfet_01v8 w=32  l=0.5  nf=8
++ ad=5.76  as=11.52 pd=34.88 ps=69.76                                          $ matches xm1
 
 * cross-coupled pair, NMOS
 xm3   outn outp   xp   VSS  sky130_fd_pr__nfet_01v8 w=2   l=0.15 nf=1

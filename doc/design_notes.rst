@@ -124,7 +124,8 @@ one 5 um strip about 1.2 times 110 ohm long, fed at its far end (FL, FR), with
 seven Kelvin taps at 0.85 to 1.15 of 110 ohm in 5.5 ohm steps. One NMOS switch
 (8/0.15 um, about 90 ohm) joins the chosen tap to TL or TR, and it carries no
 current because the chopper and the Kelvin pin draw none. The contact arrays
-are the kit's mrcp1 contact resistor: 28 licons at each end (5.2 ohm at tt,
+were first the kit's mrcp1 contact resistor (the drawn cell replaced them,
+4.5): 28 licons at each end (5.2 ohm at tt,
 7.6 ohm with the resistors high, 2.2 ohm low) and two at each tap. The
 near-end array lies in the sensed part, so the taps are placed from the near
 end's terminal with 5.2 ohm counted in. A bridge model of the trim with these
@@ -572,8 +573,8 @@ stopped on it. The merger now reads SPICE scale suffixes
 (``tests/test_merge.py``).
 
 
-4. Drawn core
-=============
+4. Drawn blocks
+===============
 
 4.1 Loops opened on the extracted core
 --------------------------------------
@@ -618,6 +619,57 @@ bench now includes the bias block, cint and the comparator as plain
 subcircuits, as it already included cint, and signoff notes their devices
 as in no layout. The noise, boost and core_ac benches also gained the
 comparator as the integrator's load; their figures moved by under 0.1%.
+
+4.5 Contact resistors that cannot be drawn
+------------------------------------------
+
+The tapped poly_res of 1.8 modelled each contact array as the kit's mrcp1
+resistor. Drawn, that schematic fails LVS: signoff counts a model-card
+resistor as an ideal element, because no layer draws it. The schematic now
+holds the marked poly alone, and poly_res is extracted with resistance
+(parasitics "rc"), which gives every contact (152 ohm a licon in Magic's
+rules), the heads, the tap bands and the metal from the drawn geometry. The
+sensed part is set on that netlist. Magic's contact and metal resistances
+are fixed values, so the extracted arrays do not follow the resistor corners
+as mrcp1 did: the 2.7 ohm of each near-end array (56 licons) would move by
+about +-1.4 ohm there, 1.3% of 110 ohm, inside the trim range and the same
+for both strips. The schematic alone, which the --schematic runs take, now
+lacks the arrays, so its taps sit about 3 ohm low.
+
+4.6 Tap bands and the ratio of the drawn pair
+---------------------------------------------
+
+A tap cannot sit inside the marker, and a contact must stay 0.48 um from
+it (poly.9), so an in-line contact band would add about 11 ohm a tap in
+unmarked poly. Each tap is a 0.2 um band across the strip with the contact
+on a side tab 0.5 um out, and the band adds about 1 ohm, which the marked
+step of 0.95 um allows for: on the rc extraction at tt the taps lie at 93.5,
+110.0 and 126.5 ohm for taps 0, 3 and 6. Each resistor is two 5 um strips in
+parallel, drawn D A B B A D. A first cut joined A's near ends on met2 over B
+and labelled XL off the axis, and the ratio came out 1.05% off, then 0.5%
+with the label on the axis, from the via array and the longer metal in A's
+path. Both near ends now reach their labels on wide met1 alone, and the
+ratio error is 0.024% (poly_res_ratio, signoff/poly_res.toml). The kit's
+res_generic_po carries no mismatch model, so that row judges the drawn
+asymmetry at each corner and runs no samples.
+
+4.7 Integrating capacitor array
+-------------------------------
+
+The two 25 pF halves are 28 MIM units of 30 um in a 4 by 7 common-centroid
+array, inside a ring of 26 units: the common-mode capacitors xcp and xcn in
+the middle of the bottom and top rows, and 24 dummies with both plates on
+VSS, which LVS drops. A turn of 180 degrees maps every A unit onto a B unit
+and IP onto IN, routing included, so both outputs see the same plates and
+wires. Extracted, the floating capacitance is 53.3 pF at tt, 2.4 pF of it
+the IP and IN tracks beside each other, and each output has 2.29 pF to VSS
+against 1.82 pF in the schematic. The extra load on each output raised the
+CM loop's margin. merge.py first refused a netlist with no MOS device; it
+now refuses only one with no device at all, and keeps every MIM unit as
+its own instance, so each draws its own mismatch. The planted
+cint_no_cm_compensation fault now leaves the common-mode capacitors out of
+the schematic and the layout alike, so LVS still matches and
+cm_phase_margin must catch it.
 
 5. Model and controller
 =======================
