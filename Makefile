@@ -37,6 +37,9 @@ build/gds/core.gds: layout/core.py layout/draw.py
 	  $(KLAYOUT_PY) -m pip install --quiet --disable-pip-version-check klayout
 	$(KLAYOUT_PY) layout/core.py $@
 
+# The drive source is drawn by the sense source's builder at another scale
+build/gds/isrc_drive.gds: layout/isrc_sense.py
+
 build/gds/%.gds: layout/%.py layout/draw.py
 	mkdir -p build/gds
 	@$(KLAYOUT_PY) -c "import klayout.db" 2>/dev/null || \
@@ -84,6 +87,7 @@ $(BENCHES): rtl layout extract
 signoff: rtl layout extract
 	signoff run $(CONFIG)
 	signoff run signoff/core.toml
+	for cell in $(DRAWN); do signoff run signoff/$$cell.toml || exit 1; done
 
 # ---- Recorded runs ----
 # Crossed corners of each block's shortest bench, outside CI
@@ -128,6 +132,7 @@ baseline_corners: rtl layout extract
 records: rtl layout extract
 	signoff run $(CONFIG) || true
 	signoff run signoff/core.toml || true
+	for cell in $(DRAWN); do signoff run signoff/$$cell.toml || true; done
 	$(MAKE) collect SIGNED=build/signoff RUN="$(RUN)"
 	$(SIM) noise cmloop --corner tt,ss_cold,ff_hot --schematic --out build/records_schematic
 	{ echo "# $(SIM) noise cmloop --corner tt,ss_cold,ff_hot --schematic (schematic core)"; \
@@ -151,6 +156,9 @@ collect:
 	  cat $(SIGNED)/thorel/spec/$$bench/$$corner/command.log; done; done; } > doc/records/model.txt
 	{ echo "# signoff run signoff/core.toml (extracted core), $(RUN)"; \
 	  cat $(SIGNED)/core/spec/values.csv; } > doc/records/core_run.csv
+	{ echo "# signoff run signoff/BLOCK.toml for each drawn block (extracted blocks), $(RUN)"; \
+	  echo "row,where,value,unit,netlist"; \
+	  for cell in $(DRAWN); do tail -n +2 $(SIGNED)/$$cell/spec/values.csv; done; } > doc/records/blocks_run.csv
 	$(PYTHON) doc/cpu.py $(SIGNED)/thorel "signoff run $(CONFIG), bench CPU in seconds, $(RUN)" > doc/records/ci_cpu.txt
 
 # README results table from the recorded value files

@@ -35,8 +35,6 @@ h_noise   nout 0   vm_a 1
 c_vps     vps  0   50f
 c_vpc     vpc  0   50f
 c_vcm     vcm  0   20f
-c_drn_d   xdrv.drn 0 20f
-c_drn_s   xsns.drn 0 10f
 
 * ---- Digital inputs ----
 * Trim bits follow the supply ramp. The E gains are the code and are altered below.

@@ -2,8 +2,7 @@
 * readout.spice  --  Thorel readout top level
 * ============================================================================
 * TL and TR are Kelvin test pins, so that a finished part can be trimmed from
-* its pins. The wire capacitances are layout estimates and go once the
-* readout is drawn and extracted.
+* its pins.
 
 .subckt readout VDD VSS IBIAS XL XR TL TR DRV SNS REF CMPCLK BS TDL0 TDL1 TDL2 TDL3 TDL4 TDL5 TDL6 TDL7 TDR0 TDR1 TDR2 TDR3 TDR4 TDR5 TDR6 TDR7 TS1_0 TS1_1 TS1_2 TS1_3 TS1_4 TS1_5 TS1_6 TS1_7 TS2_0 TS2_1 TS2_2 TS2_3 TS2_4 TS2_5 TS2_6 TS2_7 TS3_0 TS3_1 TS3_2 TS3_3 TS3_4 TS3_5 TS3_6 TS3_7
 + KL0 KL1 KL2 KL3 KL4 KL5 KL6 KR0 KR1 KR2 KR3 KR4 KR5 KR6
@@ -30,12 +29,9 @@ xcore   VDD VSS TL TR SNS REF IP IN VCM IBGM IBCM CMC CMC GATEN GATEN GATEP GATE
 xcint   IP IN VSS  cint
 xcmp    VDD VSS IP IN CMPCLK BS  comparator
 
-* ---- Estimated wire loads ----
+* ---- Pad loads ----
+* The blocks are drawn and extracted, and the routes that would join them at
+* this level are not drawn. What stays is the transducer pads' estimate.
 cwxl    XL   VSS  200f    $ pad, ESD and route to the wire
 cwxr    XR   VSS  200f    $ as cwxl
-cwvps   VPS  VSS  100f    $ bias rail across five sources
-cwvpc   VPC  VSS  100f    $ cascode rail, as cwvps
-cwsns   SNS  VSS  100f    $ clock to three sources and chopper
-cwdrv   DRV  VSS  100f    $ clock to both drive sources
-cwref   REF  VSS  50f     $ clock to the commutator
 .ends readout
