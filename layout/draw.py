@@ -347,10 +347,12 @@ def R(name, a, b, w, l, nseg=None):
 # Channels and tracks
 # ----------------------------------------------------------------------------
 SUPPLIES = ("VDD", "VSS")
+# Wider tracks for nets that carry a block's output current, set by its script
+WIDE = {}
 
 
 def track_width(net):
-    return SUPPLY_W if net in SUPPLIES else TRACK_W
+    return max(WIDE.get(net, 0), SUPPLY_W if net in SUPPLIES else TRACK_W)
 
 
 def strap_width(net):

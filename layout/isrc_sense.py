@@ -241,10 +241,9 @@ def plan(rows, source):
 def widths(source):
     """Track and strap widths, with the output current's nets and the VDD strap widened."""
     heavy = ("drn", source.out, source.other)
-    supply_track = draw.track_width
-
-    def track(net):
-        return max(source.wide, supply_track(net)) if net in heavy else supply_track(net)
+    draw.WIDE.clear()
+    draw.WIDE.update({net: source.wide for net in heavy})
+    track = draw.track_width
 
     def strap(net):
         return max(source.wide, strap_width(net)) if net in heavy + ("VDD",) else strap_width(net)
@@ -265,9 +264,7 @@ def via2_array(x, ys, width):
 
 def build(source, path):
     draw.start(source.name)
-    # draw.py widens the supplies alone, so place() takes its track widths from here
     track, strap = widths(source)
-    draw.track_width = track
     logic = logic_rows(source)
     array, place = array_rows(source)
     width = array[0].extent(0)[1] - array[0].extent(0)[0]
