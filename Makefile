@@ -145,7 +145,7 @@ SIGNED ?= build/signoff
 RUN    ?= signoff run on this tree
 collect:
 	mkdir -p doc/records
-	{ echo "# signoff run $(CONFIG) (the whole configuration, extracted core), $(RUN)"; \
+	{ echo "# signoff run $(CONFIG) (the whole configuration, extracted blocks), $(RUN)"; \
 	  cat $(SIGNED)/thorel/spec/values.csv; } > doc/records/signoff_run.csv
 	{ echo "# signoff run $(CONFIG), modulator and mismatch command logs, $(RUN)"; \
 	  for corner in tt ss_cold ff_hot; do echo "# modulator $$corner"; \

@@ -563,24 +563,95 @@ recorded files named in each caption.
 7. Layout
 =========
 
-The core (chopper, transconductor with its boosters and compensation
-capacitors, commutator and CM feedback) is drawn by ``layout/core.py`` as
-one cell of 246 x 430 um. The input pair is placed in three rows, ABBA,
-BAAB and ABBA, with dummies, and every loop that a bench opens leaves the
-cell as a port pair that readout joins. The core passed DRC in KLayout and
-Magic and matched in LVS in the clean-clone CI run of commit d863d65
-(``signoff run signoff/core.toml``). Every bench simulates its merged
-extraction, in which Magic's 555 transistor fingers are 115 devices of the
-summed width and the couplings under 1 fF sit at ground. The other blocks
-are not drawn yet.
+7.1 Blocks
+----------
+
+Every analog block but the bias is drawn by its own script in ``layout/``
+from shapes, on the devices, rows and channels of ``layout/draw.py``. Each
+passes DRC in KLayout and Magic and matches in LVS, in its own
+configuration of kind analog with one row on the block alone (Appendix A).
+Every bench simulates the merged extractions, in which parallel fingers are
+one device of the summed width. The poly resistors are extracted with
+resistance, for their contacts, heads and tap bands, and the others with
+capacitance only. The cells are listed below with the matching that each
+needs.
+
+================  ================  ==========  ========================================================
+Cell              Size (um)         Area (um2)  Matching
+================  ================  ==========  ========================================================
+core              245.8 x 430.1     105,720     input pair ABBA, BAAB, ABBA with dummies, mirrored rows
+poly_res          39.9 x 64.0       2,552       two 5 um strips a resistor, D A B B A D, side-tab taps
+cint              309.0 x 224.0     69,216      28 MIM units in a 4 x 7 common centroid, ring of 26
+comparator        44.1 x 46.9       2,071       input pair ABBAABBA with dummies, latch mirrored
+isrc_sense        150.7 x 237.6     35,811      fixed part and DAC units in one 9 x 18 common centroid
+isrc_drive        272.1 x 405.1     110,240     as isrc_sense, 18 x 9 units of five fingers
+================  ================  ==========  ========================================================
+
+The readout holds three sense sources and two drive sources, so its drawn
+blocks cover 507,000 um2 before the bias block and the routes between the
+blocks, which are not drawn.
+
+7.2 Placement
+-------------
+
+The sketch below shows how the blocks would be placed in the readout. It is
+not drawn. The drive sources sit at the outer edges next to the transducer
+pads, the sense sources between them, the resistors in the middle under the
+sense source that feeds both bridge nodes, and the core above them with the
+integrating capacitor and the comparator on its output side.
+
+::
+
+    XL pad                                                              XR pad
+    +-------------+ +------------+ +------------+ +------------+ +-------------+
+    | isrc_drive  | | isrc_sense | | isrc_sense | | isrc_sense | | isrc_drive  |
+    |  left       | |  Is1       | |  Is2       | |  Is3       | |  right      |
+    | 272 x 405   | | 151 x 238  | | 151 x 238  | | 151 x 238  | | 272 x 405   |
+    +-------------+ +------------+ +------------+ +------------+ +-------------+
+          +--------+  +----------+  +-------------------+  +----------+
+          |  bias  |  | poly_res |  |      core         |  |   cint   |  comparator
+          |        |  |  40 x 64 |  |    246 x 430      |  | 309 x 224|  44 x 47
+          +--------+  +----------+  +-------------------+  +----------+
+
+7.3 Drawings
+------------
+
+The figures are rendered by ``layout/plot.py`` through ``make plot`` from
+the GDS that ``make layout`` draws. Each bar is 50 um.
 
 .. figure:: core_layout.png
    :width: 450
 
-   Layout of the core (extracted layout's GDS), rendered by
-   ``layout/plot.py`` through ``make plot`` from the GDS that ``make
-   layout`` draws with ``layout/core.py`` on the tree of commit bfa6659. The
-   bar at the lower left is 50 um.
+   Layout of the core, drawn by ``layout/core.py``.
+
+.. figure:: poly_res_layout.png
+   :width: 300
+
+   Layout of poly_res, drawn by ``layout/poly_res.py``: the strips at the
+   bottom, the tap switches above them.
+
+.. figure:: cint_layout.png
+   :width: 450
+
+   Layout of cint, drawn by ``layout/cint.py``.
+
+.. figure:: comparator_layout.png
+   :width: 350
+
+   Layout of the comparator, drawn by ``layout/comparator.py``: latch and
+   buffers at the top, input pair and tail at the bottom.
+
+.. figure:: isrc_sense_layout.png
+   :width: 350
+
+   Layout of isrc_sense, drawn by ``layout/isrc_sense.py``: the unit array
+   at the top, cascodes, select logic and switches below.
+
+.. figure:: isrc_drive_layout.png
+   :width: 450
+
+   Layout of isrc_drive, drawn by ``layout/isrc_drive.py`` with the builder
+   of ``layout/isrc_sense.py``.
 
 Appendix A. Sign-off rows
 =========================

@@ -509,3 +509,77 @@ gives each finding, its fix and the run that covers it.
        correction (TDR 77 and 184 at +-10%, design notes 1.9).
      - code_margin (baseline bench at every corner, at least 22 codes),
        71, 52 and 45 codes at tt, ss_cold and ff_hot in the clean-clone CI run of commit d863d65.
+
+7. Matching of the drawn blocks
+===============================
+
+Stage six drew poly_res, cint, comparator, isrc_sense and isrc_drive. The
+table gives, for each block, what its mismatch would do to the readout, the
+matching drawn against it, and the row of its own configuration that holds
+it at tt, ss_cold and ff_hot on the merged extraction. The last line is a
+fault of the plan that the drawn resistors showed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - A ratio error of the two poly resistors that changes with
+       temperature moves the trimmed baseline at -20 and 85 C. A first cut
+       with A's near ends joined on met2 over B had 1.05% of ratio error,
+       from the metal and vias in one path only.
+     - moderate
+     - Each resistor is two 5 um strips, drawn D A B B A D with unmarked
+       dummies, taps on side tabs, and both near ends on wide met1 with
+       their labels on the axis (design notes 4.6).
+     - poly_res_ratio in ``signoff/poly_res.toml``, within +-0.1% at every
+       corner. The kit has no poly mismatch model, so it runs no samples.
+   * - D2
+     - If the two outputs see different capacitance to VSS, the CM loop's
+       steps turn into a differential charge on the integrator.
+     - moderate
+     - The antiparallel halves are one 4 x 7 common-centroid array of equal
+       MIM units in a ring of dummies and CM capacitors, symmetric under a
+       turn of 180 degrees, routing included (design notes 4.7).
+     - cint_asymmetry in ``signoff/cint.toml``, mean +- 3 sigma of 8
+       samples within +-1% at every corner.
+   * - D3
+     - The comparator's offset adds to the integrator's DC and eats the 50
+       mV that the window rows keep spare. The schematic's 8/0.5 um pair
+       gave a 3-sigma bound of 11.85 mV at ff_hot.
+     - moderate
+     - The pair grew to 32/0.5 um in 4 um fingers, drawn ABBAABBA with
+       dummies, and the latch is mirrored about the axis with the mirrored
+       nets in adjacent tracks, which took the systematic offset from 7.7
+       mV to under 0.1 mV.
+     - comparator_offset in ``signoff/comparator.toml``, mean +- 3 sigma
+       of 8 samples within +-10 mV at every corner.
+   * - D4
+     - A DAC step far from one LSB at the major carry leaves the trim a
+       residual of half that step, one sense LSB being about 52 uV at the
+       transconductor input.
+     - moderate
+     - The fixed part and every DAC unit, the series units of the three
+       lowest bits included, share one common-centroid array of equal 8/4
+       um units with dummies at the row ends, each bit's units in pairs
+       mirrored through the centre, the cascodes and switches beside it.
+     - sense_trim_step and drive_trim_step in their
+       configurations, the step from code 127 to 128 as mean +- 3 sigma of
+       8 samples within -1 to 3 LSB at every corner.
+   * - D5
+     - The plan kept the contact arrays of the poly resistors as mrcp1
+       resistors in the schematic (V2). signoff's LVS refuses a model-card
+       resistor as an element that no layer draws, so the drawn cell cannot
+       match that schematic.
+     - moderate
+     - The schematic holds the marked poly alone, and poly_res is extracted
+       with resistance, which gives the contacts, heads and tap bands from
+       the drawn geometry. The taps were set on that netlist (design notes
+       4.5).
+     - poly_res_ratio, and the residual and code_margin rows of the
+       baseline bench on the extracted blocks.

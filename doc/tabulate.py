@@ -17,12 +17,15 @@ import tomllib
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CORNERS = ("tt", "ss_cold", "ff_hot")
-NETLISTS = {"configured": "logic in d_cosim"}
-# Benches that simulate the core, whose figures come from its extracted
-# netlist in a run whose value file says so on its first line
+NETLISTS = {"configured": "logic in d_cosim", "layout": "extracted layout"}
+# Benches that simulate drawn blocks, whose figures come from their extracted
+# netlists in a run whose value file says so on its first line (the bias
+# block stays a schematic)
 CORE_BENCHES = {"noise", "cmloop", "boost", "front_noise", "offset", "drift", "baseline", "modulator",
-                "mismatch", "core_ac", "model", "agreement", "window"}
+                "mismatch", "core_ac", "model", "agreement", "window", "sources", "comparator"}
 EXTRACTED = "extracted core"
+EXTRACTED_ALL = "extracted blocks"
+LABELS = (EXTRACTED_ALL, EXTRACTED)
 # Rows whose figure comes from something other than the netlist of the run
 ROW_SOURCES = {"tau_resolution": "model, block figures of the extracted core",
                "tau_resolution_stretch": "model, block figures of the extracted core",
@@ -64,11 +67,11 @@ def read(paths, benches):
         with open(path, newline="") as handle:
             first = handle.readline()
             handle.seek(0)
-            extracted = EXTRACTED in first
+            label = next((label for label in LABELS if label in first), None)
             for record in csv.DictReader(line for line in handle if not line.startswith("#")):
                 netlist = record["netlist"]
-                if extracted and benches.get(record["row"]) in CORE_BENCHES:
-                    netlist = EXTRACTED
+                if label and benches.get(record["row"]) in CORE_BENCHES:
+                    netlist = label
                 where = record["where"]
                 # a statistic row prints both ends of its band under one place
                 while (record["row"], where, netlist) in values and "sigma" in where:
@@ -98,7 +101,7 @@ def entries(values):
     """Row, limit, unit, three corner cells, bench, source and value file of each table line."""
     for row, (figure, limit, unit, corners) in rows_of_config().items():
         netlists = sorted({source for (name, _, source) in values if name == row},
-                          key=lambda source: (source != EXTRACTED, source))
+                          key=lambda source: (source not in LABELS, source))
         for netlist in netlists or [None]:
             source = ROW_SOURCES.get(row, NETLISTS.get(netlist, netlist)) if netlist else "no record"
             cells = [cell(values, row, corner, netlist) if corner in corners else "not asked" for corner in CORNERS]

@@ -258,7 +258,7 @@ The recorded runs below are make targets, each writing its file in
 | `make clocks` | the modulator at nominal tau with the controller from its digital clock and from an analog 10 MHz clock, schematic core |
 | `make spectra` | the input noise spectrum and the CM loop gain at tt, extracted core |
 | `make figures` | the datasheet's plots from the recorded values |
-| `make plot` | `doc/core_layout.png` from the GDS |
+| `make plot` | `doc/CELL_layout.png` of every drawn cell from its GDS |
 
 ## 3. Sign-off
 
@@ -266,26 +266,27 @@ The project needs `signoff`, its sign-off tool, installed on the machine
 together with ngspice, Icarus Verilog, Verilator, Magic, Netgen, KLayout's
 Python module, OpenROAD with its flow scripts and the SKY130 PDK under
 `$PDK_ROOT`. `signoff run signoff/thorel.toml` runs every bench at every
-corner on the extracted core and holds each figure to the specification's
-limits in `signoff/thorel.limits.toml`. `signoff run signoff/core.toml`
-checks the drawn core: DRC in KLayout and Magic, LVS, the capacitance
-extraction, a row on the core alone and the planted layout fault. Both sign
-off on the core's merged extraction, which `make extract` writes: `signoff
-extract` with `layout/extract.toml` gives Magic's netlist, and
-`layout/merge.py` merges its parallel fingers into one device each and moves
-couplings under 1 fF to ground at both nets (design note 3.11). signoff
-accepts it through the `extracted` key only because it matches the schematic
-and holds Magic's capacitance.
+corner on the extracted blocks and holds each figure to the specification's
+limits in `signoff/thorel.limits.toml`. Each drawn block has a configuration
+of its own, `signoff/core.toml`, `poly_res.toml`, `cint.toml`,
+`comparator.toml`, `isrc_sense.toml` and `isrc_drive.toml`, which includes
+its locked limits file and checks DRC in KLayout and Magic, LVS, the
+extraction and one row on the block alone; the core's also holds the
+planted layout fault. All of them sign off on merged extractions, which
+`make extract` writes: `signoff extract` with `layout/extract.toml` gives
+Magic's netlist, and `layout/merge.py` merges its parallel fingers into one
+device each and moves couplings under 1 fF to ground at both nets (design
+note 3.11). poly_res is extracted with resistance, and the merger gives its
+strips back the length parameters of the schematic (design note 4.5).
+signoff accepts a merged netlist through the `extracted` key only because
+it matches the schematic and holds Magic's capacitance.
 
 The last line of each run is the verdict, and only SIGNOFF PASS is signed
 off. SIGNOFF OPEN means that everything that failed is on the pending list.
 `.ci/run` installs what it needs, builds the logic, the layout and the
 merged extraction, runs `make test` and `signoff run` on every configuration
 in `signoff/`, prints `signoff/pending`, and ends with its wall time and the
-CPU of every process it waited for. The five limits files
-`signoff/poly_res.limits.toml`, `cint`, `comparator`, `isrc_sense` and
-`isrc_drive` are locked for blocks that are not drawn yet; no configuration
-includes them, and they stand in `signoff/pending`.
+CPU of every process it waited for.
 
 ## 4. Pins
 
@@ -305,22 +306,25 @@ The readout's pins are listed below.
 
 ## 5. Layout
 
-The core (chopper, transconductor with its boosters and compensation
-capacitors, commutator and CM feedback) is drawn by `layout/core.py` as one
-cell of 246 x 430 um. Its rows are listed below.
+Every analog block but the bias is drawn by its own klayout.db script in
+`layout/`, on the shared devices, rows and channels of `layout/draw.py`. Each
+has its own configuration in `signoff/` with DRC in KLayout and Magic, LVS,
+the extraction and one row on the block alone. The cells are listed below.
 
-| Rows | Devices |
-|---|---|
-| 1 to 4 | chopper and commutator switches and drivers, each symmetric about the signal axis |
-| 5 to 7 | fold sinks, cascodes, booster mirrors and the CMFB pairs, in mirrored pairs |
-| 8 | poly resistors: fold-sink units interleaved about the axis, degeneration, replicas |
-| 9 to 11 | PMOS mirrors, booster pairs and loads, in mirrored pairs |
-| 12 to 14 | input pair, 2 x 2700/0.5 um in 22.5 um fingers, ABBA, BAAB and ABBA with dummies |
+| Cell | Size (um) | Matching | Row of its configuration |
+|---|---|---|---|
+| core | 245.8 x 430.1 | input pair in three rows, ABBA, BAAB and ABBA, with dummies; rows mirrored about the signal axis | core_output_resistance |
+| poly_res | 39.9 x 64.0 | each resistor two 5 um strips, D A B B A D, taps on side tabs, near ends on matched met1 | poly_res_ratio |
+| cint | 309.0 x 224.0 | 28 MIM units in a 4 x 7 common centroid inside a ring of dummies and CM capacitors | cint_asymmetry |
+| comparator | 44.1 x 46.9 | input pair ABBAABBA with dummies, latch mirrored about the axis | comparator_offset |
+| isrc_sense | 150.7 x 237.6 | fixed part and DAC units in one common-centroid array of equal units with dummies | sense_trim_step |
+| isrc_drive | 272.1 x 405.1 | as isrc_sense, five fingers a unit | drive_trim_step |
 
-Every port is labelled on metal in the top cell, and the loops that the
-benches open leave the cell as port pairs (CMFB and CMC, BOOSTN and GATEN,
-BOOSTP and GATEP) that readout joins. The figure below is drawn from the GDS
-by `layout/plot.py`.
+Every port is labelled on metal in each top cell, and the loops that the
+benches open leave the core as port pairs (CMFB and CMC, BOOSTN and GATEN,
+BOOSTP and GATEP) that readout joins. The datasheet (Section 7) sketches
+the placement of the blocks in the readout and shows every layout. The
+figure below is the core, drawn from the GDS by `layout/plot.py`.
 
 ![Core layout](doc/core_layout.png)
 
@@ -329,7 +333,7 @@ by `layout/plot.py`.
 | Path | Contents |
 |---|---|
 | `blocks/` | one SPICE subcircuit a block; `core.spice` and `readout.spice` are the levels above |
-| `layout/` | the core's layout script, the extraction configuration and merger, and the PNG renderer |
+| `layout/` | one layout script a drawn block, their shared drawing module, the extraction configuration and merger, and the PNG renderer |
 | `benches/` | ngspice decks and the bench scripts of the whole readout |
 | `rtl/thorel_ctrl.sv` | the conversion controller, run in ngspice through d_cosim |
 | `model/` | the real-number model and its Verilator top |
