@@ -124,9 +124,9 @@ one 5 um strip about 1.2 times 110 ohm long, fed at its far end (FL, FR), with
 seven Kelvin taps at 0.85 to 1.15 of 110 ohm in 5.5 ohm steps. One NMOS switch
 (8/0.15 um, about 90 ohm) joins the chosen tap to TL or TR, and it carries no
 current because the chopper and the Kelvin pin draw none. The contact arrays
-were first the kit's mrcp1 contact resistor (the drawn cell replaced them,
-4.5): 28 licons at each end (5.2 ohm at tt,
-7.6 ohm with the resistors high, 2.2 ohm low) and two at each tap. The
+were first the kit's mrcp1 contact resistor, which the drawn cell replaced
+(note 4.5): 28 licons at each end (5.2 ohm at tt, 7.6 ohm with the resistors
+high, 2.2 ohm low) and two at each tap. The
 near-end array lies in the sensed part, so the taps are placed from the near
 end's terminal with 5.2 ohm counted in. A bridge model of the trim with these
 arrays gives taps at both ends of the range in the twelve corner and sign
@@ -670,6 +670,73 @@ its own instance, so each draws its own mismatch. The planted
 cint_no_cm_compensation fault now leaves the common-mode capacitors out of
 the schematic and the layout alike, so LVS still matches and
 cm_phase_margin must catch it.
+
+4.8 Comparator input pair
+-------------------------
+
+The 8/0.5 um input pair gave a 3-sigma offset bound of 11.85 mV at ff_hot
+on the schematic, over the 10 mV that the comparator_offset row allows, and
+16/0.5 um passed extracted by only 5%, less than the spread of a sigma taken
+from 8 samples. The pair is now 32/0.5 um in 4 um fingers, drawn ABBAABBA
+with dummies, and the bound is 7.37 mV at ff_hot. The decision delay fell
+from 65.8 to 34.1 ns at ss_cold on the schematic, and the kickback onto the
+50 pF rose from 21 to 41 uV. A first routing of the latch left 2.5 fF more
+on xp than on xn and 7.7 mV of systematic offset. Mirrored nets now run in
+adjacent tracks, and the extracted cell's offset without mismatch is
+-0.06 mV at tt.
+
+4.9 Source arrays
+-----------------
+
+Every unit of a source, the fixed part, the DAC bits and the series units
+of T2 to T0, is one 8/4 um PMOS finger (five for the drive) in one array,
+each bit's units in pairs mirrored through the centre, with a dummy at each
+row end. The sense array is 9 by 18 units and the drive's 18 by 9 units of
+five fingers. The cascodes sit in rows below the array, the fixed part's
+split round the DAC's, then the select logic, the switches and their
+drivers. Met3 VDD straps cross the array every 20 um, and the tracks of
+the output current (drn and both steering outputs) are widened, 2 um in the
+drive. Merged, each source is 68 devices against the schematic's 67, the
+extra one being the shorted dummies. The mismatch draws follow the order of
+the devices in the extracted netlist, so a new extraction reshuffles the
+samples: the sense source's mean step at tt moved from 0.90 to 0.99 LSB
+between two layouts.
+
+4.10 Wire loads of the readout
+------------------------------
+
+The readout's estimated wire loads stood for the blocks' own wiring, the
+tap switches, the clock and bias gates and the poly far ends. With every
+analog block but the bias drawn, those come from the extractions, and the
+estimates are gone. The routes between the blocks of the placement sketch
+(datasheet, Section 7.2) are not drawn, so no netlist holds them. What stays
+is the pads' 200 fF on XL and XR.
+
+4.11 Sense settling with the drawn sources
+------------------------------------------
+
+With the drawn sources, sense_settling reached 752.39 ns at ss_cold
+against 300 ns (clean-clone CI run of commit 0f26008), where the schematic
+sources settle in 164.5 ns. The bench steps DRV and SEL together. Each
+drive edge moves the drive source's drain between the transducer (0.27 V
+at tt) and the dump (0 V), and that swing kicks VPC by about 30 mV through
+the drive cascode's gate-drain capacitance, twice the schematic's kick.
+The extraction adds 0.19 pF from drn and 0.17 pF from sfix to VPC, and
+0.43 pF from sfix to VPS, in the drive source's wiring. With DRV held, the
+sense current settles in 31 ns. Three changes to the bias block were tried
+and reverted (``signoff sim signoff/thorel.toml sources --corner ss_cold``):
+
+* VPC decoupling from 1.8 to 7.2 pF: 1,788 ns, because VPC then recovers
+  more slowly through its 5 uA diode.
+* Four times the VPC diode's current and width: 714 ns, with VPC 26 mV
+  lower and the drive settling in 3.5 us.
+* The drive sources on their own VPSD and VPCD from a copy of the
+  reference: 449 ns at ss_cold, and the sense current rang by 0.26% near
+  7.6 MHz at tt, because the sense rails lost the drive sources' gate
+  capacitance that held the reference's cascode loop stable.
+
+The row stays in the pending list. The next step is in the sources'
+layout: VPS and VPC shielded from drn and sfix by VDD tracks.
 
 5. Model and controller
 =======================

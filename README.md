@@ -31,11 +31,15 @@ that a transistor run cannot reach.
 
 ## 1. Results
 
-The core (chopper, transconductor, commutator and CM feedback) is drawn and
-extracted with capacitance only, and every bench that simulates it uses its
-merged extraction: Magic's netlist with each set of parallel fingers as one
-device and couplings under 1 fF moved to ground (design note 3.11). The
-other blocks are schematics with estimated wire loads. The whole-circuit
+Every analog block but the bias is drawn: the core (chopper,
+transconductor, commutator and CM feedback), the tapped poly resistors, the
+integrating capacitor, the comparator and the sense and drive sources. Every
+bench that simulates a drawn block uses its merged extraction: Magic's
+netlist with each set of parallel fingers as one device and couplings under
+1 fF moved to ground (design note 3.11), with capacitance only except for
+the poly resistors, which are extracted with resistance (design note 4.5).
+The bias block is a schematic, and the readout keeps only the pads'
+estimated wire loads (design note 4.10). The whole-circuit
 benches run the conversion controller in d_cosim. The tau resolution comes
 from the model with the block figures of each corner, the controller rows
 from Verilator and Icarus, and the flow rows from the stock OpenROAD flow.
