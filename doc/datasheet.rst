@@ -265,9 +265,11 @@ the simulated corners, tt, ss_cold (ss, 1.7 V, -20 C, resistors and
 capacitors high) and ff_hot (ff, 1.9 V, 85 C, resistors and capacitors
 low), and over -20, 27 and 85 C where the row says so. They are simulated
 extremes, not tested limits. Every value comes from the clean-clone CI run
-of commit d863d65 (``signoff run signoff/thorel.toml``) unless its row names
-another run, and the last column gives its source and the record in
-``doc/records/`` whose first line names that run.
+of commit d863d65 (``signoff run signoff/thorel.toml``), with the core drawn
+and the other blocks schematics, unless its row names another run, and the
+last column gives its source and the record in ``doc/records/`` whose first
+line names that run. The figures with every block but the bias drawn are in
+Section 6 and Appendix A.
 
 .. list-table::
    :header-rows: 1
@@ -494,41 +496,41 @@ tt against 32.67 ppm over 40 conversions in the same run).
 
 The whole-modulator benches run the conversion controller in d_cosim from
 a digital 10 MHz clock. The means of the last 32 of 40 bits are listed
-below (modulator and mismatch benches, extracted core, clean-clone CI run
-of commit d863d65, ``doc/records/modulator.txt``), with the charge balance
+below (modulator and mismatch benches, extracted blocks, clean-clone CI run
+of commit c8f3bb8, ``doc/records/modulator.txt``), with the charge balance
 Q0 / (Q0 - Q1) of the integrator steps over the same periods. At ss_cold and
 ff_hot nominal tau runs in the agreement bench (``doc/records/model.txt``).
 
 ======================  ========  ========  ========  ======  =====================
 Corner, transducers     tau x0.9  tau x1.0  tau x1.1  Span    Charge balance
 ======================  ========  ========  ========  ======  =====================
-tt, matched             0.469     0.656     0.875     0.406   0.469, 0.682, 0.879
-ss_cold, matched        0.531     0.719     0.938     0.406   0.508, 0.732, 0.934
-ff_hot, matched         0.469     0.688     0.875     0.406   0.473, 0.687, 0.885
-tt, right 10% high      0.469               0.875     0.406   0.469, 0.884
-tt, right 10% low       0.469               0.875     0.406   0.469, 0.879
+tt, matched             0.500     0.719     0.938     0.438   0.499, 0.730, 0.927
+ss_cold, matched        0.500     0.688     0.906     0.406   0.493, 0.900
+ff_hot, matched         0.500     0.719     0.906     0.406   0.507, 0.914
+tt, right 10% high      0.531               0.938     0.406   0.503, 0.929
+tt, right 10% low       0.500               0.938     0.438   0.501, 0.922
 ======================  ========  ========  ========  ======  =====================
 
-The bitstream and charge-balance means agree to within 0.026. The largest
-excursion of an integrator output from the outputs' common mode was 0.103 V
-at tt, 0.109 V at ss_cold and 0.241 V at ff_hot. The model's mean at nominal
-tau over whole conversions is 0.680 at tt, 0.683 at ss_cold and 0.679 at
-ff_hot (``doc/records/model.txt``).
+The bitstream and charge-balance means agree to within 0.029. The largest
+excursion of an integrator output from the outputs' common mode was 0.088 V
+at tt, 0.100 V at ss_cold and 0.243 V at ff_hot. At nominal tau the model
+gives 0.6875, 0.6875 and 0.65625 over the agreement bench's last 32 periods
+at tt, ss_cold and ff_hot (``doc/records/model.txt``).
 
 Every one of the four signs of 10% transducer and poly mismatch trims at
 every corner, at the 27 C test temperature on the corner's process, with the
-coarse taps of Section 4.4: the residual is at most 0.0255, 0.0187 and
-0.0228 mV of DC and 0.0006, 0.0081 and 0.0006 mV at f_drive at tt, ss_cold
-and ff_hot, and every DAC stays at least 71, 52 and 45 codes from either end
-(baseline bench, extracted core, ``doc/records/signoff_run.csv``).
+coarse taps of Section 4.4: the residual is at most 0.0221, 0.0290 and
+0.0090 mV of DC and 0.0069, 0.0078 and 0.0028 mV at f_drive at tt, ss_cold
+and ff_hot, and every DAC stays at least 71, 57 and 60 codes from either end
+(baseline bench, extracted blocks, ``doc/records/signoff_run.csv``).
 
 The integrator outputs settle 1.4 mV below, 4.8 mV below and 2.2 mV above
 VCM at tt, ss_cold and ff_hot, with a sigma of 11.2, 13.8 and 9.3 mV over
 eight mismatch samples. Each output's Rout is at least 100 Mohm from 0.51 to
 1.29 V at tt, 0.57 to 1.23 V at ss_cold and 0.49 to 1.35 V at ff_hot, and 3
 sigma below the mean the outputs, with the modulator's swing allowance,
-keep at least 99.0 mV from either edge (window bench, extracted core fed by
-the bias block, ``doc/records/signoff_run.csv``).
+keep at least 99.0 mV from either edge (window bench, extracted blocks fed
+by the bias block, ``doc/records/signoff_run.csv``).
 
 The figures below are drawn by ``doc/plots.py`` (``make figures``) from the
 recorded files named in each caption.
@@ -537,7 +539,7 @@ recorded files named in each caption.
    :width: 700
 
    Bitstream mean against tau at tt, ss_cold and ff_hot (modulator bench,
-   extracted core, clean-clone CI run of commit d863d65,
+   extracted blocks, clean-clone CI run of commit c8f3bb8,
    ``doc/records/modulator.txt``, controller in d_cosim). At ss_cold and
    ff_hot the bench runs tau x0.9 and x1.1 alone. The
    dashed curve is the ideal square-wave loop with linear heating from
@@ -663,8 +665,10 @@ at -20 / 27 / 85 C. The last column names the value file in
 ``doc/records/``, and each file's first line names its run:
 
 * ``signoff_run.csv``: ``signoff run signoff/thorel.toml`` in the
-  clean-clone CI run of commit d863d65,
+  clean-clone CI run of commit c8f3bb8, on the extracted blocks,
 * ``core_run.csv``: ``signoff run signoff/core.toml`` in the same run,
+* ``blocks_run.csv``: ``signoff run`` of each other drawn block's
+  configuration in the same run,
 * ``schematic_core.csv``: the noise and CM loop benches on the schematic
   core,
 * ``blocks.csv``: the block benches with eight mismatch samples at the three
@@ -701,8 +705,16 @@ come from the stock OpenROAD flow on sky130_fd_sc_hd at its slow
      - 10.59 / 11.52 / 12.53
      - 10.69 / 11.68 / 12.84
      - nV/rtHz
-     - extracted core
+     - extracted blocks
      - signoff_run.csv
+   * - noise_in
+     - <= 20
+     - 10.61 / 11.51 / 12.51
+     - 10.59 / 11.52 / 12.52
+     - 10.71 / 11.71 / 12.87
+     - nV/rtHz
+     - extracted core
+     - blocks.csv
    * - noise_in
      - <= 20
      - 10.59 / 11.5 / 12.5
@@ -713,12 +725,20 @@ come from the stock OpenROAD flow on sky130_fd_sc_hd at its slow
      - schematic_core.csv
    * - cm_phase_margin
      - >= 55
-     - 70.65 / 69.62 / 69.94
-     - 73.65 / 73.48 / 73.33
-     - 66.08 / 65.27 / 66.11
+     - 73.91 / 72.82 / 73.32
+     - 76.32 / 76.02 / 76.01
+     - 69.94 / 69.33 / 70.06
+     - deg
+     - extracted blocks
+     - signoff_run.csv
+   * - cm_phase_margin
+     - >= 55
+     - 70.18 / 70.07 / 69.99
+     - 72.73 / 73.86 / 73.98
+     - 66.03 / 65.83 / 65.74
      - deg
      - extracted core
-     - signoff_run.csv
+     - blocks.csv
    * - cm_phase_margin
      - >= 55
      - 70.03 / 69.77 / 69.65
@@ -729,35 +749,35 @@ come from the stock OpenROAD flow on sky130_fd_sc_hd at its slow
      - schematic_core.csv
    * - residual_dc
      - <= 0.2
-     - 0.008 to 0.0284 (8 samples)
+     - 0.0144 to 0.0364 (8 samples)
      - not run
      - not run
      - mV
-     - extracted core
+     - extracted blocks
      - signoff_run.csv
    * - residual_fdrive
      - <= 0.2
-     - 0.0005 to 0.0009 (8 samples)
+     - 0.0064 to 0.0072 (8 samples)
      - not run
      - not run
      - mV
-     - extracted core
+     - extracted blocks
      - signoff_run.csv
    * - follow_typ
      - >= 0.0625
-     - 0.1875
+     - 0.2188
      - not asked
      - not asked
      -
-     - extracted core
+     - extracted blocks
      - signoff_run.csv
    * - follow_all
      - >= 0.25
-     - 0.4062
+     - 0.4375
      - 0.4062
      - 0.4062
      -
-     - extracted core
+     - extracted blocks
      - signoff_run.csv
    * - supply_power
      - <= 14.5
@@ -765,31 +785,31 @@ come from the stock OpenROAD flow on sky130_fd_sc_hd at its slow
      - not asked
      - not asked
      - mW
-     - extracted core
+     - extracted blocks
      - signoff_run.csv
    * - tau_resolution
      - <= 100
-     - 37.57
-     - 34.13
-     - 27.72
+     - 30.21
+     - 34.33
+     - 34.91
      - ppm
-     - model, block figures of the extracted core
+     - model, block figures of the extracted blocks
      - signoff_run.csv
    * - tau_resolution_stretch
      - <= 40 (stretch)
-     - 37.57
-     - 34.13
-     - 27.72
+     - 30.21
+     - 34.33
+     - 34.91
      - ppm
-     - model, block figures of the extracted core
+     - model, block figures of the extracted blocks
      - signoff_run.csv
    * - model_agreement
      - <= 0.07
-     - 0
      - 0.03125
      - 0
+     - 0.0625
      -
-     - model and extracted core
+     - model and extracted blocks
      - signoff_run.csv
    * - ctrl_bench
      - <= 0
@@ -833,19 +853,27 @@ come from the stock OpenROAD flow on sky130_fd_sc_hd at its slow
      - signoff_run.csv
    * - front_noise
      - <= 40
-     - 11.5 / 12.47 / 13.57
-     - 11.66 / 12.71 / 13.92
-     - 11.6 / 12.61 / 13.81
+     - 11.6 / 12.57 / 13.68
+     - 11.69 / 12.72 / 13.9
+     - 11.7 / 12.74 / 13.97
+     - nV/rtHz
+     - extracted blocks
+     - signoff_run.csv
+   * - front_noise
+     - <= 40
+     - 11.34 / 12.26 / 13.31
+     - 11.43 / 12.41 / 13.54
+     - 11.52 / 12.49 / 13.64
      - nV/rtHz
      - extracted core
-     - signoff_run.csv
+     - blocks.csv
    * - model_gm
      - <= 250 and >= 150
      - 196.4
-     - 200.9
-     - 196.1
+     - 201
+     - 196.2
      - uS
-     - extracted core
+     - extracted blocks
      - signoff_run.csv
    * - model_noise
      - <= 20
@@ -853,31 +881,31 @@ come from the stock OpenROAD flow on sky130_fd_sc_hd at its slow
      - 10.59
      - 12.84
      - nV/rtHz
-     - extracted core
+     - extracted blocks
      - signoff_run.csv
    * - model_rout
      - >= 100
-     - 707.9
-     - 345.9
-     - 552.7
+     - 707.8
+     - 345.8
+     - 552.5
      - Mohm
-     - extracted core
+     - extracted blocks
      - signoff_run.csv
    * - model_cmp_delay
      - <= 300
-     - 13.66
-     - 65.89
-     - 4.72
+     - 18.78
+     - 80.33
+     - 6.75
      - ns
-     - schematic
+     - extracted blocks
      - signoff_run.csv
    * - model_drift
      - <= 0.5 and >= -0.5
-     - 0.3404
-     - 0.3912
-     - 0.3369
+     - 0.3208
+     - 0.3716
+     - 0.3143
      - mV
-     - extracted core
+     - extracted blocks
      - signoff_run.csv
    * - drive_trim_low
      - <= -11.9 and >= -13
@@ -885,7 +913,23 @@ come from the stock OpenROAD flow on sky130_fd_sc_hd at its slow
      - -12.02
      - -12.03
      - %
-     - schematic
+     - extracted blocks
+     - signoff_run.csv
+   * - drive_trim_low
+     - <= -11.9 and >= -13
+     - -12.03
+     - -12.02
+     - -12.03
+     - %
+     - extracted core
+     - blocks.csv
+   * - drive_trim_high
+     - <= 13 and >= 11.9
+     - 11.94
+     - 11.93
+     - 11.94
+     - %
+     - extracted blocks
      - signoff_run.csv
    * - drive_trim_high
      - <= 13 and >= 11.9
@@ -893,7 +937,15 @@ come from the stock OpenROAD flow on sky130_fd_sc_hd at its slow
      - 11.93
      - 11.94
      - %
-     - schematic
+     - extracted core
+     - blocks.csv
+   * - sense_trim_low
+     - <= -11.9 and >= -13
+     - -12.03
+     - -12.02
+     - -12.03
+     - %
+     - extracted blocks
      - signoff_run.csv
    * - sense_trim_low
      - <= -11.9 and >= -13
@@ -901,7 +953,15 @@ come from the stock OpenROAD flow on sky130_fd_sc_hd at its slow
      - -12.02
      - -12.03
      - %
-     - schematic
+     - extracted core
+     - blocks.csv
+   * - sense_trim_high
+     - <= 13 and >= 11.9
+     - 11.94
+     - 11.92
+     - 11.95
+     - %
+     - extracted blocks
      - signoff_run.csv
    * - sense_trim_high
      - <= 13 and >= 11.9
@@ -909,7 +969,15 @@ come from the stock OpenROAD flow on sky130_fd_sc_hd at its slow
      - 11.92
      - 11.95
      - %
-     - schematic
+     - extracted core
+     - blocks.csv
+   * - drive_lsb
+     - <= 0.141 and >= 0.047
+     - 0.0935
+     - 0.09776
+     - 0.0882
+     - %
+     - extracted blocks
      - signoff_run.csv
    * - drive_lsb
      - <= 0.141 and >= 0.047
@@ -917,7 +985,15 @@ come from the stock OpenROAD flow on sky130_fd_sc_hd at its slow
      - 0.09776
      - 0.08816
      - %
-     - schematic
+     - extracted core
+     - blocks.csv
+   * - sense_lsb
+     - <= 0.141 and >= 0.047
+     - 0.09352
+     - 0.1033
+     - 0.08365
+     - %
+     - extracted blocks
      - signoff_run.csv
    * - sense_lsb
      - <= 0.141 and >= 0.047
@@ -925,23 +1001,31 @@ come from the stock OpenROAD flow on sky130_fd_sc_hd at its slow
      - 0.1032
      - 0.08363
      - %
-     - schematic
-     - signoff_run.csv
+     - extracted core
+     - blocks.csv
    * - drive_compliance
      - >= -0.141
-     - -0.007863
+     - -0.007899
      - -0.02517
      - -0.00585
      - %
-     - schematic
+     - extracted blocks
      - signoff_run.csv
    * - sense_compliance
      - >= -0.141
-     - -0.01321
+     - -0.01322
      - -0.09701
-     - -0.009897
+     - -0.009879
      - %
-     - schematic
+     - extracted blocks
+     - signoff_run.csv
+   * - sense_settling
+     - <= 300
+     - 183.1
+     - 752.4
+     - 138.2
+     - ns
+     - extracted blocks
      - signoff_run.csv
    * - sense_settling
      - <= 300
@@ -949,7 +1033,15 @@ come from the stock OpenROAD flow on sky130_fd_sc_hd at its slow
      - 164.5
      - 139.3
      - ns
-     - schematic
+     - extracted core
+     - blocks.csv
+   * - comparator_decisions
+     - <= 0
+     - 0
+     - 0
+     - 0
+     -
+     - extracted blocks
      - signoff_run.csv
    * - comparator_decisions
      - <= 0
@@ -957,7 +1049,15 @@ come from the stock OpenROAD flow on sky130_fd_sc_hd at its slow
      - 0
      - 0
      -
-     - schematic
+     - extracted core
+     - blocks.csv
+   * - comparator_delay
+     - <= 300
+     - 18.77
+     - 80.31
+     - 6.753
+     - ns
+     - extracted blocks
      - signoff_run.csv
    * - comparator_delay
      - <= 300
@@ -965,8 +1065,8 @@ come from the stock OpenROAD flow on sky130_fd_sc_hd at its slow
      - 65.85
      - 4.718
      - ns
-     - schematic
-     - signoff_run.csv
+     - extracted core
+     - blocks.csv
    * - controller_cosim
      - <= 0
      - 0
@@ -977,12 +1077,20 @@ come from the stock OpenROAD flow on sky130_fd_sc_hd at its slow
      - signoff_run.csv
    * - output_resistance
      - >= 100
-     - 706.6 / 707.9 / 668.5
-     - 345.9 / 408.1 / 445.5
-     - 753.7 / 656.5 / 552.7
+     - 706.7 / 708.1 / 668.7
+     - 346 / 408.2 / 445.6
+     - 753.9 / 656.7 / 552.8
+     - Mohm
+     - extracted blocks
+     - signoff_run.csv
+   * - output_resistance
+     - >= 100
+     - 712.3 / 713.1 / 668.4
+     - 325.4 / 383 / 412.6
+     - 787.4 / 698.6 / 606
      - Mohm
      - extracted core
-     - signoff_run.csv
+     - blocks.csv
    * - output_resistance
      - >= 100
      - 726.7 / 726.8 / 680.6
@@ -993,19 +1101,27 @@ come from the stock OpenROAD flow on sky130_fd_sc_hd at its slow
      - schematic_core.csv
    * - boost_phase_margin
      - >= 60
-     - 65.66 / 65.97 / 65.33
-     - 68.28 / 68.45 / 67.88
-     - 63.36 / 63.94 / 63.79
+     - 65.67 / 65.99 / 65.34
+     - 68.29 / 68.46 / 67.89
+     - 63.38 / 63.98 / 63.83
+     - deg
+     - extracted blocks
+     - signoff_run.csv
+   * - boost_phase_margin
+     - >= 60
+     - 65.37 / 65.73 / 65.09
+     - 67.73 / 68.16 / 67.53
+     - 63.21 / 63.79 / 63.53
      - deg
      - extracted core
-     - signoff_run.csv
+     - blocks.csv
    * - late_decisions
      - <= 0
      - 0
      - 0
      - 0
      -
-     - extracted core
+     - extracted blocks
      - signoff_run.csv
    * - loop_decisions
      - <= 0
@@ -1013,7 +1129,7 @@ come from the stock OpenROAD flow on sky130_fd_sc_hd at its slow
      - 0
      - 0
      -
-     - extracted core
+     - extracted blocks
      - signoff_run.csv
    * - controller_edges
      - <= 0
@@ -1021,15 +1137,15 @@ come from the stock OpenROAD flow on sky130_fd_sc_hd at its slow
      - 0
      - 0
      -
-     - extracted core
+     - extracted blocks
      - signoff_run.csv
    * - transient_points
      - <= 1000
+     - 622
+     - 655
      - 623
-     - 623
-     - 625
      -
-     - extracted core
+     - extracted blocks
      - signoff_run.csv
    * - mismatch_span_plus
      - >= 0.25
@@ -1037,56 +1153,72 @@ come from the stock OpenROAD flow on sky130_fd_sc_hd at its slow
      - not asked
      - not asked
      -
-     - extracted core
+     - extracted blocks
      - signoff_run.csv
    * - mismatch_span_minus
      - >= 0.25
-     - 0.4062
+     - 0.4375
      - not asked
      - not asked
      -
-     - extracted core
+     - extracted blocks
      - signoff_run.csv
    * - corner_residual_dc
      - <= 0.2
-     - 0.0255
-     - 0.0187
-     - 0.0228
+     - 0.0221
+     - 0.029
+     - 0.009
      - mV
-     - extracted core
+     - extracted blocks
      - signoff_run.csv
    * - corner_residual_fdrive
      - <= 0.2
-     - 0.0006
-     - 0.0081
-     - 0.0006
+     - 0.0069
+     - 0.0078
+     - 0.0028
      - mV
-     - extracted core
+     - extracted blocks
      - signoff_run.csv
    * - code_margin
      - >= 22
      - 71
-     - 52
-     - 45
+     - 57
+     - 60
      -
-     - extracted core
+     - extracted blocks
      - signoff_run.csv
    * - input_offset
      - <= 1
      - 0.01259 to 0.1189 (8 samples)
+     - not run
+     - not run
+     - mV
+     - extracted blocks
+     - signoff_run.csv
+   * - input_offset
+     - <= 1
+     - 0.001885 to 0.9222 (8 samples)
      - 0.001609 to 0.9235 (8 samples)
      - 0.009034 to 0.9018 (8 samples)
      - mV
      - extracted core
+     - blocks.csv
+   * - cm_phase_margin_mismatch
+     - >= 55
+     - 72.58 to 73.04 (8 samples)
+     - not run
+     - not run
+     - deg
+     - extracted blocks
      - signoff_run.csv
    * - cm_phase_margin_mismatch
      - >= 55
-     - 69.35 to 69.87 (8 samples)
+     - 69.42 to 70.48 (8 samples)
      - 73.51 to 74.08 (8 samples)
      - 64.99 to 66.37 (8 samples)
      - deg
      - extracted core
-     - signoff_run.csv
+     - blocks.csv
    * - cm_phase_margin_mismatch
      - >= 55
      - 69.27 to 70.91 (8 samples)
@@ -1097,43 +1229,91 @@ come from the stock OpenROAD flow on sky130_fd_sc_hd at its slow
      - schematic_core.csv
    * - boost_phase_margin_mismatch
      - >= 60
-     - 65.71 to 66.38 (8 samples)
+     - 65.72 to 66.4 (8 samples)
+     - not run
+     - not run
+     - deg
+     - extracted blocks
+     - signoff_run.csv
+   * - boost_phase_margin_mismatch
+     - >= 60
+     - 65.51 to 66.09 (8 samples)
      - 67.96 to 68.49 (8 samples)
      - 63.51 to 64.55 (8 samples)
      - deg
      - extracted core
-     - signoff_run.csv
+     - blocks.csv
    * - integrator_window_low
      - >= 50
      - 228.5 to 309.4 (3sigma of 8 samples)
      - 99 to 190.2 (3sigma of 8 samples)
      - 165.4 to 228.3 (3sigma of 8 samples)
      - mV
-     - extracted core
+     - extracted blocks
      - signoff_run.csv
    * - integrator_window_high
      - >= 50
      - 247.7 to 298.5 (3sigma of 8 samples)
      - 221.3 to 281 (3sigma of 8 samples)
-     - 122.7 to 162 (3sigma of 8 samples)
+     - 122.6 to 162 (3sigma of 8 samples)
      - mV
-     - extracted core
+     - extracted blocks
      - signoff_run.csv
    * - integrator_swing
      - <= 1
-     - 0.8588
-     - 0.8405
-     - 0.926
+     - 0.735
+     - 0.7672
+     - 0.935
      -
-     - extracted core
+     - extracted blocks
      - signoff_run.csv
    * - core_output_resistance
      - >= 100
-     - 707.7
-     - 345.8
-     - 552.5
+     - 708
+     - 345.9
+     - 552.8
      - Mohm
      - extracted core
      - core_run.csv
+   * - poly_res_ratio
+     - <= 0.1 and >= -0.1
+     - -0.02449
+     - -0.02126
+     - -0.02616
+     - %
+     - extracted layout
+     - blocks_run.csv
+   * - cint_asymmetry
+     - <= 1 and >= -1
+     - -0.04525 to 0.03353 (3sigma of 8 samples)
+     - -0.04615 to 0.03419 (3sigma of 8 samples)
+     - -0.04421 to 0.03275 (3sigma of 8 samples)
+     - %
+     - extracted layout
+     - blocks_run.csv
+   * - comparator_offset
+     - <= 10 and >= -10
+     - -4.03 to 6.277 (3sigma of 8 samples)
+     - -3.792 to 5.755 (3sigma of 8 samples)
+     - -4.813 to 7.374 (3sigma of 8 samples)
+     - mV
+     - extracted layout
+     - blocks_run.csv
+   * - sense_trim_step
+     - <= 3 and >= -1
+     - 0.225 to 1.755 (3sigma of 8 samples)
+     - 0.263 to 1.922 (3sigma of 8 samples)
+     - 0.1847 to 1.589 (3sigma of 8 samples)
+     - LSB
+     - extracted layout
+     - blocks_run.csv
+   * - drive_trim_step
+     - <= 3 and >= -1
+     - 0.4923 to 1.511 (3sigma of 8 samples)
+     - 0.4952 to 1.6 (3sigma of 8 samples)
+     - 0.4794 to 1.413 (3sigma of 8 samples)
+     - LSB
+     - extracted layout
+     - blocks_run.csv
 
 .. end of results

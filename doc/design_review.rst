@@ -538,7 +538,9 @@ fault of the plan that the drawn resistors showed.
        dummies, taps on side tabs, and both near ends on wide met1 with
        their labels on the axis (design notes 4.6).
      - poly_res_ratio in ``signoff/poly_res.toml``, within +-0.1% at every
-       corner. The kit has no poly mismatch model, so it runs no samples.
+       corner: -0.024, -0.021 and -0.026% at tt, ss_cold and ff_hot in the
+       clean-clone CI run of commit c8f3bb8. The kit has no poly mismatch
+       model, so it runs no samples.
    * - D2
      - If the two outputs see different capacitance to VSS, the CM loop's
        steps turn into a differential charge on the integrator.
@@ -547,7 +549,8 @@ fault of the plan that the drawn resistors showed.
        MIM units in a ring of dummies and CM capacitors, symmetric under a
        turn of 180 degrees, routing included (design notes 4.7).
      - cint_asymmetry in ``signoff/cint.toml``, mean +- 3 sigma of 8
-       samples within +-1% at every corner.
+       samples within +-1% at every corner: -0.046 to +0.034% at worst
+       (ss_cold), in the same run.
    * - D3
      - The comparator's offset adds to the integrator's DC and eats the 50
        mV that the window rows keep spare. The schematic's 8/0.5 um pair
@@ -558,7 +561,8 @@ fault of the plan that the drawn resistors showed.
        nets in adjacent tracks, which took the systematic offset from 7.7
        mV to under 0.1 mV.
      - comparator_offset in ``signoff/comparator.toml``, mean +- 3 sigma
-       of 8 samples within +-10 mV at every corner.
+       of 8 samples within +-10 mV at every corner: -4.81 to +7.37 mV at
+       worst (ff_hot), in the same run.
    * - D4
      - A DAC step far from one LSB at the major carry leaves the trim a
        residual of half that step, one sense LSB being about 52 uV at the
@@ -570,7 +574,9 @@ fault of the plan that the drawn resistors showed.
        mirrored through the centre, the cascodes and switches beside it.
      - sense_trim_step and drive_trim_step in their
        configurations, the step from code 127 to 128 as mean +- 3 sigma of
-       8 samples within -1 to 3 LSB at every corner.
+       8 samples within -1 to 3 LSB at every corner: 0.18 to 1.92 LSB for
+       the sense source and 0.48 to 1.60 LSB for the drive, in the same
+       run.
    * - D5
      - The plan kept the contact arrays of the poly resistors as mrcp1
        resistors in the schematic (V2). signoff's LVS refuses a model-card
@@ -582,4 +588,30 @@ fault of the plan that the drawn resistors showed.
        the drawn geometry. The taps were set on that netlist (design notes
        4.5).
      - poly_res_ratio, and the residual and code_margin rows of the
-       baseline bench on the extracted blocks.
+       baseline bench on the extracted blocks: at most 0.036 mV of DC
+       residual and 57 codes of margin, in the same run.
+   * - D6
+     - With the drawn sources the sense current took 752.39 ns to settle
+       to 0.1% at ss_cold after a drive and sense edge, against 300 ns
+       (clean-clone CI run of commit 0f26008, and again in that of c8f3bb8).
+       The drive's drain swings
+       about 0.3 V at each edge and kicks the shared VPS and VPC rails,
+       through the cascodes and through 0.79 pF of extracted wiring.
+     - serious
+     - Open. Three changes to the bias block failed or rang (design notes
+       4.11). The next step is shielding VPS and VPC from drn and sfix in
+       the sources' layout.
+     - sense_settling, in ``signoff/pending``.
+   * - D7
+     - With the five blocks extracted, the clean-clone CI run of commit
+       c8f3bb8 took 260.0 core-minutes, over the 200 that CI may take. Run
+       side by side with the core-only readout of commit 50f1fce, a
+       40-period transient costs 21% more (538.5 against 443.2 s). That
+       deck had taken 293 s when it was recorded, so the machine ran about
+       1.51 times slower on the day, which accounts for the rest of the
+       rise from 167.5 core-minutes.
+     - serious
+     - Open. Not tried yet: the shorted dummies dropped from the merged
+       netlists, fewer wire resistors in poly_res where no current flows,
+       and fewer sign-off jobs against contention.
+     - ``doc/records/ci_time.txt``, ``doc/records/transient_cpu.txt``.

@@ -27,10 +27,9 @@ EXTRACTED = "extracted core"
 EXTRACTED_ALL = "extracted blocks"
 LABELS = (EXTRACTED_ALL, EXTRACTED)
 # Rows whose figure comes from something other than the netlist of the run
-ROW_SOURCES = {"tau_resolution": "model, block figures of the extracted core",
-               "tau_resolution_stretch": "model, block figures of the extracted core",
-               "model_agreement": "model and extracted core",
-               "model_cmp_delay": "schematic",
+ROW_SOURCES = {"tau_resolution": "model, block figures of the extracted blocks",
+               "tau_resolution_stretch": "model, block figures of the extracted blocks",
+               "model_agreement": "model and extracted blocks",
                "ctrl_bench": "logic, Verilator",
                "ctrl_reset": "logic, Icarus",
                "flow_violations": "stock OpenROAD flow",
