@@ -643,13 +643,14 @@ A tap cannot sit inside the marker, and a contact must stay 0.48 um from
 it (poly.9), so an in-line contact band would add about 11 ohm a tap in
 unmarked poly. Each tap is a 0.2 um band across the strip with the contact
 on a side tab 0.5 um out, and the band adds about 1 ohm, which the marked
-step of 0.95 um allows for: on the rc extraction at tt the taps lie at 93.5,
-110.0 and 126.5 ohm for taps 0, 3 and 6. Each resistor is two 5 um strips in
+step of 0.95 um allows for: an operating point of the rc extraction at tt
+with 1 mA into FL and FR puts taps 0, 3 and 6 at 93.5, 110.0 and 126.5 ohm. Each resistor is two 5 um strips in
 parallel, drawn D A B B A D. A first cut joined A's near ends on met2 over B
 and labelled XL off the axis, and the ratio came out 1.05% off, then 0.5%
 with the label on the axis, from the via array and the longer metal in A's
 path. Both near ends now reach their labels on wide met1 alone, and the
-ratio error is 0.024% (poly_res_ratio, signoff/poly_res.toml). The kit's
+ratio error is 0.021 to 0.026% over the corners (poly_res_ratio in
+``signoff/poly_res.toml``, clean-clone CI run of commit c8f3bb8). The kit's
 res_generic_po carries no mismatch model, so that row judges the drawn
 asymmetry at each corner and runs no samples.
 
@@ -663,8 +664,10 @@ VSS, which LVS drops. A turn of 180 degrees maps every A unit onto a B unit
 and IP onto IN, routing included, so both outputs see the same plates and
 wires. Extracted, the floating capacitance is 53.3 pF at tt, 2.4 pF of it
 the IP and IN tracks beside each other, and each output has 2.29 pF to VSS
-against 1.82 pF in the schematic. The extra load on each output raised the
-CM loop's margin. merge.py first refused a netlist with no MOS device; it
+against 1.82 pF in the schematic (``signoff sim signoff/cint.toml
+cint_pair --corner tt``). The extra load on each output raised the CM loop's
+margin to at least 69.3 degrees, from 64.8 with the schematic capacitor
+(cm_phase_margin, clean-clone CI run of commit c8f3bb8). merge.py first refused a netlist with no MOS device; it
 now refuses only one with no device at all, and keeps every MIM unit as
 its own instance, so each draws its own mismatch. The planted
 cint_no_cm_compensation fault now leaves the common-mode capacitors out of
@@ -678,12 +681,15 @@ The 8/0.5 um input pair gave a 3-sigma offset bound of 11.85 mV at ff_hot
 on the schematic, over the 10 mV that the comparator_offset row allows, and
 16/0.5 um passed extracted by only 5%, less than the spread of a sigma taken
 from 8 samples. The pair is now 32/0.5 um in 4 um fingers, drawn ABBAABBA
-with dummies, and the bound is 7.37 mV at ff_hot. The decision delay fell
+with dummies, and the bound is 7.37 mV at ff_hot (comparator_offset,
+clean-clone CI run of commit c8f3bb8). The decision delay fell
 from 65.8 to 34.1 ns at ss_cold on the schematic, and the kickback onto the
 50 pF rose from 21 to 41 uV. A first routing of the latch left 2.5 fF more
 on xp than on xn and 7.7 mV of systematic offset. Mirrored nets now run in
 adjacent tracks, and the extracted cell's offset without mismatch is
--0.06 mV at tt.
+-0.06 mV at tt. The figures of these sizing steps come from signoff sim runs
+of comparator_offset and of the comparator bench made while sizing, which
+are not recorded.
 
 4.9 Source arrays
 -----------------
