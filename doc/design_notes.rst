@@ -706,7 +706,7 @@ drive. Merged, each source is 68 devices against the schematic's 67, the
 extra one being the shorted dummies. The mismatch draws follow the order of
 the devices in the extracted netlist, so a new extraction reshuffles the
 samples: the sense source's mean step at tt moved from 0.90 to 0.99 LSB
-between two layouts.
+between two layouts (signoff run signoff/isrc_sense.toml on each).
 
 4.10 Wire loads of the readout
 ------------------------------
