@@ -742,7 +742,11 @@ and reverted (``signoff sim signoff/thorel.toml sources --corner ss_cold``):
   capacitance that held the reference's cascode loop stable.
 
 The row stays in the pending list. The next step is in the sources'
-layout: VPS and VPC shielded from drn and sfix by VDD tracks.
+layout. Putting VDD and VSS between VPS, VPC and drn in the track and strap
+order alone (``net_order`` in ``layout/isrc_sense.py``, tried on a copy)
+took the drive's VPC to drn coupling from 0.19 to 0.17 pF and left VPS to
+sfix at 0.43 pF, so most of the coupling lies in the unit array's own
+wiring, where the gate and drain columns of every unit meet.
 
 5. Model and controller
 =======================
