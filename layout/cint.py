@@ -158,8 +158,6 @@ def via_row(xc, yc, horizontal):
 
 
 def build(path):
-    draw.D.idx["met4_lbl"] = draw.D.layout.layer(71, 5)
-
     # ---- Units ----
     for row in range(ROWS):
         for column in range(COLUMNS):

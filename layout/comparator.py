@@ -160,13 +160,7 @@ def build(path):
         draw.D.box("met3", xs - w // 2, min(ys) - 500, xs + w // 2, max(ys) + 500)
 
     # port labels
-    for net in PORTS:
-        if net in sx:
-            ys = [t[0] for t in tracks[net]]
-            draw.D.label("met3_lbl", net, sx[net], (min(ys) + max(ys)) // 2)
-        else:
-            yt, lo, hi = tracks[net][0]
-            draw.D.label("met2_lbl", net, (lo + hi) // 2, yt)
+    draw.label_ports(PORTS, sx, tracks)
     draw.D.layout.write(path)
     bb = draw.D.cell.dbbox()
     print("comparator: %.1f x %.1f um, %d straps, written to %s" % (bb.width(), bb.height(), len(sx) + 1, path))

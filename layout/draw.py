@@ -23,7 +23,7 @@ LAY = {
     "polyres": (66, 13), "npc": (95, 20), "nsdm": (93, 44), "psdm": (94, 20),
     "li": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via": (68, 44), "met2": (69, 20),
     "via2": (69, 44), "met3": (70, 20), "capm": (89, 44), "via3": (70, 44), "met4": (71, 20),
-    "met2_lbl": (69, 5), "met3_lbl": (70, 5),
+    "met1_lbl": (68, 5), "met2_lbl": (69, 5), "met3_lbl": (70, 5), "met4_lbl": (71, 5),
 }
 
 # ----------------------------------------------------------------------------
@@ -430,6 +430,17 @@ def place(rows, written, sx, x_axis=0, y=0):
             D.box("met2", lo, yt - w // 2, hi, yt + w // 2)
             tracks.setdefault(net, []).append((yt, lo, hi))
     return tracks, y
+
+
+def label_ports(ports, sx, tracks):
+    """Each port's label: on its met3 strap where it has one, else on its first met2 track."""
+    for net in ports:
+        if net in sx:
+            ys = [t[0] for t in tracks[net]]
+            D.label("met3_lbl", net, sx[net], (min(ys) + max(ys)) // 2)
+        else:
+            yt, lo, hi = tracks[net][0]
+            D.label("met2_lbl", net, (lo + hi) // 2, yt)
 
 
 def print_plan(rows):

@@ -300,13 +300,7 @@ def build(source, path):
         draw.D.box("met3", xs - 500, min(t[0] for t in vdd) - 500, xs + 500, max(t[0] for t in vdd) + 500)
 
     # port labels
-    for net in source.ports:
-        if net in sx:
-            ys = [t[0] for t in tracks[net]]
-            draw.D.label("met3_lbl", net, sx[net], (min(ys) + max(ys)) // 2)
-        else:
-            yt, lo, hi = tracks[net][0]
-            draw.D.label("met2_lbl", net, (lo + hi) // 2, yt)
+    draw.label_ports(source.ports, sx, tracks)
     draw.D.layout.write(path)
     bb = draw.D.cell.dbbox()
     print("%s: %.1f x %.1f um, %d rows, %d straps, written to %s"

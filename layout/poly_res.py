@@ -211,12 +211,8 @@ def build(path):
     for net in PORTS_M2:
         yt, lo, hi = tracks[net][0]
         labels.append(("met2_lbl", net, (lo + hi) // 2, yt))
-    met1_lbl = draw.D.layout.layer(68, 5)
     for layer, net, x, y in labels:
-        if layer == "met1_lbl":
-            draw.D.cell.shapes(met1_lbl).insert(draw.db.Text(net, draw.db.Trans(draw.snap(x), draw.snap(y))))
-        else:
-            draw.D.label(layer, net, x, y)
+        draw.D.label(layer, net, x, y)
     draw.D.layout.write(path)
     bb = draw.D.cell.dbbox()
     print("poly_res: %.1f x %.1f um, written to %s" % (bb.width(), bb.height(), path))
