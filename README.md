@@ -163,7 +163,13 @@ The ideal square-wave loop with linear heating gives 0.50, 0.71 and 0.91. In
 every run BS held the comparator's decision from the fall of CMPCLK to its
 next rise, REF followed that decision, every controller edge lay within
 0.3 ns of its count, and SNS ran inverted in 20 or 21 of 40 periods. The
-bitstream and charge-balance means agree to within 0.029. The runs took 622
+bitstream and charge-balance means agree to within 0.029. Read again
+from the saved waveforms of the tt run at nominal tau, BS at count 139.5,
+the reference that REF followed at count 392 and the printed bits_1p0 are
+the same 40 bits, BS held its level from count 141 to the next decision in
+every period, and the integrator steps at count 130 over periods 8 to 39
+give Q0 / (Q0 - Q1) = 28.70 / (28.70 + 10.70) mV = 0.728 against the bit
+mean 0.719. The runs took 622
 to 623 accepted time points a drive period, 655 at ss_cold. The supply power
 was 12.03 mW at tt. The largest excursion of an integrator output from the
 outputs' common mode was 0.088, 0.100 and 0.243 V at tt, ss_cold and
