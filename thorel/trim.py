@@ -184,9 +184,13 @@ EDGE = 100e-9
 # Static states need no fine charge control: 100 pC reads TL - TR within
 # 0.1 uV of the transients' 10 pC in a fifth less time
 OPTIONS = deck.OPTIONS.replace("chgtol=1e-11", "chgtol=1e-10")
+# A tester holds each state for many thermal time constants. The static runs
+# shorten the wires' 17 us to 0.34 us, so that a 10 us state settles as far;
+# a settled state does not depend on tau.
+THERMAL_SCALE = 0.02
 
 
-def static_deck(header_text, netlist_text, mismatch, poly_mismatch, points):
+def static_deck(header_text, netlist_text, mismatch, poly_mismatch, points, heat=0):
     """One transient that steps through the static states; every tap is read at the end of each.
 
     Stepping in one run is faster than an operating point per state, whose
@@ -215,7 +219,7 @@ def static_deck(header_text, netlist_text, mismatch, poly_mismatch, points):
     for pin in pins[0]:
         lines.append(f"vcode_{pin} {pin} 0 pwl({staircase([levels[pin] for levels in pins])})")
     lines += [f"xdut {deck.pins()} readout {deck.poly_lengths(poly_mismatch)}",
-              deck.transducers(mismatch=mismatch, heat=0)]
+              deck.transducers(tau_scale=THERMAL_SCALE, mismatch=mismatch, heat=heat)]
     for index, end in enumerate(ends):
         for tap in range(deck.TAP_COUNT):
             lines += [f".meas tran l{tap}_{index} find v(xdut.xpoly.t1{tap}) at={end - EDGE:.9g}",
@@ -239,8 +243,8 @@ def tap_voltages(log, count):
              [columns[("r", tap)][index] for tap in range(deck.TAP_COUNT)]) for index in range(count)]
 
 
-def trim(header_path, netlist_path, folder, mismatch=0.0, poly_mismatch=0.0, name="trim"):
-    """Trim at the test temperature on the header's process corner."""
+def trim(header_path, netlist_path, folder, mismatch=0.0, poly_mismatch=0.0, name="trim", heat=0):
+    """Trim at the test temperature on the header's process corner; heat = 1 heats the wires."""
     try:
         header_text = deck.header(header_path, temp=TRIM_TEMP)
         netlist_text = deck.netlist(netlist_path)
@@ -255,7 +259,7 @@ def trim(header_path, netlist_path, folder, mismatch=0.0, poly_mismatch=0.0, nam
         if new:
             # taps stay at mid-scale; every tap is read
             points_run = [({**deck.mid_codes(), **dict(zip(deck.CODE_NAMES, dacs))}, drv, sns) for dacs, drv, sns in new]
-            text = static_deck(header_text, netlist_text, mismatch, poly_mismatch, points_run)
+            text = static_deck(header_text, netlist_text, mismatch, poly_mismatch, points_run, heat)
             try:
                 log = deck.run(text, folder, f"{name}{next(runs)}")
                 known.update(zip(new, tap_voltages(log, len(new)), strict=True))
