@@ -1,13 +1,13 @@
 # ============================================================================
 # baseline.py  --  demodulated baseline residual after trim
 # ============================================================================
-"""Trim, then two drive periods with heat = 0, in the four signs of mismatch.
+"""Trim on heated wires, then two drive periods with heat = 0, in the four signs of mismatch.
 
-The transducers and the poly resistors are 10% apart. The trim runs with
-heat = 0, or with the wires heated by their own currents as a tester finds
-them (--heated-trim). The residual is read between the chopper outputs over
-the first whole drive period, from count 140 (where SNS may change polarity)
-to count 140 of the next period.
+The transducers and the poly resistors are 10% apart. The trim heats the
+wires with their own currents, as a tester finds them, and the residual
+run cuts the heating, so that only the baseline is left. It is read
+between the chopper outputs over the first whole drive period, from count
+140 (where SNS may change polarity) to count 140 of the next period.
 """
 
 import argparse
@@ -44,12 +44,12 @@ def transient(header_text, netlist_text, codes, mismatch, poly_mismatch):
         ".control", "set filetype=ascii", ".endc", ".end"])
 
 
-def one_case(header_path, netlist_path, folder, mismatch, poly_mismatch, heat):
+def one_case(header_path, netlist_path, folder, mismatch, poly_mismatch):
     name = f"t{'p' if mismatch > 0 else 'm'}_p{'p' if poly_mismatch > 0 else 'm'}"
     place = pathlib.Path(folder) / name
     place.mkdir(parents=True, exist_ok=True)
     shutil.copyfile(deck.ROOT / "build/thorel_ctrl.vvp", place / "thorel_ctrl.vvp")
-    result = trim.trim(header_path, netlist_path, place, mismatch, poly_mismatch, heat=heat)
+    result = trim.trim(header_path, netlist_path, place, mismatch, poly_mismatch)
     text = transient(deck.header(header_path), deck.netlist(netlist_path), result["codes"], mismatch, poly_mismatch)
     deck.run(text, place, "baseline", raw=place / "baseline.raw")
     waves = deck.read_raw(place / "baseline.raw")
@@ -59,15 +59,14 @@ def one_case(header_path, netlist_path, folder, mismatch, poly_mismatch, heat):
     except KeyError as error:
         raise deck.DeckError(f"the baseline run saved no {error}") from None
     dc, drive, sense = residual.components(times, difference, WINDOW_START, deck.PERIOD)
-    return {"case": name, "dc": dc, "drive": drive, "sense": sense, "margin": result["margin"], "codes": result["codes"]}
+    return {"case": name, "dc": dc, "drive": drive, "sense": sense, "margin": result["margin"],
+            "heating": result["heating_mv"], "codes": result["codes"]}
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--trimmed-only", action="store_true",
                         help="report the signs that trim and list the others, as at the resistor corners")
-    parser.add_argument("--heated-trim", action="store_true",
-                        help="trim with the wires heated by their own currents")
     args = parser.parse_args(argv)
     header_path = os.environ.get("SIGNOFF_HEADER", "")
     netlist_path = os.environ.get("SIGNOFF_NETLIST", "")
@@ -79,7 +78,7 @@ def main(argv=None):
 
     def attempt(pair):
         try:
-            return one_case(header_path, netlist_path, folder, *pair, heat=int(args.heated_trim))
+            return one_case(header_path, netlist_path, folder, *pair)
         except (deck.DeckError, trim.TrimError, residual.ResidualError) as error:
             return {"case": f"transducer {pair[0]:+.2f}, poly {pair[1]:+.2f}", "error": str(error)}
 
@@ -90,7 +89,7 @@ def main(argv=None):
     for case in cases:
         codes = " ".join(f"{name}={code}" for name, code in case["codes"].items())
         print(f"case {case['case']}: dc {case['dc'] * 1e3:+.4f} mV, f_drive {case['drive'] * 1e3:.4f} mV, "
-              f"f_sense {case['sense'] * 1e3:.4f} mV, {codes}")
+              f"f_sense {case['sense'] * 1e3:.4f} mV, heating {case['heating']:.4f} mV, {codes}")
     for case in failed:
         print(f"baseline failed, {case['case']}: {case['error']}", file=sys.stderr)
     if failed and not (args.trimmed_only and cases):

@@ -3,7 +3,8 @@
 * ============================================================================
 * Bench model, never part of the IP. The thermal node dt carries the wire's
 * self-heating in kelvin as a voltage. heat = 0 cuts the electrothermal
-* coupling for the trim and baseline benches.
+* coupling for the residual run of the baseline bench and the poly ratio
+* bench, which read the baseline alone.
 
 .subckt transducer P N r0=110 tau_scale=1 heat=1
 .param alpha = 0.0017

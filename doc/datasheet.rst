@@ -222,33 +222,64 @@ nominal and the range is +-12%. Beside the DACs, each poly resistor has a
 coarse step: the resistor is drawn about 1.2 times 110 ohm long and fed at
 its far end, and one of seven Kelvin taps, at 0.85 to 1.15 of 110 ohm in 5%
 steps, is switched to TL or TR. A tap switch carries no current, so its
-resistance sets no gain. The steps are:
+resistance sets no gain.
+
+The wires are heated by their own currents in every static state, and each
+state is held for at least 0.2 ms (12 tau) before TL - TR is read. With
+SNS = 1 the left wire carries two sense currents and the right one, and the
+reverse with SNS = 0, so each state holds a self-heating term of about
+0.27 mV, of opposite sign in the two states. In operation SNS alternates
+well inside tau, each wire settles at the mean of both states, and that term
+is gone. The sense codes must therefore null each state less its heating
+term, which the drive states measure. The steps are:
 
 1. Assert TRIM and set DRV = 0 through TRIM_DRV. Set every DAC to 128 and
    both taps to 3 (110 ohm).
-2. With SNS = 1, measure TL - TR for each of KR0 to KR6 and keep the tap
+2. Measure the phase difference, TL - TR at SNS = 1 less TL - TR at
+   SNS = 0, with DRV = 1 and with DRV = 0. The drive adds the same voltage
+   to both sense states, so the change of the phase difference is heating
+   alone, and it gives the wires' heating coefficient k through the law
+   below (about 9 mV of change, k about 38 uV at tt).
+3. With SNS = 1, measure TL - TR for each of KR0 to KR6 and keep the tap
    with the smallest magnitude. With SNS = 0, do the same for KL0 to KL6.
    Phase A senses only the right resistor and phase B only the left, so
    the two choices are independent.
-3. With SNS = 1 and then SNS = 0, measure TL - TR at the Kelvin pins. Set
+4. With SNS = 1 and then SNS = 0, measure TL - TR at the Kelvin pins. Set
    TS1, TS2 and TS3 so that both differences are zero. Scaling all three
    sense currents together keeps the bridge balanced, so the codes nearest
    mid-scale on that line are taken.
-4. Measure the phase sum (TL - TR) at SNS = 1 plus (TL - TR) at SNS = 0,
+5. Measure the phase sum (TL - TR) at SNS = 1 plus (TL - TR) at SNS = 0,
    with DRV = 1 and with DRV = 0. Set TDR so that the two sums are equal,
    with TDL = 256 - TDR, so that the correction is split across both drive
-   DACs and each keeps half its range. The phase sum holds no heating
-   term, so the drive trim is free of the signal.
-5. Release TRIM and keep the codes and taps at every temperature.
+   DACs and each keeps half its range. The phase sum of matched wires holds
+   no heating term, so the drive trim is free of the signal.
+6. Release TRIM and keep the codes and taps at every temperature.
+
+In steps 3 and 4 every reading is taken less its heating term h. A wire of
+resistance R0 (1 + alpha T), heated by I^2 R through Rth, settles at
+R0 / (1 - alpha Rth I^2 R0), so with i its current in units of the nominal
+sense current Is = 0.5 mA,
+
+   h = k iL^3 / (1 - k iL^2 / V0) - k iR^3 / (1 - k iR^2 / V0),   V0 = Is x 110 ohm = 55 mV,
+
+where iL = i1 + SNS i2 + DRV idl and iR = i3 + (1 - SNS) i2 + DRV idr
+are the left and right wire currents, each DAC current being
+0.88 + 0.00094 code (5 times that for the drive), and k = alpha Rth R0^2
+Is^3 is taken equal for both wires. Step 2 solves the change of h between
+the two drive states for k. A difference of k between the wires moves only
+the phase sum, which the sense codes leave at f_sense.
 
 Exactly one tap pin of each side must be high. With none high, the sense
 node floats.
 
 ``thorel/trim.py`` runs these steps through ngspice on the netlist of a
-bench and reports each code's distance to 0 and 255. It checks the codes
-around the linear solution by measuring each sense code one step either way
-and adding the moves, which is exact because each source's current depends
-on its own code alone. In the whole-circuit
+bench, with the bench transducers heated, and reports each code's distance
+to 0 and 255 and the heating term that it took from the phase difference.
+Its static runs give the wires a 0.34 us time constant, so that a 10 us
+state settles as a 0.2 ms one does; a settled state does not depend on tau.
+It checks the codes around the linear solution by measuring each sense code
+one step either way and adding the moves, which is exact because each
+source's current depends on its own code alone. In the whole-circuit
 benches the controller's trim mode is tied off and the trim drives DRV and
 SNS from bench sources. The controller's own bench exercises its trim mode.
 

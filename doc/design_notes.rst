@@ -456,7 +456,7 @@ resistor network, so the residual of any set of codes is the residual at
 the centre plus each code's own move. The neighbour check now measures one
 code step either way on each sense code and adds the moves, where it took
 every one of the 27 combinations. The drive probes run in the first run
-beside the sense probes, because the heat-free phase sum holds no sense
+beside the sense probes, because the phase sum holds no sense
 term, and the drive line runs beside the neighbours. The trim is two runs
 of 32 states, and static states take a 100 pC charge tolerance, which read
 TL - TR within 0.1 uV of 10 pC in a fifth less time. A trim takes about

@@ -6,9 +6,12 @@ import pytest
 from thorel import deck, trim
 
 
-def bridge(mismatch=0.0, poly=0.0, sheet=1.0):
-    """Static TL - TR of the ideal tapped bridge of the readout, heat off."""
+def bridge(mismatch=0.0, poly=0.0, sheet=1.0, heat=(0.0, 0.0)):
+    """Static TL - TR of the ideal tapped bridge of the readout; heat is each wire's alpha Rth in 1/W."""
     rt1, rt2 = 110.0, 110.0 * (1 + mismatch)
+
+    def wire(current, resistance, rise):
+        return current * resistance / (1 - rise * current ** 2 * resistance)
 
     def current(nominal, code):
         return nominal * (0.88 + 0.00094 * code)
@@ -24,11 +27,11 @@ def bridge(mismatch=0.0, poly=0.0, sheet=1.0):
             drive_r = drv * current(2.5e-3, codes["tdr"])
             sense1, sense2, sense3 = (current(0.5e-3, codes[name]) for name in ("ts1", "ts2", "ts3"))
             if sns:
-                top_l = (sense1 + sense2 + drive_l) * rt1
-                top_r = (sense3 + drive_r) * rt2 + sense3 * rp2
+                top_l = wire(sense1 + sense2 + drive_l, rt1, heat[0])
+                top_r = wire(sense3 + drive_r, rt2, heat[1]) + sense3 * rp2
             else:
-                top_l = (sense1 + drive_l) * rt1 + sense1 * rp1
-                top_r = (sense2 + sense3 + drive_r) * rt2
+                top_l = wire(sense1 + drive_l, rt1, heat[0]) + sense1 * rp1
+                top_r = wire(sense2 + sense3 + drive_r, rt2, heat[1])
             found.append(top_l - top_r)
         return found
 
@@ -77,6 +80,47 @@ def test_taps_follow_poly():
     low = trim.search(bridge(poly=-0.1))["codes"]
     assert (high["kl"], high["kr"]) == (3, 1)
     assert (low["kl"], low["kr"]) == (3, 5)
+
+
+# ---- Self-heating ----
+
+# alpha Rth of the bench transducer, 1/W
+WIRE_HEAT = 0.0017 * 14.6e3
+
+
+def test_heating_coefficient_known_answer():
+    # alpha Rth R0^2 Is^3 = 24.82 x 110^2 x (0.5 mA)^3 = 37.54 uV
+    codes = deck.mid_codes()
+    measure = bridge(heat=(WIRE_HEAT, WIRE_HEAT))
+    found = measure([(codes, drv, sns) for drv in (1, 0) for sns in (1, 0)])
+    coefficient = trim.heat_coefficient(codes, found[0:2], found[2:4])
+    assert coefficient == pytest.approx(WIRE_HEAT * 110 ** 2 * 0.5e-3 ** 3, rel=1e-3)
+    assert trim.heat_coefficient(codes, found[0:2], found[0:2]) == 0
+
+
+@pytest.mark.parametrize("heat", [(1.0, 1.0), (1.1, 0.9), (0.9, 1.1)])
+@pytest.mark.parametrize("mismatch, poly", [(0.1, 0.1), (0.1, -0.1), (-0.1, 0.1), (-0.1, -0.1)])
+def test_heated_wires_leave_no_heating_in_the_sense_codes(mismatch, poly, heat):
+    # uncorrected, each static state holds about 0.26 mV of heating of
+    # opposite sign in the two states, and the codes leave it as demodulated DC
+    cold = trim.search(bridge(mismatch, poly))["codes"]
+    result = trim.search(bridge(mismatch, poly, heat=tuple(WIRE_HEAT * share for share in heat)))
+    codes = result["codes"]
+    state_a, state_b = bridge(mismatch, poly)([(codes, 0, 1), (codes, 0, 0)])
+    assert abs(state_a - state_b) / 2 < 30e-6
+    assert (codes["kl"], codes["kr"]) == (cold["kl"], cold["kr"])
+    assert 0.45 < result["heating_mv"] < 0.6
+
+
+def test_runaway_heating_fails():
+    with pytest.raises(trim.TrimError, match="runs the wires away"):
+        trim.heating(deck.mid_codes(), 1, 1, 2e-3)
+
+
+def test_static_states_heat_the_wires():
+    text = trim.static_deck("* header", "* cells", 0.1, 0.0, [(deck.mid_codes(), 0, 1)])
+    assert "heat=1" in text and "heat=0" not in text
+    assert f"tau_scale={trim.THERMAL_SCALE}" in text
 
 
 # ---- Failures ----

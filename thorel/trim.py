@@ -3,13 +3,23 @@
 # ============================================================================
 """Finds the two taps and five trim codes of the readout from its pins, as a tester would.
 
+The wires are heated by their own currents in every static state. The
+heavier-loaded wire of each sense state runs warmer, so TL - TR holds a
+self-heating term of opposite sign in the two states, which the wires do
+not hold in operation, where SNS alternates well inside tau. The drive adds
+its currents to both states alike, so the change of the phase difference
+(TL - TR)A - (TL - TR)B with DRV holds only heating, about 17 times the sense
+states' own. That change gives the wires' heating coefficient, and every
+sense state is read less its heating term before the search.
+
 With every DAC at mid-scale and the drive off, the right tap is the one that
 brings TL - TR nearest zero with SNS = 1, and the left tap the same with
 SNS = 0, since each state senses one resistor only. The sense DACs then null
 TL - TR in both states, and the drive DACs null the change of the phase sum
 (TL - TR)A + (TL - TR)B between DRV = 1 and DRV = 0, which holds no heating
-term. One equation fixes one drive correction, so it is split evenly across
-both drive DACs, TDL = 256 - TDR, which leaves each half its range.
+term of matched wires. One equation fixes one drive correction, so it is
+split evenly across both drive DACs, TDL = 256 - TDR, which leaves each half
+its range.
 """
 
 import argparse
@@ -24,9 +34,74 @@ MID = deck.MID
 PROBE_STEP = 32
 TRIM_TEMP = 27
 
+# DAC current against nominal, fixed part and step
+FIXED = 0.88
+LSB = 0.00094
+# Drive over sense current
+DRIVE_RATIO = 5
+# Nominal sense current times the wires' 110 ohm at 27 C
+SENSE_VOLTAGE = 0.5e-3 * 110
+
 
 class TrimError(RuntimeError):
     """A trim that cannot run or cannot finish inside the DAC range."""
+
+
+# ---- Self-heating ----
+
+def wire_currents(codes, drv, sns):
+    """Left and right wire currents of a static state, in nominal sense currents."""
+    sense1, sense2, sense3 = (FIXED + LSB * codes[name] for name in ("ts1", "ts2", "ts3"))
+    drive_left, drive_right = (DRIVE_RATIO * (FIXED + LSB * codes[name]) for name in ("tdl", "tdr"))
+    return (sense1 + sense2 * sns + drive_left * drv,
+            sense3 + sense2 * (1 - sns) + drive_right * drv)
+
+
+def heating(codes, drv, sns, coefficient):
+    """Self-heating term of TL - TR in a static state, in V.
+
+    A wire of resistance R0 (1 + alpha T), heated by I^2 R through Rth,
+    settles at R0 / (1 - alpha Rth I^2 R0). With i its current in nominal
+    sense currents Is, it adds k i^3 / (1 - k i^2 / (Is R0)) to the voltage
+    across it, where k = alpha Rth R0^2 Is^3 is taken equal for both wires.
+    """
+    def term(current):
+        rise = 1 - coefficient * current ** 2 / SENSE_VOLTAGE
+        if rise <= 0:
+            raise TrimError(f"a heating coefficient of {coefficient * 1e6:.1f} uV runs the wires away")
+        return coefficient * current ** 3 / rise
+
+    left, right = wire_currents(codes, drv, sns)
+    return term(left) - term(right)
+
+
+def heat_coefficient(codes, drive_on, drive_off):
+    """k in V from TL - TR at SNS = 1 and 0 with the drive on and off, at the same codes.
+
+    The drive adds the same voltage to both sense states, so only heating
+    moves the phase difference. A mismatch of k between the wires moves the
+    phase sum alone, which the sense codes leave at the f_sense component.
+    The heating grows slightly faster than k, so k is found by iteration.
+    """
+    change = (drive_on[0] - drive_on[1]) - (drive_off[0] - drive_off[1])
+
+    def model(coefficient):
+        return ((heating(codes, 1, 1, coefficient) - heating(codes, 1, 0, coefficient))
+                - (heating(codes, 0, 1, coefficient) - heating(codes, 0, 0, coefficient)))
+
+    probe = 1e-9
+    coefficient = change * probe / model(probe)
+    for _ in range(20):
+        if coefficient == 0:
+            break
+        coefficient = change * coefficient / model(coefficient)
+    return coefficient
+
+
+def unheated(points, found, coefficient):
+    """TL - TR of each drive-off state less its self-heating; drive-on states as read."""
+    return [value - heating(codes, 0, sns, coefficient) if not drv else value
+            for (codes, drv, sns), value in zip(points, found)]
 
 
 # ---- Search ----
@@ -120,16 +195,22 @@ def search(measure, first=None):
                 + [(probe, 1, sns) for probe in drive_probes for sns in (1, 0)])
 
     # taps at mid-scale codes, asked together with the probes so that a
-    # measure that reads every tap at once can take both from one run
-    found = measure(tap_points(codes) + probe_points(codes))
-    codes.update(taps(found))
-    found = measure(probe_points(codes))
-    pairs = [tuple(found[2 * index:2 * index + 2]) for index in range(4)]
+    # measure that reads every tap at once can take both from one run; the
+    # drive probes at mid-scale give the heating coefficient
+    first_points = tap_points(codes) + probe_points(codes)
+    first_found = measure(first_points)
+    probes_found = first_found[len(tap_points(codes)):]
+    coefficient = heat_coefficient(codes, probes_found[8:10], probes_found[0:2])
+    codes.update(taps(unheated(first_points, first_found, coefficient)))
+    points = probe_points(codes)
+    found = measure(points)
+    cool = unheated(points, found, coefficient)
+    pairs = [tuple(cool[2 * index:2 * index + 2]) for index in range(4)]
     shifts = centred(pairs[0], pairs[1:], PROBE_STEP)
     for name, shift in zip(names, shifts):
         codes[name] = checked_code(name.upper(), codes[name] + shift)
 
-    # drive code on the heat-free phase sum, which holds no sense term
+    # drive code on the phase sum, which holds no sense term
     off = found[0] + found[1]
     sum0, sum1 = found[8] + found[9] - off, found[10] + found[11] - off
     slope = (sum1 - sum0) / PROBE_STEP
@@ -141,10 +222,12 @@ def search(measure, first=None):
     single_steps = [(name, step) for name in names for step in (-1, 1)]
     singles = [codes] + [{**codes, name: codes[name] + step} for name, step in single_steps]
     line = [drive_split(codes, codes["tdr"] + step) for step in (-1, 0, 1)]
-    found = measure([(point, 0, sns) for point in singles for sns in (1, 0)]
-                    + [(point, 1, sns) for point in line for sns in (1, 0)])
-    centre = found[0:2]
-    moves = {key: [found[2 * index + state] - centre[state] for state in (0, 1)]
+    points = ([(point, 0, sns) for point in singles for sns in (1, 0)]
+              + [(point, 1, sns) for point in line for sns in (1, 0)])
+    found = measure(points)
+    cool = unheated(points, found, coefficient)
+    centre = cool[0:2]
+    moves = {key: [cool[2 * index + state] - centre[state] for state in (0, 1)]
              for index, key in enumerate(single_steps, start=1)}
     grid = list(itertools.product((-1, 0, 1), repeat=3))
 
@@ -163,14 +246,15 @@ def search(measure, first=None):
     # drive line against the drive-off sum at the same sense codes, which the
     # sense codes' moves leave unchanged
     first_line = 2 * len(singles)
-    sums = [abs(found[first_line + 2 * index] + found[first_line + 2 * index + 1] - (centre[0] + centre[1]))
+    sums = [abs(found[first_line + 2 * index] + found[first_line + 2 * index + 1] - (found[0] + found[1]))
             for index in range(3)]
     best_line = min(range(3), key=sums.__getitem__)
     codes = drive_split(codes, line[best_line]["tdr"])
 
     for name in deck.CODE_NAMES:
         checked_code(name.upper(), codes[name])
-    return {"codes": codes, "margin": margin(codes),
+    heat_mv = (heating(codes, 0, 1, coefficient) - heating(codes, 0, 0, coefficient)) * 1e3
+    return {"codes": codes, "margin": margin(codes), "heating_mv": heat_mv,
             "sense_a_mv": sense_a * 1e3, "sense_b_mv": sense_b * 1e3, "drive_sum_mv": sums[best_line] * 1e3}
 
 
@@ -190,7 +274,7 @@ OPTIONS = deck.OPTIONS.replace("chgtol=1e-11", "chgtol=1e-10")
 THERMAL_SCALE = 0.02
 
 
-def static_deck(header_text, netlist_text, mismatch, poly_mismatch, points, heat=0):
+def static_deck(header_text, netlist_text, mismatch, poly_mismatch, points):
     """One transient that steps through the static states; every tap is read at the end of each.
 
     Stepping in one run is faster than an operating point per state, whose
@@ -219,7 +303,7 @@ def static_deck(header_text, netlist_text, mismatch, poly_mismatch, points, heat
     for pin in pins[0]:
         lines.append(f"vcode_{pin} {pin} 0 pwl({staircase([levels[pin] for levels in pins])})")
     lines += [f"xdut {deck.pins()} readout {deck.poly_lengths(poly_mismatch)}",
-              deck.transducers(tau_scale=THERMAL_SCALE, mismatch=mismatch, heat=heat)]
+              deck.transducers(tau_scale=THERMAL_SCALE, mismatch=mismatch, heat=1)]
     for index, end in enumerate(ends):
         for tap in range(deck.TAP_COUNT):
             lines += [f".meas tran l{tap}_{index} find v(xdut.xpoly.t1{tap}) at={end - EDGE:.9g}",
@@ -243,8 +327,8 @@ def tap_voltages(log, count):
              [columns[("r", tap)][index] for tap in range(deck.TAP_COUNT)]) for index in range(count)]
 
 
-def trim(header_path, netlist_path, folder, mismatch=0.0, poly_mismatch=0.0, name="trim", heat=0):
-    """Trim at the test temperature on the header's process corner; heat = 1 heats the wires."""
+def trim(header_path, netlist_path, folder, mismatch=0.0, poly_mismatch=0.0, name="trim"):
+    """Trim at the test temperature on the header's process corner, the wires heated."""
     try:
         header_text = deck.header(header_path, temp=TRIM_TEMP)
         netlist_text = deck.netlist(netlist_path)
@@ -259,7 +343,7 @@ def trim(header_path, netlist_path, folder, mismatch=0.0, poly_mismatch=0.0, nam
         if new:
             # taps stay at mid-scale; every tap is read
             points_run = [({**deck.mid_codes(), **dict(zip(deck.CODE_NAMES, dacs))}, drv, sns) for dacs, drv, sns in new]
-            text = static_deck(header_text, netlist_text, mismatch, poly_mismatch, points_run, heat)
+            text = static_deck(header_text, netlist_text, mismatch, poly_mismatch, points_run)
             try:
                 log = deck.run(text, folder, f"{name}{next(runs)}")
                 known.update(zip(new, tap_voltages(log, len(new)), strict=True))
@@ -291,6 +375,7 @@ def main(argv=None):
     for name, code in result["codes"].items():
         print(f"{'tap' if name in deck.TAP_NAMES else 'code'}_{name} = {code}")
     print(f"code_margin = {result['margin']}")
+    print(f"heating_mv = {result['heating_mv']:.4f}")
     if args.out:
         pathlib.Path(args.out).write_text(json.dumps(result, indent=1))
     return 0
