@@ -276,7 +276,8 @@ node floats.
 bench, with the bench transducers heated, and reports each code's distance
 to 0 and 255 and the heating term that it took from the phase difference.
 Its static runs give the wires a 0.34 us time constant, so that a 10 us
-state settles as a 0.2 ms one does; a settled state does not depend on tau.
+state settles as a 0.2 ms one does, because a settled state does not
+depend on tau.
 It checks the codes around the linear solution by measuring each sense code
 one step either way and adding the moves, which is exact because each
 source's current depends on its own code alone. In the whole-circuit
@@ -528,7 +529,7 @@ tt against 32.67 ppm over 40 conversions in the same run).
 The whole-modulator benches run the conversion controller in d_cosim from
 a digital 10 MHz clock. The means of the last 32 of 40 bits are listed
 below (modulator and mismatch benches, extracted blocks, clean-clone CI run
-of commit c8f3bb8, ``doc/records/modulator.txt``), with the charge balance
+of commit 0351b32, ``doc/records/modulator.txt``), with the charge balance
 Q0 / (Q0 - Q1) of the integrator steps over the same periods. At ss_cold and
 ff_hot nominal tau runs in the agreement bench (``doc/records/model.txt``).
 
@@ -538,11 +539,11 @@ Corner, transducers     tau x0.9  tau x1.0  tau x1.1  Span    Charge balance
 tt, matched             0.500     0.719     0.938     0.438   0.499, 0.730, 0.927
 ss_cold, matched        0.500     0.688     0.906     0.406   0.493, 0.900
 ff_hot, matched         0.500     0.719     0.906     0.406   0.507, 0.914
-tt, right 10% high      0.531               0.938     0.406   0.503, 0.929
-tt, right 10% low       0.500               0.938     0.438   0.501, 0.922
+tt, right 10% high      0.531               0.938     0.406   0.513, 0.930
+tt, right 10% low       0.531               0.938     0.406   0.501, 0.922
 ======================  ========  ========  ========  ======  =====================
 
-The bitstream and charge-balance means agree to within 0.029. The largest
+The bitstream and charge-balance means agree to within 0.031. The largest
 excursion of an integrator output from the outputs' common mode was 0.088 V
 at tt, 0.100 V at ss_cold and 0.243 V at ff_hot. At nominal tau the model
 gives 0.6875, 0.6875 and 0.65625 over the agreement bench's last 32 periods
@@ -550,10 +551,12 @@ at tt, ss_cold and ff_hot (``doc/records/model.txt``).
 
 Every one of the four signs of 10% transducer and poly mismatch trims at
 every corner, at the 27 C test temperature on the corner's process, with the
-coarse taps of Section 4.4: the residual is at most 0.0221, 0.0290 and
-0.0090 mV of DC and 0.0069, 0.0078 and 0.0028 mV at f_drive at tt, ss_cold
-and ff_hot, and every DAC stays at least 71, 57 and 60 codes from either end
-(baseline bench, extracted blocks, ``doc/records/signoff_run.csv``).
+wires heated and the coarse taps of Section 4.4: the residual, read with the
+heating cut, is at most 0.0361, 0.0112 and 0.0195 mV of DC and 0.0069,
+0.0073 and 0.0028 mV at f_drive at tt, ss_cold and ff_hot, and every DAC
+stays at least 72, 58 and 60 codes from either end (baseline bench,
+extracted blocks, clean-clone CI run of commit 0351b32,
+``doc/records/signoff_run.csv``).
 
 The integrator outputs settle 1.4 mV below, 4.8 mV below and 2.2 mV above
 VCM at tt, ss_cold and ff_hot, with a sigma of 11.2, 13.8 and 9.3 mV over
@@ -570,7 +573,7 @@ recorded files named in each caption.
    :width: 700
 
    Bitstream mean against tau at tt, ss_cold and ff_hot (modulator bench,
-   extracted blocks, clean-clone CI run of commit c8f3bb8,
+   extracted blocks, clean-clone CI run of commit 0351b32,
    ``doc/records/modulator.txt``, controller in d_cosim). At ss_cold and
    ff_hot the bench runs tau x0.9 and x1.1 alone. The
    dashed curve is the ideal square-wave loop with linear heating from
@@ -696,7 +699,7 @@ at -20 / 27 / 85 C. The last column names the value file in
 ``doc/records/``, and each file's first line names its run:
 
 * ``signoff_run.csv``: ``signoff run signoff/thorel.toml`` in the
-  clean-clone CI run of commit c8f3bb8, on the extracted blocks,
+  clean-clone CI run of commit 0351b32, on the extracted blocks,
 * ``core_run.csv``: ``signoff run signoff/core.toml`` in the same run,
 * ``blocks_run.csv``: ``signoff run`` of each other drawn block's
   configuration in the same run,
@@ -780,7 +783,7 @@ come from the stock OpenROAD flow on sky130_fd_sc_hd at its slow
      - schematic_core.csv
    * - residual_dc
      - <= 0.2
-     - 0.0144 to 0.0364 (8 samples)
+     - 0.0205 to 0.0372 (8 samples)
      - not run
      - not run
      - mV
@@ -788,7 +791,7 @@ come from the stock OpenROAD flow on sky130_fd_sc_hd at its slow
      - signoff_run.csv
    * - residual_fdrive
      - <= 0.2
-     - 0.0064 to 0.0072 (8 samples)
+     - 0.0064 to 0.0073 (8 samples)
      - not run
      - not run
      - mV
@@ -1188,7 +1191,7 @@ come from the stock OpenROAD flow on sky130_fd_sc_hd at its slow
      - signoff_run.csv
    * - mismatch_span_minus
      - >= 0.25
-     - 0.4375
+     - 0.4062
      - not asked
      - not asked
      -
@@ -1196,24 +1199,24 @@ come from the stock OpenROAD flow on sky130_fd_sc_hd at its slow
      - signoff_run.csv
    * - corner_residual_dc
      - <= 0.2
-     - 0.0221
-     - 0.029
-     - 0.009
+     - 0.0361
+     - 0.0112
+     - 0.0195
      - mV
      - extracted blocks
      - signoff_run.csv
    * - corner_residual_fdrive
      - <= 0.2
      - 0.0069
-     - 0.0078
+     - 0.0073
      - 0.0028
      - mV
      - extracted blocks
      - signoff_run.csv
    * - code_margin
      - >= 22
-     - 71
-     - 57
+     - 72
+     - 58
      - 60
      -
      - extracted blocks
@@ -1294,7 +1297,7 @@ come from the stock OpenROAD flow on sky130_fd_sc_hd at its slow
      - <= 1
      - 0.735
      - 0.7672
-     - 0.935
+     - 0.9357
      -
      - extracted blocks
      - signoff_run.csv

@@ -218,6 +218,68 @@ common-mode sigma fell to 11.2, 13.8 and 9.3 mV at tt, ss_cold and ff_hot
 11.9 mV), and the core grew from 212 x 405 um to 246 x 430 um.
 
 
+1.14 Self-heating in the sense codes
+------------------------------------
+
+The trim first ran its static states with the bench transducers at
+heat = 0, a state that no tester reaches. A tester finds the wires heated by
+their own currents, and the heavier-loaded wire of each sense state runs
+warmer: with SNS = 1 the left wire carries 1 mA and the right one 0.5 mA,
+and the reverse with SNS = 0. Each static TL - TR then holds about 0.27 mV
+of self-heating, of opposite sign in the two states, and the sense codes
+cancelled it. In operation SNS changes every 3.5 us, well inside tau, each
+wire settles at the mean of both states, and the term is gone, so what the
+codes had added stayed as DC at the transconductor input. With the heated
+trim the baseline bench read 0.285, 0.282 and 0.256 mV of DC at tt, ss_cold
+and ff_hot against 0.2 mV (``signoff sim signoff/thorel.toml
+baseline_heated`` at each corner on the tree of commit a4e5003, extracted
+blocks with the bias schematic).
+
+Zero-power readings were tried first, on eight mismatch samples at tt with
+both mismatches 10% high. The
+heating grows with the cube of the current and the bridge voltage with the
+current, so readings at IBIAS of 10 and 5 uA give the heat-free value as
+(8 V5 - V10) / 3. The sources' ratios move with their overdrive between the
+two bias currents, and the estimate of the phase difference missed its
+heat-free value by up to 77 uV (57 uV from 7 uA), 38 uV of DC, as much as
+the whole residual then in use, while the static states doubled. It is not
+used.
+
+The trim now takes the heating from its drive states. The drive adds the
+same voltage to both sense states, so the change of the phase difference
+(TL - TR)A - (TL - TR)B between DRV = 1 and DRV = 0 is heating alone, about
+9 mV at tt, 17 times the sense states' own, and an error of the sources'
+ratios reaches the estimate only through that lever. Both states are
+measured at the same codes already, so the coefficient costs no simulation.
+A cubic law k i^3 read the heating of the phase difference 4.5% and 3.9%
+high with the right transducer 10% high and 10% low (tt), because a drive
+state heats a wire by about 20 K and its resistance by 3.4%. The
+steady-state law of a self-heated wire (datasheet, Section 4.4) brought it
+within 1.0 and 0.6%: 0.5686 mV estimated against 0.5741 mV between a heated
+and an unheated run at the same codes, and 0.4837 against 0.4868 mV. A
+difference of k between wires of 10% different resistance moves only the
+phase sum, by about 55 uV, which the sense codes leave at f_sense.
+
+With the correction the taps at tt match the heat-free trim's and the
+sense codes lie within two codes of them. The DC residual is 0.0361, 0.0112
+and 0.0195 mV at tt, ss_cold and ff_hot, and 0.0205 to 0.0372 mV over the
+eight samples at tt (clean-clone CI run of commit 0351b32). The same bench
+with eight samples at each corner (``signoff sim signoff/thorel.toml
+baseline`` on that tree) gives 0.0161 to 0.0445 mV. The drive code
+sits one step from the heat-free trim's with 10% wire mismatch (TDR 78
+against 77 at tt), because the phase sum of unequal wires holds their
+unequal drive heating. The f_sense component of the unheated residual
+rose as well: over the eight samples at tt it was 0.07 to 0.21 mV with the
+heat-free trim (the same bench on the tree of commit e398d15) and is 0.25
+to 0.31 mV now, and it reaches 0.53 mV at ff_hot. No row judges it, and
+the sense inversion of alternate periods cancels the residual that reaches
+the integrator at f_sense (2.1).
+
+The static runs give the wires a 0.34 us thermal time constant, so that a
+10 us state settles as a tester's 0.2 ms one does. Four static states at
+the real 17 us held for 250 us read TL - TR within 1.2 uV of them (tt, both
+mismatches 10% high).
+
 2. Modulator
 ============
 

@@ -516,8 +516,9 @@ gives each finding, its fix and the run that covers it.
 Stage six drew poly_res, cint, comparator, isrc_sense and isrc_drive. The
 table gives, for each block, what its mismatch would do to the readout, the
 matching drawn against it, and the row of its own configuration that holds
-it at tt, ss_cold and ff_hot on the merged extraction. The last line is a
-fault of the plan that the drawn resistors showed.
+it at tt, ss_cold and ff_hot on the merged extraction. D5 is a fault of
+the plan that the drawn resistors showed, D6 and D7 are faults of the
+readout with every block drawn, and D8 is a fault of the trim.
 
 .. list-table::
    :header-rows: 1
@@ -615,3 +616,10 @@ fault of the plan that the drawn resistors showed.
        netlists, fewer wire resistors in poly_res where no current flows,
        and fewer sign-off jobs against contention.
      - ``doc/records/ci_time.txt``, ``doc/records/transient_cpu.txt``.
+   * - D8
+     - On heated wires each static sense state holds 0.27 mV of
+       self-heating, left in the codes as 0.285 mV of DC.
+     - serious
+     - Sense states read less the heating that the drive states measure
+       (notes 1.14).
+     - corner_residual_dc, residual_dc
