@@ -197,9 +197,10 @@ def search(measure, first=None):
     # taps at mid-scale codes, asked together with the probes so that a
     # measure that reads every tap at once can take both from one run; the
     # drive probes at mid-scale give the heating coefficient
-    first_points = tap_points(codes) + probe_points(codes)
+    first_taps = tap_points(codes)
+    first_points = first_taps + probe_points(codes)
     first_found = measure(first_points)
-    probes_found = first_found[len(tap_points(codes)):]
+    probes_found = first_found[len(first_taps):]
     coefficient = heat_coefficient(codes, probes_found[8:10], probes_found[0:2])
     codes.update(taps(unheated(first_points, first_found, coefficient)))
     points = probe_points(codes)
