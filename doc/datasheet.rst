@@ -228,7 +228,10 @@ The wires are heated by their own currents in every static state, and each
 state is held for at least 0.2 ms (12 tau) before TL - TR is read. With
 SNS = 1 the left wire carries two sense currents and the right one, and the
 reverse with SNS = 0, so each state holds a self-heating term of about
-0.27 mV, of opposite sign in the two states. In operation SNS alternates
+0.27 mV, of opposite sign in the two states (bench transducers at tt; the
+baseline bench of the clean-clone CI run of commit 0351b32, extracted
+blocks, took 0.45 to 0.61 mV out of the phase difference in its twelve
+corner and sign cases). In operation SNS alternates
 well inside tau, each wire settles at the mean of both states, and that term
 is gone. The sense codes must therefore null each state less its heating
 term, which the drive states measure. The steps are:
@@ -239,7 +242,8 @@ term, which the drive states measure. The steps are:
    SNS = 0, with DRV = 1 and with DRV = 0. The drive adds the same voltage
    to both sense states, so the change of the phase difference is heating
    alone, and it gives the wires' heating coefficient k through the law
-   below (about 9 mV of change, k about 38 uV at tt).
+   below (about 9 mV of change and k about 38 uV at tt with matched bench
+   transducers, static trim runs on the extracted blocks).
 3. With SNS = 1, measure TL - TR for each of KR0 to KR6 and keep the tap
    with the smallest magnitude. With SNS = 0, do the same for KL0 to KL6.
    Phase A senses only the right resistor and phase B only the left, so

@@ -236,7 +236,9 @@ baseline_heated`` at each corner on the tree of commit a4e5003, extracted
 blocks with the bias schematic).
 
 Zero-power readings were tried first, on eight mismatch samples at tt with
-both mismatches 10% high. The
+both mismatches 10% high (static trim decks of ``thorel/trim.py`` on the
+extracted blocks with the bias schematic, run by a script kept outside the
+project, as were the two comparisons below). The
 heating grows with the cube of the current and the bridge voltage with the
 current, so readings at IBIAS of 10 and 5 uA give the heat-free value as
 (8 V5 - V10) / 3. The sources' ratios move with their overdrive between the

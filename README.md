@@ -249,7 +249,8 @@ trims at ss_cold and ff_hot, at 27 C on the corner's process: at most
 f_drive at tt, ss_cold and ff_hot, with every DAC at least 72, 58 and 60
 codes from either end (corner_residual_dc, corner_residual_fdrive and
 code_margin). The trim took 0.45 to 0.61 mV of self-heating out of the
-phase difference in these cases.
+phase difference in these cases (baseline bench of the clean-clone CI run
+of commit 0351b32, extracted blocks with the bias schematic).
 
 Each block's shortest bench also ran once at four crossings of the ranges
 (`make crossed`, `doc/records/crossed.txt`, on the finger-by-finger
