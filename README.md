@@ -209,7 +209,11 @@ readout with sense_settling pending, every planted fault caught, and exit
 status 0 (`doc/records/ci_time.txt`). Its transients took 181 to 263 s of
 analysis time, and the tt transient at nominal tau ran the same deck as in
 the run of commit c8f3bb8 (the same codes), so the machine, not the work,
-accounts for the fall from 260.0 core-minutes. Each bench's CPU is listed
+accounts for the fall from 260.0 core-minutes: the same deck run alone
+after the CI run of commit 4a85c8c took 189.1 s of CPU, under the 480 s
+target, with the same time points and iterations as the 542 s measurement.
+That second clean-clone CI run gave every figure of the first and took
+1,570 s and 109.6 core-minutes. Each bench's CPU is listed
 in `doc/records/ci_cpu.txt`: the modulator (1,526 s), residual (1,132 s),
 mismatch (790 s) and agreement (734 s) benches hold 82% of it.
 
